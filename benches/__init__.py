@@ -1,0 +1,1 @@
+"""Post scripts of the dholna benches, run as python3 -m benches.NAME."""

@@ -1,0 +1,17 @@
+* dholna ac: gain, input match and the CS gate coupling
+.include circuits/dholna.spice
+.include benches/environment.spice
+
+vdd vdd 0 {vdd}
+vs emf 0 dc 0 ac 1
+ven endrive 0 {vdd}
+xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
+xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(board) v(rfin) v(xdut.xcore.g2) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2)
+ac lin 241 0.1e9 2.5e9
+write ac.raw v(outp) v(outn) v(board) v(rfin) v(xdut.xcore.g2) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2)
+.endc
+.end

@@ -1,0 +1,17 @@
+* dholna balance: gain and phase imbalance at 2.4 GHz
+.include circuits/dholna.spice
+.include benches/environment.spice
+
+vdd vdd 0 {vdd}
+vs emf 0 dc 0 ac 1
+ven endrive 0 {vdd}
+xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
+xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+ac lin 3 0.4e9 2.4e9
+write balance.raw v(outp) v(outn)
+.endc
+.end

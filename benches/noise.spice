@@ -1,0 +1,20 @@
+* dholna noise: noise figure at 2.4 GHz on the differential output
+.include circuits/dholna.spice
+.include benches/environment.spice
+
+vdd vdd 0 {vdd}
+vs emf 0 dc 0 ac 1
+ven endrive 0 {vdd}
+xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
+xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+
+.control
+set num_threads=1
+ac lin 1 2.4e9 2.4e9
+write noise.raw v(outp) v(outn)
+noise v(outp,outn) vs lin 1 2.4e9 2.4e9
+setplot noise1
+set appendwrite
+write noise.raw onoise_spectrum
+.endc
+.end

@@ -1,0 +1,18 @@
+* dholna sleep: supply current with en low
+.include circuits/dholna.spice
+.include benches/environment.spice
+
+vdd vdd 0 {vdd}
+vs emf 0 0
+* enabled and settled, en falls at 2 us
+ven endrive 0 pulse({vdd} 0 2u 0.2n 0.2n 1 2)
+xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
+xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+
+.control
+set num_threads=1
+save i(vdd) v(en) v(xdut.vg) v(xdut.vcas) v(xdut.fc)
+tran 2n 10u 0 5n
+write sleep.raw i(vdd) v(en) v(xdut.vg) v(xdut.vcas) v(xdut.fc)
+.endc
+.end

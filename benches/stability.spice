@@ -1,0 +1,17 @@
+* dholna stability: input reflection from 10 MHz to 20 GHz
+.include circuits/dholna.spice
+.include benches/environment.spice
+
+vdd vdd 0 {vdd}
+vs emf 0 dc 0 ac 1
+ven endrive 0 {vdd}
+xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
+xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+
+.control
+set num_threads=1
+save v(board)
+ac dec 100 1e7 2e10
+write stability.raw v(board)
+.endc
+.end

@@ -1,0 +1,99 @@
+* lna_bias: constant-gm bias, cascode bias and fast-charge timer
+
+.subckt lna_bias en vg vcas fc vdd vss
+
+* enable buffer
+xmen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbuf_n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbuf_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* beta multiplier, K = 4 in the core's 4 um finger
+* Both drains sit on matched PMOS diodes rather than one on its own gate, so the
+* pair sees the same VDS and its DIBL cancels. A plain diode-connected pair moved
+* gm1 from 12 to 18 mS between 1.62 and 1.98 V at tt.
+xmn1 p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.44 as=4.04 pd=17.72 ps=26.02
+xdw4 src4 vdd sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=26
+
+* RB of 1.65 kohm at tt, trimmed in steps of 0.1 um for gm1 = 20 mS
+xrb src4 vss vss sky130_fd_pr__res_high_po w=2 l=8.9
+
+* PMOS diodes and copies, 64/0.35
+* The gate length stays short because the PMOS threshold rises with length, and
+* 1 um devices left the four-unit device under 0.2 V of VDS at 1.62 V. Eight
+* fingers keep VSG near 1 V.
+xmp1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
+xmp4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
+
+* current comparison on ng
+* ng is charged by a copy of the four-unit current and discharged by a copy of
+* the unit current, so the loop settles where the two are equal. Every copy has
+* its drain near 0.8 V, so the PMOS output conductance cancels as well.
+xmp4s ng p4 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
+xmp1s nm p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
+xmnm nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmns ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dominant pole of the loop
+* Without it the loop oscillates near 320 MHz, because the PMOS diode nodes
+* carry most of the gate load.
+xcng ng vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* start-up, weak pull-up of 0.42/8
+xmsu_pull start en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsu_sense start ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsu_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsu_kick p4 start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vg replica, two fingers at twice the unit current
+* The replica of M1 is cascoded by a replica of M3, so its VDS follows d1 in the
+* core. As a plain diode it ran at 0.8 V of VDS against 0.5 V on M1, and DIBL
+* spread gm1 over 15 to 26 mS across the corners.
+xmpr_a vg p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
+xmpr_b vg p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
+xmrc vg vcas replica_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.72 as=2.32 pd=8.86 ps=17.16
+xmr replica_drain vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.72 as=2.32 pd=8.86 ps=17.16
+
+* vcas generator, replica of M3 at the unit current
+* vcas sits one cascode VGS above vcas_foot, so d1 lands on vcas_foot. The unit
+* current in the resistor follows the overdrive, and the wide diode caps it at
+* the fast corner, which keeps d1 within 0.45 to 0.55 V.
+xmpv vcas p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
+xmvc vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrx vcas_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=12
+xmvd vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=6.88 as=7.48 pd=35.44 ps=43.74
+
+* power-down
+* vg also discharges Cc through the fast-charge switch, hence the 4 um pull-down.
+xmoff_p1 p1 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff_p4 p4 en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff_ng ng en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff_nm nm en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff_vg vg en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoff_vcas vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fast-charge timer
+* The 1/64 copy of the unit current charges 1.6 pF, so Tfc scales with the time
+* the bias takes to charge vg and is 3 to 5 times that time.
+xmtc timer p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr timer en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xct timer vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* fc driver, long first stage against the slow ramp
+xmti1_n timer_inv timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmti1_p timer_inv timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmti2_n timer_buf timer_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmti2_p timer_buf timer_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmti3_n fc timer_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmti3_p fc timer_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads, dropped at extraction
+cwvg vg vss 30f
+cwvcas vcas vss 30f
+cwfc fc vss 15f
+cwtimer timer vss 5f
+cwp1 p1 vss 20f
+cwng ng vss 10f
+
+.ends lna_bias

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it
+and were given only the specification and the plan. They worked concrete
+cases through by hand and ran no simulation. Every finding was checked
+against the plan and the kit's model files, and the plan was fixed before
+the first cell was written. The table keeps each finding with the run or
+test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At tt without mismatch, M1 has its source on rfin and its body on
+       vss, so it passes (gm1 + gmb1) vx. With dVth/dVsb near 0.37 for the
+       kit's 0.15 um nfet, gmb1 is 25 to 37 % of gm1 and outp sits 1.9 to
+       2.7 dB above outn. The input match does not show it.
+     - serious
+     - M1's units sit in isolated p-wells (deep n-well on vdd) with their
+       body on rfin. M2's units sit in identical wells with their body on
+       vss, and the units of both alternate in one row. The wells' junction
+       is part of the schematic on rfin.
+     - balance bench at tt with mismatch in the sign-off, and without by
+       ``signoff sim ... balance --samples 0``; ``make oppoint`` prints gm,
+       gmbs and gds of one unit of M1 to M4; the planted fault
+       m1_body_on_vss must fail the imbalance row
+   * - R2
+     - At 70 C ngspice runs the 50 ohm source at the circuit temperature
+       (an instance temp does not move a resistor's noise), so the noise
+       figure reads up to 0.45 dB low at the hot corners.
+     - serious
+     - The measurement refers the source's share of the output noise to
+       290 K: F = (N - Ns(T) + Ns(290 K)) / Ns(290 K) with Ns = 4kT Rs |A|^2.
+     - pytest: a matched 6.02 dB attenuator reads 6.02 dB at 290 K and
+       6.58 dB at 70 C, and the unreferred formula is shown to read wrong.
+       The plan's 6.56 dB for the hot case was a slip, see the design notes.
+   * - R3
+     - At tt and 2.4 GHz, Cc sized on M2's intrinsic Cgs loses 0.4 to
+       0.5 dB on outn, because overlap and the Miller part across the
+       cascode make M2's gate 220 to 290 fF.
+     - moderate
+     - Cc is sized on M2's simulated loaded gate. The AC probe read 514 fF,
+       so Cc is 16 pF, bottom plate on rfin.
+     - ac bench, figure cs_gate_coupling_2g4_db, at every corner
+   * - R4
+     - At every corner the four-unit device of the beta multiplier with its
+       body on vss makes the unit's gm near 0.75/RB, so gm1 lands near
+       15 mS and M1's noise is left uncancelled.
+     - moderate
+     - The four-unit device sits in its own isolated p-well with its body on
+       its source. RB (1.65 kohm) is set from the simulated gm1 of 20 mS at
+       tt. The oppoint bench reads 17.8 to 23.0 mS over the four corners.
+     - oppoint bench (gm1_ms) at the four corners by ``make oppoint``;
+       ac bench (cg_gm_ms) at every corner in the sign-off
+   * - R5
+     - At ff, 0 C, 1.62 V with high resistors and capacitors, a fixed RC
+       timer can release the fast-charge switch before vg has settled, and
+       with a large Rb the wake-up passes 2 us.
+     - moderate
+     - The timer capacitor is charged by a mirror of the bias current, so
+       Tfc tracks vg's charging and is at least twice vg's settling time.
+       Rb (Cc + Cgg2) is at most 0.15 us. Wake runs last 20 us and take the
+       final value from the last 1 us.
+     - wake bench (tfc_us, gate_gap_at_release_mv, vg_settle_us) at every
+       corner; the crossing is run once outside CI
+   * - R6
+     - At tt and 2.4 GHz the CS cascode passes only 1 - gds2/(gm4 + gmb4)
+       of M2's current, which costs 0.4 to 0.8 dB on outn if the two
+       cascodes are not sized as a pair.
+     - moderate
+     - M3 and M4 are the same unit as M1 and M2, in the same 1:2 ratio, so
+       both paths lose the same share. The share is 0.053 in both paths at
+       tt, not under 0.02: a longer unit halves it but raises M2's channel
+       noise (design notes), so we keep the loss common to both paths.
+     - ``make oppoint`` (cascode_loss_cg, cascode_loss_cs); balance bench

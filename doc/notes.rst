@@ -1,0 +1,121 @@
+Design notes
+============
+
+Each entry is a design failure met while building dholna, with its cause and
+the fix. Figures come from ngspice runs on the schematic, at the corner named.
+
+Static imbalance from M1's output conductance
+---------------------------------------------
+
+The first gain stage (0.15 um units, RL1 200 ohm, 10 pF Cc, ideal vg and vcas
+sources) put outp 0.56 dB above outn at 0.4 GHz and 0.96 dB above at 2.4 GHz
+(tt). A source-driven M1 passes (gm1 + gds1) vx, and the kit's 0.15 um nfet
+has gm/gds near 16 at our bias, so the CG path gains about 0.5 dB on the CS
+path. The Cc divider took another 0.32 dB off outn.
+
+We tried 0.18 um units, which doubled gm/gds, but the channel noise of the
+kit's model rises with length (gamma 1.63 at 0.15 um, 1.78 at 0.18 um, read
+from .noise on one unit at 0.8 V), so the noise figure got worse. We kept
+0.15 um, raised Cc to 16 pF and sized the padding capacitor on outn for
+balance at 2.4 GHz. With ideal bias sources the outputs then sat about
+0.4 dB apart at 0.4 GHz (outp high). With lna_bias in place the balance bench
+without mismatch (signoff sim, tt, schematic) reads -0.004 dB at 2.4 GHz and
+-0.06 dB at 0.4 GHz.
+
+Cc loss larger than planned
+---------------------------
+
+With 10 pF of Cc, V(M2 gate)/V(rfin) was -0.32 dB at every frequency. An AC
+probe of the gate admittance read 514 fF, not the 250 to 290 fF we had
+planned on, because the Miller part of Cgd (about 0.7 fF/um with fringe)
+doubles across the cascode. Sixteen 1 pF units bring the loss to -0.15 dB
+at tt.
+
+Noise figure at the hot slow corner
+-----------------------------------
+
+With RL1 at 200 ohm, 8 nH peaking and 0.18 um units, the noise figure at
+2.4 GHz was 4.31 dB at tt and 5.06 dB at ss, 70 C (fixed vg). The .noise
+breakdown at tt put 40 % of the output noise in M2, 38 % in the source and
+10 % in the loads, so M2's channel noise dominates and nothing cancels it.
+We went back to 0.15 um units, raised RL1 to 300 ohm and RL2 to 150 ohm, and
+doubled the peaking coils to 16 nH and 8 nH to hold the bandwidth. The same
+bench then read 3.71 dB at tt and 4.53 dB at ss, 70 C, still with a fixed vg.
+The constant-gm bias raises M1's current at the slow corner and is expected
+to recover part of that margin.
+
+Noise-figure check of the attenuator at 70 C
+--------------------------------------------
+
+The plan expected 6.56 dB from a matched 6.02 dB attenuator at 70 C. The
+noise factor of a matched attenuator at temperature T is 1 + (L - 1) T/290,
+which is 4.550 (6.58 dB) at 343.15 K, and ngspice reads 6.5799 dB. The test
+holds the measurement to 6.58 dB within 0.02 dB.
+
+Imbalance after the real bias went in
+-------------------------------------
+
+With lna_bias in place of ideal sources, and the junction perimeters of the
+gain stage corrected to include the gate edge (the kit's models count it),
+the mean imbalance at 2.4 GHz moved to -0.6 dB and 3 sigma of mismatch reached
+-1.03 dB at tt. Both outputs resonate with their peaking coils close to
+2.4 GHz, so the balance there moves by about 0.6 dB for 40 fF on outn. The
+padding capacitor went from 200 fF to 253 fF (11.5 by 11 um), which brought
+the mean to 0.06 dB with 0.38 dB at 3 sigma.
+
+Beta multiplier drifting with the supply
+----------------------------------------
+
+With one device of the pair diode-connected, the four-unit device's VDS
+followed vdd and DIBL moved gm1 from 12 to 18 mS between 1.62 and 1.98 V at
+tt. Both drains now sit on matched PMOS diodes and copies of the two branch
+currents are compared on the node ng, so the pair sees the same VDS.
+
+Oscillating bias loop
+---------------------
+
+The current comparison on ng rang near 320 MHz, with ng swinging from 0.1 to
+1.1 V. A 2 pF MIM on ng makes it the dominant pole. Wake transients stayed
+clean with as little as 0.5 pF.
+
+PMOS mirror length
+------------------
+
+At l = 1 um the PMOS threshold left the four-unit device under 0.2 V of VDS at
+1.62 V. At l = 0.15 um the mirrors' output conductance lifted the replica
+current with the supply (gm1 from 20 to 32 mS between 1.62 and 1.98 V). The
+mirrors use 64/0.35 in eight fingers.
+
+Replica at the wrong drain voltage
+----------------------------------
+
+A plain diode replica of M1 ran at 0.8 V of VDS against 0.5 V on M1, so M1
+drew only 2.2 to 2.7 times the replica's current and gm1 spread from 15 to
+26 mS over the corners. The replica is now cascoded by a copy of M3 on vcas,
+and the ratio holds at 2.92 to 2.96.
+
+Second operating point of the vcas stack
+----------------------------------------
+
+A vcas stack built on a copy of M1 gated by vg, together with the cascoded
+replica, found a second operating point (vg 1.04 V, vcas 0.80 V, d1 0.03 V,
+gm1 5 mS). The foot of the vcas replica is now a resistor carrying the unit
+current, with a wide NMOS diode across it. The resistor alone let d1 range
+from 0.36 to 0.54 V over the corners, and the diode narrows that to 0.46 to
+0.53 V.
+
+Slow fast-charge timer
+----------------------
+
+The first timer charged its capacitor from a 0.42/2 PMOS copy of about
+0.13 uA, which gave Tfc near 10 us. A 1/0.35 copy (1/64 of the unit current)
+gives Tfc of 0.49 to 0.82 us over the corners, three to five times the time vg
+takes to settle.
+
+gm1 at the slow crossing
+------------------------
+
+Scratch runs at ff, 0 C, 1.62 V with high resistors and capacitors read gm1 at
+16.2 mS, under the 17 mS that the resistor corners alone would give. The low
+supply and the high resistors add up there. The wake-up at that crossing was
+0.30 us and start-up worked. No sign-off row was run there yet.

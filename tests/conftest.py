@@ -1,0 +1,51 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture
+def cases():
+    return CASES
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    """Run a deck in batch mode inside tmp_path and return that folder.
+
+    A missing ngspice fails the test, because a check that cannot run has not passed.
+    """
+    def run(deck, rawfile=None, ascii=False):
+        executable = shutil.which("ngspice")
+        if executable is None:
+            pytest.fail("ngspice is not on PATH, so the simulation cases cannot run")
+        command = [executable, "-b"]
+        if rawfile is not None:
+            command += ["-r", str(tmp_path / rawfile)]
+        command.append(str(deck))
+
+        # Keep the user's .spiceinit and codemodels out of the run.
+        environment = dict(os.environ, HOME=str(tmp_path))
+        environment.pop("SPICE_ASCIIRAWFILE", None)
+        if ascii:
+            environment["SPICE_ASCIIRAWFILE"] = "1"
+
+        result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True,
+                                text=True, timeout=60)
+        log = (result.stdout + result.stderr)[-2000:]
+        if result.returncode != 0:
+            pytest.fail(f"ngspice returned {result.returncode} on {deck}:\n{log}")
+        if rawfile is not None and not (tmp_path / rawfile).is_file():
+            pytest.fail(f"ngspice wrote no {rawfile} from {deck}:\n{log}")
+        return tmp_path
+
+    return run
