@@ -10,6 +10,7 @@ xdut rfin outp outn lp1 lp2 en vdd 0 dholna
 
 .control
 set num_threads=1
+* No save list here: with one, ngspice keeps no data for the noise analysis.
 ac lin 1 2.4e9 2.4e9
 write noise.raw v(outp) v(outn)
 noise v(outp,outn) vs lin 1 2.4e9 2.4e9
