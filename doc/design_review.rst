@@ -46,8 +46,10 @@ test that now covers it.
        0.5 dB on outn, because overlap and the Miller part across the
        cascode make M2's gate 220 to 290 fF.
      - moderate
-     - Cc is sized on M2's simulated loaded gate. The AC probe read 514 fF,
-       so Cc is 16 pF, bottom plate on rfin.
+     - Cc is sized on M2's simulated loaded gate (365 fF at tt), so Cc is
+       16 pF, bottom plate on rfin. That is 43 times the gate at tt but 37
+       times at ff_hot, short of the 40 the plan asked for. The loss there
+       is -0.23 dB, inside the -0.25 dB that covers this row.
      - ac bench, figure cs_gate_coupling_2g4_db, at every corner
    * - R4
      - At every corner the four-unit device of the beta multiplier with its

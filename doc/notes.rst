@@ -25,11 +25,15 @@ without mismatch (signoff sim, tt, schematic) reads -0.004 dB at 2.4 GHz and
 Cc loss larger than planned
 ---------------------------
 
-With 10 pF of Cc, V(M2 gate)/V(rfin) was -0.32 dB at every frequency. An AC
-probe of the gate admittance read 514 fF, not the 250 to 290 fF we had
-planned on, because the Miller part of Cgd (about 0.7 fF/um with fringe)
-doubles across the cascode. Sixteen 1 pF units bring the loss to -0.15 dB
-at tt.
+With 10 pF of Cc and 0.15 um units, V(M2 gate)/V(rfin) was -0.32 dB at
+every frequency. M2's gate carries more than the 250 to 290 fF we had planned
+on, because the Miller part of Cgd (about 0.7 fF/um with fringe) doubles
+across the cascode. An AC probe of the current from Cc into the gate (scratch
+copy of the ac bench, schematic) reads 365 fF at 2.4 GHz at tt, 357 fF at
+ss_hot and 372 fF at ff_hot. Sixteen 1 pF units make Cc 43 times that at tt
+but only 37 times at ff_hot, where the MIM capacitors are low. The sign-off's
+ac bench reads the loss as -0.20 dB at tt and -0.23 dB at ff_hot, inside the
+-0.25 dB that the design review asks for.
 
 Noise figure at the hot slow corner
 -----------------------------------
@@ -41,8 +45,8 @@ breakdown at tt put 40 % of the output noise in M2, 38 % in the source and
 We went back to 0.15 um units, raised RL1 to 300 ohm and RL2 to 150 ohm, and
 doubled the peaking coils to 16 nH and 8 nH to hold the bandwidth. The same
 bench then read 3.71 dB at tt and 4.53 dB at ss, 70 C, still with a fixed vg.
-The constant-gm bias raises M1's current at the slow corner and is expected
-to recover part of that margin.
+With lna_bias in place the sign-off's noise bench reads 3.63 dB at tt and
+4.38 dB at ss_hot, which leaves 0.12 dB of margin at ss_hot.
 
 Noise-figure check of the attenuator at 70 C
 --------------------------------------------
