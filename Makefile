@@ -1,20 +1,48 @@
 # dholna: build, test and sign-off targets
 
 CONFIG := signoff/dholna.toml
-BENCHES := ac noise balance stability wake sleep startup function oppoint
-PYTHON ?= python3
+CONFIGS := signoff/dholna.toml signoff/lna_core.toml signoff/lna_bias.toml
+BENCHES := ac noise balance stability loop wake sleep startup function oppoint
+CELLS := lna_core lna_bias
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test signoff pending lock oppoint $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all layout venv test signoff pending lock oppoint crossings balance-200 \
+	$(addprefix sim-,$(BENCHES)) clean
 
-# Nothing is compiled yet: the cells are hand-written SPICE that signoff reads as they are.
-all:
-	@echo "dholna: SPICE cells need no build step"
+all: venv layout
 
-test:
+# pinned Python packages, in a virtual environment of the project's own
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# drawn cells, one Magic script each
+layout: $(foreach cell,$(CELLS),build/layout/$(cell).gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
+	test -s $@
+
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration is run whole; the target fails unless each ends in PASS or OPEN.
+signoff: all
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config | tee $$log || status=1; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; \
+	grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true; \
+	exit $$status
 
 lock:
 	signoff lock
@@ -23,12 +51,19 @@ pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 # one bench at the typical corner, while designing
-$(addprefix sim-,$(BENCHES)): sim-%:
+$(addprefix sim-,$(BENCHES)): sim-%: all
 	signoff sim $(CONFIG) $* --corner tt
 
 # device figures of the gain stage at the four corners, schematic only
-oppoint:
-	signoff sim $(CONFIG) oppoint
+oppoint: all
+	signoff sim $(CONFIG) oppoint --schematic
+
+# records too long for CI, kept in the design notes
+crossings: all
+	signoff run signoff/crossings/crossings.toml | tee build/crossings.signoff.log
+
+balance-200: all
+	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
 
 clean:
 	rm -rf build .pytest_cache

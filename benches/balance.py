@@ -1,9 +1,9 @@
-"""Gain and phase imbalance of outp against outn."""
+"""Gain and phase imbalance of outp against outn, and its sensitivity to outn's load."""
 
 from benches.post import plot, report
 from measure import imbalance_db, phase_error_deg, value_at
 
-sweep = plot("balance.raw", "AC Analysis")
+sweep = plot("balance.raw", "AC Analysis", 0)
 freq = sweep.scale
 imbalance = imbalance_db(sweep["v(outp)"], sweep["v(outn)"])
 phase = phase_error_deg(sweep["v(outp)"], sweep["v(outn)"])
@@ -11,3 +11,9 @@ phase = phase_error_deg(sweep["v(outp)"], sweep["v(outn)"])
 report("imbalance_db", value_at(freq, imbalance, 2.4e9))
 report("phase_error_deg", value_at(freq, phase, 2.4e9))
 report("imbalance_0g4_db", value_at(freq, imbalance, 0.4e9))
+
+# the same sweep with 10 fF more on outn
+loaded = plot("balance.raw", "AC Analysis", 1)
+shifted = imbalance_db(loaded["v(outp)"], loaded["v(outn)"])
+report("imbalance_per_10ff_outn_db",
+       value_at(loaded.scale, shifted, 2.4e9) - value_at(freq, imbalance, 2.4e9))

@@ -8,10 +8,19 @@ ven endrive 0 {vdd}
 xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
 xdut rfin outp outn lp1 lp2 en vdd 0 dholna
 
+* probe of the balance's sensitivity to outn's load, 10 fF in the second run only
+.param cprobe=1e-21
+cprobe outn 0 {cprobe}
+
 .control
 set num_threads=1
 save v(outp) v(outn)
 ac lin 3 0.4e9 2.4e9
+write balance.raw v(outp) v(outn)
+alterparam cprobe=10e-15
+reset
+ac lin 3 0.4e9 2.4e9
+set appendwrite
 write balance.raw v(outp) v(outn)
 .endc
 .end

@@ -2,18 +2,24 @@
 .include circuits/dholna.spice
 .include benches/environment.spice
 
-* -40 dBm available from 50 ohm is 6.3246 mV peak EMF; the tone starts 1.9 us
-* after the edge; 10 ps steps resolve the tone to 0.05 dB of the ac bench
+* -40 dBm available from 50 ohm is 6.3246 mV peak EMF, and the tone starts 1.9 us
+* after the edge
 vdd vdd 0 {vdd}
 vs emf 0 sin(0 6.3246m 2.4e9 2.1u)
 ven endrive 0 pulse(0 {vdd} 0.2u 0.2n 0.2n 1 2)
 xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
 xdut rfin outp outn lp1 lp2 en vdd 0 dholna
 
+* step marker, on a node of its own
+* Its edges are breakpoints every 10 ps from 50 ns before the window, so the
+* wake-up runs on 1 ns steps and only the measured tone gets the fine ones.
+vmark mark 0 pulse(0 1 2.15u 10p 10p 10p 40p)
+rmark mark 0 1k
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(en)
-tran 10p 2.35u 0 10p
+tran 10p 2.31u 0 1n
 write function.raw v(outp) v(outn) v(en)
 .endc
 .end

@@ -11,6 +11,8 @@ xdut rfin outp outn lp1 lp2 en vdd 0 dholna
 
 .control
 set num_threads=1
+* Gear, because trapezoidal steps make the supply current alternate by tens of uA.
+option method=gear
 save i(vdd) v(en) v(xdut.vg) v(xdut.vcas) v(xdut.fc)
 tran 2n 10u 0 5n
 write sleep.raw i(vdd) v(en) v(xdut.vg) v(xdut.vcas) v(xdut.fc)

@@ -14,10 +14,10 @@ xmbuf_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * gm1 from 12 to 18 mS between 1.62 and 1.98 V at tt.
 xmn1 p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=3.44 as=4.04 pd=17.72 ps=26.02
-xdw4 src4 vdd sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=26
 
-* RB of 1.65 kohm at tt, trimmed in steps of 0.1 um for gm1 = 20 mS
-xrb src4 vss vss sky130_fd_pr__res_high_po w=2 l=8.9
+* RB sized for gm1 near 20 mS at ss_hot, where the noise figure binds, so gm1
+* runs near 23 mS at tt and 25 mS at ff_hot
+xrb src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=9.4
 
 * PMOS diodes and copies, 64/0.35
 * The gate length stays short because the PMOS threshold rises with length, and
@@ -30,10 +30,12 @@ xmp4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd
 * ng is charged by a copy of the four-unit current and discharged by a copy of
 * the unit current, so the loop settles where the two are equal. Every copy has
 * its drain near 0.8 V, so the PMOS output conductance cancels as well.
+* The nm mirror is 16/1 because its offset moves the balance point one for one.
+* At 4/0.15 it spread gm1 by 20 % (one sigma) over mismatch.
 xmp4s ng p4 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
 xmp1s nm p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
-xmnm nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmns ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnm nm nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=3.44 as=4.04 pd=17.72 ps=26.02
+xmns ng nm vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=3.44 as=4.04 pd=17.72 ps=26.02
 
 * dominant pole of the loop
 * Without it the loop oscillates near 320 MHz, because the PMOS diode nodes
@@ -61,7 +63,7 @@ xmr replica_drain vg vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.72 as=
 * the fast corner, which keeps d1 within 0.45 to 0.55 V.
 xmpv vcas p1 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.35 nf=8 ad=13.76 as=14.96 pd=67.44 ps=83.74
 xmvc vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrx vcas_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=12
+xrx vcas_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=7
 xmvd vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=6.88 as=7.48 pd=35.44 ps=43.74
 
 * power-down
@@ -87,13 +89,5 @@ xmti2_n timer_buf timer_inv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xmti2_p timer_buf timer_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmti3_n fc timer_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmti3_p fc timer_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads, dropped at extraction
-cwvg vg vss 30f
-cwvcas vcas vss 30f
-cwfc fc vss 15f
-cwtimer timer vss 5f
-cwp1 p1 vss 20f
-cwng ng vss 10f
 
 .ends lna_bias

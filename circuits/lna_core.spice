@@ -23,23 +23,6 @@ xm2h d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=5.16 as=5.76 pd=2
 xm2i d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=5.16 as=5.76 pd=26.6 ps=34.9
 xm2j d2 g2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=5.16 as=5.76 pd=26.6 ps=34.9
 
-* isolated p-wells against the deep n-well on vdd, one a unit
-xdw1a rfin vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw1b rfin vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw1c rfin vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw1d rfin vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw1e rfin vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2a vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2b vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2c vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2d vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2e vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2f vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2g vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2h vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2i vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-xdw2j vss vdd sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=32
-
 * cascodes M3 and M4, same unit and the same 1:2 ratio
 xm3a outp vcas d1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=5.16 as=5.76 pd=26.6 ps=34.9
 xm3b outp vcas d1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=5.16 as=5.76 pd=26.6 ps=34.9
@@ -95,15 +78,5 @@ xmfc vg fc g2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.72 as=2.32 pd=8.8
 * decoupling of vg and vcas
 xcdg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire loads, dropped at extraction
-cwrfin rfin vss 40f
-cwg2 g2 vss 15f
-cwd1 d1 vss 10f
-cwd2 d2 vss 15f
-cwoutp outp vss 15f
-cwoutn outn vss 20f
-cwlp1 lp1 vss 10f
-cwlp2 lp2 vss 10f
 
 .ends lna_core

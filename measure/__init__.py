@@ -14,7 +14,23 @@ from .rf import (
     phase_error_deg,
     s11_db,
     s11_from_z,
+    settled_mean,
     settling_time,
     tone_amplitude,
     value_at,
+)
+from .loop import (
+    BrokenLoop,
+    LoopEditError,
+    break_gates,
+    dc_loop_gain_db,
+    device_count,
+    insert_probe,
+    loop_phase_deg,
+    phase_margin,
+    probe_lines,
+    read_tian_runs,
+    tian_control,
+    tian_loop_gain,
+    unity_crossings,
 )

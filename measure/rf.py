@@ -271,6 +271,42 @@ def settling_time(t, y, t_edge, tol=0.02, final_window=1e-6):
     return max(settled - t_edge, 0.0)
 
 
+def settled_mean(t, y, window, tol_abs, tol_rel=0.0):
+    """Time-weighted mean of y over the last window of the record, once settled.
+
+    The record is refused where the two halves of the window disagree by more
+    than the tolerance, max(tol_abs, tol_rel |mean|), or where any two neighbouring
+    samples differ by more than it. The first catches a slow tail, the second
+    the sample-to-sample alternation of trapezoidal integration.
+    """
+    t, y = _time_record(t, y)
+    window = _scalar("window", window)
+    tol_abs = _scalar("tol_abs", tol_abs)
+    tol_rel = _scalar("tol_rel", tol_rel)
+    if window <= 0 or tol_abs <= 0 or tol_rel < 0:
+        raise ValueError("window and tol_abs must be positive, and tol_rel not negative")
+    start = t[-1] - window
+    if start < t[0]:
+        raise ValueError(f"the record ({t[-1] - t[0]:g} s) is shorter than the window ({window:g} s)")
+    middle = start + window / 2
+    if np.count_nonzero(t > middle) < 2 or np.count_nonzero((t > start) & (t <= middle)) < 2:
+        raise ValueError("too few samples in the window")
+
+    mean = _mean_over(t, y, start)
+    tol = max(tol_abs, tol_rel * abs(mean))
+
+    first = _mean_over(t[t <= middle], y[t <= middle], start)
+    second = _mean_over(t, y, middle)
+    if abs(second - first) > tol:
+        raise ValueError(f"not settled: the halves of the window read {first:g} and {second:g}")
+
+    inside = t >= start
+    jumps = np.abs(np.diff(y[inside]))
+    if jumps.size and jumps.max() > tol:
+        raise ValueError(f"not settled: neighbouring samples differ by up to {jumps.max():g}")
+    return mean
+
+
 def tone_amplitude(t, y, f0, t_start, t_stop):
     """Complex peak phasor X of the f0 component, y ~ Re(X exp(j 2 pi f0 t)).
 

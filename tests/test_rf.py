@@ -16,6 +16,7 @@ from measure import (
     phase_error_deg,
     s11_db,
     s11_from_z,
+    settled_mean,
     settling_time,
     tone_amplitude,
     value_at,
@@ -278,3 +279,48 @@ def test_nan_and_inf_are_refused(name, bad):
 def test_empty_input_is_refused(call):
     with pytest.raises(ValueError, match="empty"):
         call()
+
+
+# settled mean of a sleep record
+
+def sleep_record(shape, points=2001):
+    t = np.linspace(0, 10e-6, points)
+    if shape == "flat":
+        y = np.full_like(t, -80e-9)
+    elif shape == "tail":
+        y = -80e-9 - 2e-6 * np.exp(-(t - 2e-6) / 3e-6)
+    elif shape == "ringing":
+        y = -80e-9 + 12e-6 * (-1.0) ** np.arange(points)
+    return t, y
+
+
+def test_settled_mean_of_flat_record():
+    t, y = sleep_record("flat")
+    assert settled_mean(t, y, 2e-6, tol_abs=50e-9) == pytest.approx(-80e-9, rel=1e-9)
+
+
+def test_settled_mean_reads_the_last_window_only():
+    t = np.linspace(0, 10e-6, 2001)
+    y = np.where(t < 7e-6, 5e-6, 1e-6)
+    assert settled_mean(t, y, 2e-6, tol_abs=50e-9) == pytest.approx(1e-6, rel=1e-9)
+    y = np.where(t < 7e-6, 1e-6, 5e-6)
+    assert settled_mean(t, y, 2e-6, tol_abs=50e-9) == pytest.approx(5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("shape", ["tail", "ringing"])
+def test_unsettled_record_is_refused(shape):
+    t, y = sleep_record(shape)
+    with pytest.raises(ValueError, match="not settled"):
+        settled_mean(t, y, 2e-6, tol_abs=50e-9)
+
+
+def test_settled_mean_refuses_bad_records():
+    t, y = sleep_record("flat")
+    with pytest.raises(ValueError):
+        settled_mean(t, y, 20e-6, tol_abs=50e-9)
+    with pytest.raises(ValueError):
+        settled_mean(t[:3], y[:3], 2e-6, tol_abs=50e-9)
+    garbled = y.copy()
+    garbled[-5] = np.nan
+    with pytest.raises(ValueError):
+        settled_mean(t, garbled, 2e-6, tol_abs=50e-9)

@@ -1,0 +1,124 @@
+"""Phase margin of the bias loop on ng, from Tian's probe in the whole dholna."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from benches.post import report, run_folder
+from measure import (LoopEditError, RawFileError, break_gates, dc_loop_gain_db, device_count,
+                     insert_probe, phase_margin, read_tian_runs, tian_control)
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "lna_bias"
+DRIVER = "ng"
+LOAD = "ng_loop"
+DRAINS = ("p1", "p4")
+SWEEP = "dec 50 1e3 1e10"
+INSTANCE = "xdut.xbias"
+
+
+def environment_file(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{name} is not set: the loop bench runs as a signoff command bench")
+    path = Path(value)
+    if not path.is_file():
+        sys.exit(f"{name} names {path}, which does not exist")
+    return path
+
+
+def broken_netlist(netlist):
+    try:
+        broken = break_gates(netlist, CELL, DRIVER, DRAINS, LOAD)
+        edited = insert_probe(broken.netlist, CELL, DRIVER, LOAD)
+    except LoopEditError as error:
+        sys.exit(f"cannot break the loop: {error}")
+
+    ends = {end for _, end in broken.devices}
+    if ends != set(DRAINS):
+        sys.exit(f"the broken gates reach only {', '.join(sorted(ends))} of {', '.join(DRAINS)}")
+    for cell in ("lna_core", CELL):
+        before = device_count(netlist, cell)
+        after = device_count(edited, cell) - (2 if cell == CELL else 0)
+        if before != after:
+            sys.exit(f"the edit changed {cell} from {before} to {after} devices")
+    names = ", ".join(f"{name} ({end})" for name, end in broken.devices)
+    print(f"broken gates: {names}", file=sys.stderr)
+    return edited
+
+
+def deck(header, cells):
+    vectors = [f"v({INSTANCE}.{DRIVER})", f"v({INSTANCE}.{LOAD})", f"i(v.{INSTANCE}.vloop)"]
+    control = tian_control(f"v.{INSTANCE}.vloop", f"i.{INSTANCE}.iloop", vectors, SWEEP,
+                           "loop_voltage.raw", "loop_current.raw")
+    lines = [
+        "* dholna loop: Tian's probe on ng, enabled, in the bench environment",
+        f".include {header}",
+        f".include {cells}",
+        f".include {ROOT / 'circuits' / 'dholna.spice'}",
+        f".include {ROOT / 'benches' / 'environment.spice'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vs emf 0 0",
+        "ven endrive 0 {vdd}",
+        "xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment",
+        "xdut rfin outp outn lp1 lp2 en vdd 0 dholna",
+        "",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+def simulate(folder, deck_path):
+    log_path = folder / "loop.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=900)
+    except FileNotFoundError:
+        sys.exit("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        sys.exit("ngspice ran past 900 s")
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+
+    # ngspice leaves 0 as its exit code after a failed write or a bad alter
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        shown = "\n".join(errors[:5]) or log[-1500:]
+        sys.exit(f"ngspice failed (exit {result.returncode}), see {log_path}:\n{shown}")
+
+
+def main():
+    folder = run_folder()
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST").read_text()
+
+    cells = folder / "cells_loop.spice"
+    cells.write_text(broken_netlist(netlist))
+    text, (driver, load, source) = deck(header, cells)
+    deck_path = folder / "loop.spice"
+    deck_path.write_text(text)
+    simulate(folder, deck_path)
+
+    try:
+        frequency, gain = read_tian_runs(folder / "loop_voltage.raw", folder / "loop_current.raw",
+                                         driver, load, source)
+        dc_gain = dc_loop_gain_db(frequency, gain)
+        report("dc_loop_gain_db", dc_gain)
+        if dc_gain <= 0:
+            sys.exit("the loop gain at the start of the sweep is below unity")
+        margin, unity = phase_margin(frequency, gain)
+    except (RawFileError, KeyError, ValueError) as error:
+        sys.exit(f"loop gain: {error}")
+    report("phase_margin_deg", margin)
+    report("unity_gain_mhz", unity / 1e6)
+
+
+if __name__ == "__main__":
+    main()
