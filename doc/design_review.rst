@@ -82,3 +82,92 @@ test that now covers it.
        tt, not under 0.02: a longer unit halves it but raises M2's channel
        noise (design notes), so we keep the loss common to both paths.
      - ``make oppoint`` (cascode_loss_cg, cascode_loss_cs); balance bench
+
+The first cut was then read as netlists, benches and waveforms, rerun on a
+clean clone and run at crossings of the ranges. R7 to R14 are the faults that
+reading found, with the fix and the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - At ss_hot the schematic carried 40 fF of wiring on rfin, while Cc's
+       met3 bottom plate extracts to 120 to 160 fF with fringe and the route
+       from the pad adds more. With 200 fF more the noise figure read
+       4.39 dB, against 4.5 dB.
+     - serious
+     - rfin carries 240 fF until extraction. RB is sized for gm1 near 20 mS
+       at ss_hot, which brought the schematic to 4.19 dB there (design
+       notes, with each attempt). Cc's plate stays on rfin, where it costs
+       the same noise as on g2 and leaves the Cc divider alone.
+     - noise and ac rows at every corner, on the extracted cells
+   * - R8
+     - At ff_hot the sleep run's supply current alternated by 12 to 22 uA per
+       sample under trapezoidal integration, so the figure depended on the
+       sample count (0.108 uA read, 0.078 uA settled).
+     - serious
+     - The sleep bench integrates with gear, and ``settled_mean`` refuses a
+       record whose halves or neighbouring samples disagree.
+     - sleep_current row; pytest cases for a slow tail and for ringing
+   * - R9
+     - The current comparison of the beta multiplier is a feedback loop
+       that rang at 320 MHz without its 2 pF, and only wake transients
+       showed it stable.
+     - moderate
+     - The loop bench breaks the gates of xmn1 and xmn4 in a copy of the
+       simulated netlist, inserts Tian's probe and reads the phase margin.
+     - bias_loop_stability row at every corner, extracted; pytest on a
+       two-pole loop of known margin (51.9 degrees)
+   * - R10
+     - At tt both outputs resonate near 2.4 GHz, so a few fF on outn move
+       the imbalance, and the padding was trimmed on wire estimates.
+     - moderate
+     - The balance bench prints the sensitivity (0.13 dB per 10 fF on the
+       schematic). Smaller coils lowered it only to 0.115 dB and cost
+       0.07 dB of noise figure, so the coils stay. outp and outn are drawn
+       with their loads in the 1:2 ratio and the padding is sized on the
+       extracted netlist.
+     - gain_imbalance row on the extracted cells
+   * - R11
+     - On a fresh machine ``make test`` stopped at a missing pytest and the
+       first post script at a missing scipy.
+     - moderate
+     - ``make test`` and ``make signoff`` build a virtual environment under
+       ``build/`` from the pinned requirements, and the post scripts run in
+       it. CI calls the same two commands.
+     - ``.ci/run`` from an empty HOME on a clean clone
+   * - R12
+     - The isolated p-wells used ``diode_pw2nd_05v5`` (n+ in p-well,
+       1.35 fF/um2) instead of the p-well to deep n-well junction
+       (0.39 fF/um2), about 290 fF on rfin against 130 fF. A junction diode
+       inside a drawn cell also fails LVS, since Magic extracts the well as
+       a linear overlap and no device.
+     - serious
+     - The junctions are ``parasitic__diode_pw2dn`` in the undrawn top
+       level, sized from the drawn wells, so the schematic and the extracted
+       runs both see them. Magic's overlap of 0.12 fF/um2 stays in the
+       extracted netlist on top of them, which counts the wells about 30 %
+       high there.
+     - LVS of both cells; ac and noise rows
+   * - R13
+     - Once the cells carry their layout, a patch to a cell's schematic
+       alone changes nothing that the sign-off simulates, so
+       ``m1_body_on_vss`` would catch nothing.
+     - serious
+     - The fault patches what is simulated: the layout script and the
+       schematic together, rebuilt with ``make layout``.
+     - faults check of ``signoff/dholna.toml``
+   * - R14
+     - On extracted cells the function bench, with 10 ps steps over 2.35 us,
+       would run four times over its budget.
+     - moderate
+     - Breakpoints every 10 ps only from 50 ns before the measured window,
+       1 ns steps elsewhere. Checked once at tt against the ac bench
+       (19.487 dB against 19.509 dB).
+     - function rows within the run budget

@@ -123,3 +123,84 @@ Scratch runs at ff, 0 C, 1.62 V with high resistors and capacitors read gm1 at
 16.2 mS, under the 17 mS that the resistor corners alone would give. The low
 supply and the high resistors add up there. The wake-up at that crossing was
 0.30 us and start-up worked. No sign-off row was run there yet.
+
+Noise figure with the input node loaded as drawn
+------------------------------------------------
+
+The first cut carried 40 fF of wiring on rfin and modelled the isolated
+p-wells with the n+ diffusion diode ``diode_pw2nd_05v5``. Both were wrong. The
+wells now use the p-well to deep n-well junction ``parasitic__diode_pw2dn`` in
+the top level, and rfin carries 240 fF until extraction (Cc's met3 plate with
+fringe, the route from the pad and the wells' overlap to the deep n-well). With
+that load the noise bench read 4.43 dB at ss_hot (``signoff sim
+signoff/dholna.toml noise --corner ss_hot``, schematic), against the 4.25 dB we
+want before extraction.
+
+gm1 sat near 17 mS at ss_hot because the high resistor corner lengthens RB, so
+a good part of M1's noise stayed uncancelled and M2's own noise was referred
+to a smaller gm2. We shortened RB so that gm1 sits near 20 mS at ss_hot
+instead of at tt. The same bench read 4.31, 4.26, 4.19 and 4.13 dB with RB at
+2.85/11.4, 2.85/10.8, 2.85/10.0 and 2.85/9.4 um. The first two missed 4.25 dB.
+At 9.4 um the power at tt rose from 9.3 to 13.4 mW, and S11 at ff_hot stayed
+at -10.3 dB, because at 2.5 GHz it is set by the capacitance on rfin. The
+last two settings opened the two faults below, and with both mended the
+sign-off on the schematic reads 4.19 dB at ss_hot.
+
+RB is drawn 2.85 um wide because the kit's generators only draw the fixed
+widths of res_high_po, so the 2 um resistor of the first cut could not be
+drawn.
+
+Bias current spread over mismatch
+---------------------------------
+
+With RB shortened, the gain imbalance over 30 mismatch samples at tt widened
+from 0.13 dB to 0.45 dB (one sigma), and one sample read 1.23 dB. The
+operating point of eight samples (``signoff sim signoff/dholna.toml oppoint
+--samples 8 --schematic``) put gm1 anywhere from 17.7 to 30.6 mS and vcas from
+1.11 to 1.52 V. The samples with the most current drove M4 to the edge of
+triode (gds four times its nominal), and that path lost gain.
+
+The spread came from the nm mirror of the current comparison, two 4/0.15
+devices. Its offset shifts the point at which the loop balances one for one,
+so about 11 % of current error per sigma. At 16/1 in four fingers the same
+eight samples span 21.5 to 26.8 mS (sigma 1.8 mS against 4.5 mS). The loop's
+phase margin stayed between 75 and 79 degrees.
+
+Cascode headroom at the higher current
+--------------------------------------
+
+vcas follows the unit current through the foot resistor of its generator, so
+it rose with the current while outn fell. We shortened that resistor from
+0.35/12 to 0.35/7. d1 now sits near 0.42 V at ss_cold, which leaves M3 and M4
+clear of triode. With RB at 2.85/10.0 and the old mirror, the imbalance over
+eight samples went from 0.18 dB to 0.08 dB (one sigma), and the noise figure
+at ss_hot rose from 4.19 to 4.23 dB, because M1's output conductance grows at
+the lower VDS. A foot of 0.35/5.5 read 4.25 dB and went too far.
+
+Balance against the load on outn
+--------------------------------
+
+The balance bench now repeats its sweep with 10 fF more on outn and prints the
+change. It reads 0.13 dB per 10 fF at tt. Both outputs sit near their peaking
+resonance at 2.4 GHz, which is where the sensitivity comes from. Peaking coils
+of 12 and 6 nH moved the resonance up and lowered it only to 0.115 dB per
+10 fF, while the noise figure at ss_hot rose by 0.07 dB, so we kept 16 and
+8 nH. The padding capacitor is sized on the extracted netlist instead.
+
+Sleep current read from a ringing record
+----------------------------------------
+
+With trapezoidal integration the supply current of the sleep run alternates by
+12 to 22 uA from sample to sample, so the mean of the last 2 us depended on how
+many samples it held. The sleep bench now integrates with gear, and its
+measurement refuses a record whose two halves disagree, or whose neighbouring
+samples differ, by more than 50 nA or 5 %.
+
+Run time of the function bench
+------------------------------
+
+The function bench took 10 ps steps over the whole 2.35 us. A pulse source on
+a node of its own now puts breakpoints every 10 ps from 50 ns before the
+measured window, and the maximum step is 1 ns elsewhere. On the schematic at
+tt the run took 23 s instead of 62 s, and the tone gain read 19.487 dB
+against 19.509 dB from the ac bench at 2.4 GHz.

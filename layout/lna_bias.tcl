@@ -1,0 +1,422 @@
+# lna_bias: one row of kit devices over a channel of met3 tracks, MIMs over the row
+
+# sizes from circuits/lna_bias.spice: total width, length and fingers
+array set size {
+    xmen_n {1 0.15 1}      xmen_p {2 0.15 1}
+    xmbuf_n {1 0.15 1}     xmbuf_p {2 0.15 1}
+    xmn1 {4 0.15 1}        xmn4 {16 0.15 4}
+    xmp1 {64 0.35 8}       xmp4 {64 0.35 8}
+    xmp4s {64 0.35 8}      xmp1s {64 0.35 8}
+    xmnm {16 1 4}          xmns {16 1 4}
+    xmsu_pull {0.42 8 1}   xmsu_sense {1 0.15 1}
+    xmsu_off {0.42 0.15 1} xmsu_kick {1 0.15 1}
+    xmpr_a {64 0.35 8}     xmpr_b {64 0.35 8}
+    xmrc {8 0.15 2}        xmr {8 0.15 2}
+    xmpv {64 0.35 8}       xmvc {4 0.15 1}
+    xmvd {32 0.15 8}
+    xmoff_p1 {1 0.15 1}    xmoff_p4 {1 0.15 1}
+    xmoff_ng {1 0.15 1}    xmoff_nm {1 0.15 1}
+    xmoff_vg {4 0.15 1}    xmoff_vcas {2 0.15 1}
+    xmtc {1 0.35 1}        xmtr {1 0.15 1}
+    xmti1_n {0.42 0.5 1}   xmti1_p {0.42 0.5 1}
+    xmti2_n {0.42 0.15 1}  xmti2_p {0.84 0.15 1}
+    xmti3_n {1 0.15 1}     xmti3_p {2 0.15 1}
+}
+set rb_l 9.4
+set rx_l 7
+set cng_side 32
+set ct_side 28
+
+set grid 0.005
+set track_pitch 0.9
+set track_height 0.6
+set channel_top -3.0
+
+proc on_grid {x} {
+    global grid
+    return [expr {round($x / $grid) * $grid}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+# Vias are centred on the grid first: a cut that rounds below its minimum size
+# is dropped from the GDS without a DRC error. via1 has both metals stretched
+# along y, so that it fits a 0.23 um contact strip.
+proc via1 {x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# a square contact of half-width h, drawn by the kit's own procedure
+proc contact {draw h x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    box values [on_grid [expr {$x - $h}]]um [on_grid [expr {$y - $h}]]um \
+        [on_grid [expr {$x + $h}]]um [on_grid [expr {$y + $h}]]um
+    sky130::${draw}_draw
+}
+
+proc via2 {x y} {contact via2 0.14 $x $y}
+proc via3 {x y} {contact via3 0.16 $x $y}
+proc mcon {x y} {contact mcon 0.085 $x $y}
+
+# rectangles of one layer in a saved cell, in um
+proc mag_rects {cell layer} {
+    global grid cell_dir
+    set file [open [file join $cell_dir $cell.mag]]
+    set inside 0
+    set found {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend found [list [expr {$x1 * $grid}] [expr {$y1 * $grid}] \
+                [expr {$x2 * $grid}] [expr {$y2 * $grid}]]
+        }
+    }
+    close $file
+    return $found
+}
+
+# one kit device in a cell of its own, drawn once for each size
+proc device_cell {type params} {
+    global cell_dir
+    set name bias_[string map {sky130_fd_pr__ {}} $type]
+    foreach key [lsort [dict keys $params]] {
+        append name _${key}[string map {. p} [format %g [dict get $params $key]]]
+    }
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name -silent
+        box values 0 0 0 0
+        sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
+        cellname filepath $name $cell_dir
+        save
+        load lna_bias
+    }
+    return $name
+}
+
+proc guard_box {cell} {
+    global grid
+    set values {}
+    load $cell
+    foreach v [property FIXED_BBOX] {lappend values [expr {$v * $grid}]}
+    load lna_bias
+    return $values
+}
+
+# risers: each terminal drops a met2 line to its net's track
+set risers {}
+set cursor 0.0
+
+proc riser {net x y} {
+    global risers
+    lappend risers [list $net $x $y]
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
+# A MOS with its guard ring bottom on y = 0. Gates are strapped in met1 on both
+# contact rows, drains and sources in met2 bars, and the ring in met1 at its bottom.
+proc mos_drawn {type w l nf drain gate source body} {
+    global cursor
+    set params [dict create w $w l $l nf $nf viagb 100]
+    set cell [device_cell sky130_fd_pr__${type}_01v8 $params]
+    lassign [guard_box $cell] gx1 gy1 gx2 gy2
+    set cx [expr {$cursor - $gx1}]
+    set cy [expr {-$gy1}]
+    place $cell $cx $cy
+    set left [expr {$cx + $gx1}]
+    set right [expr {$cx + $gx2}]
+    set xg [expr {$left - 1.2}]
+    set xd [expr {$left - 0.6}]
+    set xs [expr {$right + 0.6}]
+
+    # contact columns and gate contacts
+    set columns {}
+    set fingers {}
+    foreach r [mag_rects $cell viali] {
+        lassign $r x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2.0}]
+        if {abs($yc) < $w / 2.0} {
+            lappend columns [expr {$cx + ($x1 + $x2) / 2.0}]
+        } elseif {abs($yc) < $w / 2.0 + 0.6} {
+            lappend fingers [expr {$cx + ($x1 + $x2) / 2.0}]
+        }
+    }
+    set columns [lsort -real -unique $columns]
+    set fingers [lsort -real -unique $fingers]
+
+    # gate straps, top and bottom
+    set gate_end [expr {[lindex $fingers end] + 0.145}]
+    foreach side {1 -1} {
+        set y1 [expr {$cy + $side * ($w / 2.0 + 0.205)}]
+        set y2 [expr {$cy + $side * ($w / 2.0 + 0.39)}]
+        rect m1 [expr {$xg - 0.13}] [expr {min($y1, $y2)}] $gate_end [expr {max($y1, $y2)}]
+        via1 $xg [expr {($y1 + $y2) / 2.0}]
+    }
+    riser $gate $xg [expr {$cy + $w / 2.0 + 0.3}]
+
+    # sources on the even columns, so they take both ends; a single finger has its drain on the left
+    if {$nf == 1} {
+        set yd $cy
+        set ys $cy
+    } else {
+        set yd [expr {$cy + $w / 4.0}]
+        set ys [expr {$cy - $w / 4.0}]
+    }
+    set drains {}
+    set sources {}
+    set index 0
+    foreach x $columns {
+        if {$index % 2 == 1} {lappend drains $x} else {lappend sources $x}
+        incr index
+    }
+    if {$nf == 1} {
+        set drains [lrange $columns 0 0]
+        set sources [lrange $columns 1 1]
+    }
+    foreach x $drains {via1 $x $yd}
+    foreach x $sources {via1 $x $ys}
+    rect m2 [expr {$xd - 0.14}] [expr {$yd - 0.18}] [expr {[lindex $drains end] + 0.13}] [expr {$yd + 0.18}]
+    rect m2 [expr {[lindex $sources 0] - 0.13}] [expr {$ys - 0.18}] [expr {$xs + 0.14}] [expr {$ys + 0.18}]
+    riser $drain $xd $yd
+    riser $source $xs $ys
+
+    # body from the ring's bottom side
+    via1 $cx 0
+    riser $body $cx 0
+
+    set cursor [expr {$right + 2.4}]
+    return [list $left $right [expr {$gy2 - $gy1}]]
+}
+
+# A res_high_po with its top end to the left riser and its bottom end to the right one.
+proc resistor {type l top bottom body} {
+    global cursor
+    set cell [device_cell sky130_fd_pr__${type} [dict create l $l viagb 100]]
+    lassign [guard_box $cell] gx1 gy1 gx2 gy2
+    set cx [expr {$cursor - $gx1}]
+    set cy [expr {-$gy1}]
+    place $cell $cx $cy
+    set left [expr {$cx + $gx1}]
+    set right [expr {$cx + $gx2}]
+    set xd [expr {$left - 0.6}]
+    set xs [expr {$right + 0.6}]
+    foreach r [mag_rects $cell viali] {
+        lassign $r x1 y1 x2 y2
+        set yc [expr {$cy + ($y1 + $y2) / 2.0}]
+        if {abs($yc - $cy) > $gy2 - 0.3} continue
+        if {$yc > $cy} {
+            rect m1 [expr {$xd - 0.13}] [expr {$yc - 0.13}] [expr {$cx + $x2}] [expr {$yc + 0.13}]
+            via1 $xd $yc
+            riser $top $xd $yc
+        } else {
+            rect m1 [expr {$cx + $x1}] [expr {$yc - 0.13}] [expr {$xs + 0.13}] [expr {$yc + 0.13}]
+            via1 $xs $yc
+            riser $bottom $xs $yc
+        }
+    }
+    via1 $cx 0
+    riser $body $cx 0
+    set cursor [expr {$right + 2.4}]
+}
+
+# one instance of the netlist, or one of its parts when it is split for matching
+proc mos {type instance drain gate source body {parts 1}} {
+    global size
+    lassign $size($instance) w l nf
+    set w [expr {double($w) / $nf}]
+    return [mos_drawn $type $w $l [expr {$nf / $parts}] $drain $gate $source $body]
+}
+
+# Device cells go to a folder of this run only, because a parallel make may draw
+# the same cells in this folder at the same time.
+set cell_dir [file join [pwd] lna_bias.cells.[pid]]
+file mkdir $cell_dir
+
+# top cell
+load lna_bias -silent
+box values 0 0 0 0
+
+# enable buffer
+mos nfet xmen_n en_b en vss vss
+mos pfet xmen_p en_b en vdd vdd
+mos nfet xmbuf_n en_buf en_b vss vss
+mos pfet xmbuf_p en_buf en_b vdd vdd
+
+# power-down
+mos pfet xmoff_p1 p1 en_buf vdd vdd
+mos pfet xmoff_p4 p4 en_buf vdd vdd
+mos nfet xmoff_ng ng en_b vss vss
+mos nfet xmoff_nm nm en_b vss vss
+mos nfet xmoff_vg vg en_b vss vss
+mos nfet xmoff_vcas vcas en_b vss vss
+
+# start-up
+mos pfet xmsu_pull start en_b vdd vdd
+mos nfet xmsu_sense start ng vss vss
+mos nfet xmsu_off start en_b vss vss
+mos nfet xmsu_kick p4 start vss vss
+
+# PMOS row: halves in mirror order about the centre, dummies at both ends
+set pmos_order {xmpv xmpr_b xmpr_a xmp1s xmp4s xmp4 xmp1}
+array set pmos_drain {xmp1 p1 xmp4 p4 xmp4s ng xmp1s nm xmpr_a vg xmpr_b vg xmpv vcas}
+array set pmos_gate {xmp1 p1 xmp4 p4 xmp4s p4 xmp1s p1 xmpr_a p1 xmpr_b p1 xmpv p1}
+set unit_finger [expr {double([lindex $size(xmp1) 0]) / [lindex $size(xmp1) 2]}]
+set cursor [expr {$cursor + 1.0}]
+mos_drawn pfet $unit_finger [lindex $size(xmp1) 1] 2 vdd vdd vdd vdd
+foreach instance [concat $pmos_order [lreverse $pmos_order]] {
+    mos pfet $instance $pmos_drain($instance) $pmos_gate($instance) vdd vdd 2
+}
+mos_drawn pfet $unit_finger [lindex $size(xmp1) 1] 2 vdd vdd vdd vdd
+set cursor [expr {$cursor + 1.0}]
+
+# current comparison mirror and vg replica
+mos nfet xmnm nm nm vss vss
+mos nfet xmns ng nm vss vss
+mos nfet xmr replica_drain vg vss vss
+mos nfet xmrc vg vcas replica_drain vss
+
+# vcas generator
+mos nfet xmvc vcas vcas vcas_foot vss
+mos nfet xmvd vcas_foot vcas_foot vss vss
+resistor res_high_po_0p35 $rx_l vcas_foot vss vss
+
+# beta multiplier pair, unit dummies on both sides of each
+lassign $size(xmn1) unit_w unit_l
+mos_drawn nfet $unit_w $unit_l 1 vss vss vss vss
+mos nfet xmn1 p1 ng vss vss
+mos_drawn nfet $unit_w $unit_l 1 vss vss vss vss
+
+# The four-unit device sits in an isolated p-well: deep n-well on vdd, 2 um
+# around the guard rings, with the dummies inside it on src4.
+set cursor [expr {$cursor + 1.6}]
+set well_left [expr {$cursor - 2.0}]
+mos_drawn nfet $unit_w $unit_l 1 src4 src4 src4 src4
+set pair [mos nfet xmn4 p4 ng src4 src4]
+mos_drawn nfet $unit_w $unit_l 1 src4 src4 src4 src4
+set well_right [expr {$cursor - 2.4 + 2.0}]
+set well_top [expr {[lindex $pair 2] + 2.0}]
+box values [on_grid $well_left]um -2.0um [on_grid $well_right]um [on_grid $well_top]um
+sky130::deep_nwell_draw
+set tap_x [expr {$well_left + 0.2}]
+mcon $tap_x -2.03
+via1 $tap_x -2.03
+riser vdd $tap_x -2.03
+
+# The p-well is the deep n-well less its n-well ring, which reaches 1.03 um inside.
+set well_width [expr {$well_right - $well_left - 2.06}]
+set well_height [expr {$well_top + 2.0 - 2.06}]
+puts [format "isolated p-well: %.2f um2, perimeter %.2f um (%.2f by %.2f um)" \
+    [expr {$well_width * $well_height}] [expr {2 * ($well_width + $well_height)}] \
+    $well_width $well_height]
+set cursor [expr {$cursor + 1.6}]
+
+# RB
+resistor res_high_po_2p85 $rb_l src4 vss vss
+
+# fast-charge timer and fc driver
+mos pfet xmtc timer p1 vdd vdd
+mos nfet xmtr timer en_b vss vss
+mos nfet xmti1_n timer_inv timer vss vss
+mos pfet xmti1_p timer_inv timer vdd vdd
+mos nfet xmti2_n timer_buf timer_inv vss vss
+mos pfet xmti2_p timer_buf timer_inv vdd vdd
+mos nfet xmti3_n fc timer_buf vss vss
+mos pfet xmti3_p fc timer_buf vdd vdd
+
+# Channel tracks, vss nearest the row so that the MIM bottom plates reach it
+# directly. The vss track joins wide plates, so the next track keeps 0.4 um.
+set tracks {vss vdd en en_b en_buf p1 p4 nm ng start src4 vg replica_drain vcas vcas_foot timer timer_inv timer_buf fc}
+set index 0
+foreach net $tracks {
+    set track_y($net) [expr {$channel_top - $index * $track_pitch - ($index > 0 ? 0.1 : 0)}]
+    set track_x1($net) 1e9
+    set track_x2($net) -1e9
+    incr index
+}
+proc track_reach {net x} {
+    global track_x1 track_x2
+    set track_x1($net) [expr {min($track_x1($net), $x)}]
+    set track_x2($net) [expr {max($track_x2($net), $x)}]
+}
+foreach r $risers {
+    lassign $r net x y
+    set yt $track_y($net)
+    rect m2 [expr {$x - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] $y
+    via2 $x $yt
+    track_reach $net $x
+}
+
+# MIMs over the left end of the row, bottom plates down to the vss track in met3
+# and top plates down to their own tracks in met4
+set cap_x 0.0
+foreach {instance side net} [list xcng $cng_side ng xct $ct_side timer] {
+    set cell [device_cell sky130_fd_pr__cap_mim_m3_1 [dict create w $side l $side]]
+    lassign {1e9 1e9 -1e9} plate_x1 plate_y1 plate_x2
+    foreach r [mag_rects $cell metal3] {
+        lassign $r x1 y1 x2 y2
+        set plate_x1 [expr {min($plate_x1, $x1)}]
+        set plate_y1 [expr {min($plate_y1, $y1)}]
+        set plate_x2 [expr {max($plate_x2, $x2)}]
+    }
+    lassign {1e9 1e9 -1e9} top_x1 top_y1 top_x2
+    foreach r [mag_rects $cell mimcapcontact] {
+        lassign $r x1 y1 x2 y2
+        set top_x1 [expr {min($top_x1, $x1)}]
+        set top_y1 [expr {min($top_y1, $y1)}]
+        set top_x2 [expr {max($top_x2, $x2)}]
+    }
+    set cx [expr {$cap_x - $plate_x1}]
+    set cy [expr {$track_y(vss) + $track_height / 2 + 1.0 - $plate_y1}]
+    place $cell $cx $cy
+
+    # A 1 um neck of met3 keeps the top plate clear of the vias on the vss track.
+    rect m3 [expr {$cx + $plate_x1}] $track_y(vss) [expr {$cx + $plate_x2}] [expr {$cy + $plate_y1 + 0.5}]
+    set strip_x [expr {$cx + ($top_x1 + $top_x2) / 2.0}]
+    rect m4 [expr {$strip_x - 0.5}] [expr {$track_y($net) - 0.3}] [expr {$strip_x + 0.5}] [expr {$cy + $top_y1 + 1.0}]
+    via3 $strip_x $track_y($net)
+    track_reach $net $strip_x
+    track_reach vss [expr {$cx + $plate_x1}]
+    set cap_x [expr {$cx + $plate_x2 + 2.0}]
+}
+
+foreach net $tracks {
+    set y $track_y($net)
+    rect m3 [expr {$track_x1($net) - 0.3}] [expr {$y - $track_height / 2}] \
+        [expr {$track_x2($net) + 0.3}] [expr {$y + $track_height / 2}]
+}
+
+# labels: ports in the order of the .subckt line, then the nets benches probe
+set index 1
+foreach net {en vg vcas fc vdd vss} {
+    set x [on_grid [expr {$track_x1($net) - 0.25}]]
+    set y [on_grid $track_y($net)]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c metal3
+    port make $index
+    incr index
+}
+foreach net {ng p1 p4 src4 timer} {
+    set x [on_grid [expr {$track_x1($net) - 0.25}]]
+    set y [on_grid $track_y($net)]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c metal3
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "lna_bias: %.2f by %.2f um" [expr {($x2 - $x1) * $grid}] [expr {($y2 - $y1) * $grid}]]
+gds write lna_bias
+file delete -force $cell_dir
+quit -noprompt
