@@ -11,9 +11,10 @@ xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
 xdut rfin outp outn lp1 lp2 en vdd 0 dholna
 
 * step marker, on a node of its own
-* Its edges are breakpoints every 10 ps from 50 ns before the window, so the
-* wake-up runs on 1 ns steps and only the measured tone gets the fine ones.
-vmark mark 0 pulse(0 1 2.15u 10p 10p 10p 40p)
+* Its edges are breakpoints every 20 ps from 10 ns before the window, so the
+* wake-up and the tone's first 90 ns run on steps up to 1 ns and only the
+* measured tone gets the fine ones.
+vmark mark 0 pulse(0 1 2.19u 20p 20p 20p 80p)
 rmark mark 0 1k
 
 .control
