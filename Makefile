@@ -8,7 +8,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout venv test signoff pending lock oppoint crossings balance-200 \
+.PHONY: all layout venv test signoff pending lock oppoint crossings balance-200 figures \
 	$(addprefix sim-,$(BENCHES)) clean
 
 all: venv layout
@@ -64,6 +64,10 @@ crossings: all
 
 balance-200: all
 	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
+
+# the layout PNGs of the docs, from the drawn cells (klayout's Python module)
+figures: layout
+	$${PYTHON_EXE:-python3} doc/figures/layout_png.py
 
 clean:
 	rm -rf build .pytest_cache

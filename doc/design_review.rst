@@ -25,8 +25,9 @@ test that now covers it.
      - serious
      - M1's units sit in isolated p-wells (deep n-well on vdd) with their
        body on rfin. M2's units sit in identical wells with their body on
-       vss, and the units of both alternate in one row. The wells' junction
-       is part of the schematic on rfin.
+       vss, and the units of both alternate in one row. The wells'
+       junctions are carried in the top level with the kit's p-well to deep
+       n-well model, sized from the drawn wells (R12).
      - balance bench at tt with mismatch in the sign-off, and without by
        ``signoff sim ... balance --samples 0``; ``make oppoint`` prints gm,
        gmbs and gds of one unit of M1 to M4; the planted fault
@@ -57,8 +58,9 @@ test that now covers it.
        15 mS and M1's noise is left uncancelled.
      - moderate
      - The four-unit device sits in its own isolated p-well with its body on
-       its source. RB (1.65 kohm) is set from the simulated gm1 of 20 mS at
-       tt. The oppoint bench reads 17.8 to 23.0 mS over the four corners.
+       its source. RB is sized for a CG transconductance near 20 mS at
+       ss_hot, where the noise figure binds (R7). The ac bench reads 19.7 to
+       24.8 mS over the four corners, extracted.
      - oppoint bench (gm1_ms) at the four corners by ``make oppoint``;
        ac bench (cg_gm_ms) at every corner in the sign-off
    * - R5
@@ -105,7 +107,8 @@ reading found, with the fix and the run or test that covers each.
      - rfin carries 240 fF until extraction. RB is sized for gm1 near 20 mS
        at ss_hot, which brought the schematic to 4.19 dB there (design
        notes, with each attempt). Cc's plate stays on rfin, where it costs
-       the same noise as on g2 and leaves the Cc divider alone.
+       the same noise as on g2 and leaves the Cc divider alone. Extracted,
+       the noise figure at ss_hot reads 4.2455 dB.
      - noise and ac rows at every corner, on the extracted cells
    * - R8
      - At ff_hot the sleep run's supply current alternated by 12 to 22 uA per
@@ -131,8 +134,9 @@ reading found, with the fix and the run or test that covers each.
      - The balance bench prints the sensitivity (0.13 dB per 10 fF on the
        schematic). Smaller coils lowered it only to 0.115 dB and cost
        0.07 dB of noise figure, so the coils stay. outp and outn are drawn
-       with their loads in the 1:2 ratio and the padding is sized on the
-       extracted netlist.
+       with their loads in the 1:2 ratio. On the extracted cells the
+       padding grew from 11.5 by 11 um to 11.5 by 11.5 um, which moved the
+       mean imbalance at tt from -0.163 dB to -0.007 dB.
      - gain_imbalance row on the extracted cells
    * - R11
      - On a fresh machine ``make test`` stopped at a missing pytest and the
@@ -167,7 +171,7 @@ reading found, with the fix and the run or test that covers each.
      - On extracted cells the function bench, with 10 ps steps over 2.35 us,
        would run four times over its budget.
      - moderate
-     - Breakpoints every 10 ps only from 50 ns before the measured window,
-       1 ns steps elsewhere. Checked once at tt against the ac bench
-       (19.487 dB against 19.509 dB).
+     - Breakpoints every 20 ps only from 10 ns before the measured window,
+       steps up to 1 ns elsewhere. Checked once at tt on the extracted cells
+       against the ac bench (18.732 dB against 18.745 dB, 52 s).
      - function rows within the run budget

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while building dholna, with its cause and
-the fix. Figures come from ngspice runs on the schematic, at the corner named.
+the fix. Figures come from ngspice runs at the corner named, on the schematic
+unless the entry says that the cells were extracted from their layout.
 
 Static imbalance from M1's output conductance
 ---------------------------------------------
@@ -204,3 +205,42 @@ a node of its own now puts breakpoints every 10 ps from 50 ns before the
 measured window, and the maximum step is 1 ns elsewhere. On the schematic at
 tt the run took 23 s instead of 62 s, and the tone gain read 19.487 dB
 against 19.509 dB from the ac bench at 2.4 GHz.
+
+On the extracted cells the same bench took 124 s of ngspice time at tt, over
+the 120 s that the plan allows: the breakpoints made ngspice take about four
+and a half steps per 10 ps. The marker now starts 10 ns before the window and
+puts its breakpoints every 20 ps. Three settings were run once each at tt,
+extracted, against 18.745 dB from the ac bench at 2.4 GHz: from 2.15 us every
+20 ps read 18.727 dB in 67 s, from 2.19 us every 10 ps 18.742 dB in 104 s,
+from 2.19 us every 20 ps 18.732 dB in 52 s (three runs side by side, times of
+the whole ``signoff sim`` call). The last is kept.
+
+Balance on the extracted cells
+------------------------------
+
+The padding capacitor on outn was 11.5 by 11 um, trimmed on the schematic
+with wire estimates. Extracted, the balance bench without mismatch (``signoff
+sim signoff/dholna.toml balance --corner tt --samples 0``) read -0.163 dB at
+2.4 GHz, outn high, because the drawn outp carries 53 fF and outn 93 fF
+against the estimates. The bench reads 0.126 dB per 10 fF on outn there, and
+11.5 by 11.5 um brings the mean to -0.007 dB.
+
+Noise figure with the input node extracted
+------------------------------------------
+
+Extraction puts 204 fF on rfin inside lna_core, apart from its coupling to
+M2's gate across Cc: 146 fF to vss (Cc's bottom plate with its fringe, and
+the route), 22 fF each to vdd and d1, 12 fF to vg. The top level adds
+50 fF of route and the junctions of M1's wells. The noise figure at ss_hot
+moved from 4.185 dB (``signoff run signoff/dholna.toml`` on the schematic with
+the 240 fF estimate, commit 9b744a7) to 4.2455 dB extracted (``make signoff``,
+commit 53f6f7d), inside the 0.25 dB kept for extraction.
+
+Cuts lost on the grid
+---------------------
+
+Magic rounds a via cut whose edges fall off the 5 nm grid, and a cut rounded
+below its minimum size is left out of the GDS with no DRC error, which leaves
+the net open for LVS to find. The layout scripts put each via's centre on the
+grid before drawing it, and via1 stretches both metals along the contact
+strip.

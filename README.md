@@ -30,58 +30,132 @@ under 2 us.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/dholna.toml` on the
-schematic of both cells (estimated wire loads, no layout yet), at the typical
-corner (tt, 1.8 V, 27 C) unless the row says otherwise. The worst corner is
-given where the row holds at every corner.
+The table gives each row on the schematic and on the extracted cells, at the
+typical corner (tt, 1.8 V, 27 C) and at the worst of the four locked corners.
+The margin is the distance from the limit to the worst extracted figure.
 
-| Row | Limit | tt | Worst corner |
+- Schematic: `signoff run signoff/dholna.toml` on commit 9b744a7, before the
+  cells were drawn. The schematic then carried estimated wire loads (240 fF on
+  rfin, 15 and 20 fF on outp and outn).
+- Extracted: `make signoff` on commit 53f6f7d. Both cells are drawn by their
+  Magic scripts, pass DRC and LVS, and are extracted with capacitance. Every
+  bench simulates the extracted netlists.
+
+| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Margin |
+|---|---|---|---|---|---|---|
+| Gain, least from 0.4 to 2.5 GHz | at least 11 dB | 19.14 dB | 17.80 dB (ss_hot) | 18.39 dB | 17.07 dB (ss_hot) | 6.07 dB |
+| Noise figure at 2.4 GHz | at most 4.5 dB | 3.59 dB | 4.19 dB (ss_hot) | 3.61 dB | 4.25 dB (ss_hot) | 0.25 dB |
+| S11, greatest from 0.4 to 2.5 GHz | at most -8 dB | -10.77 dB | -10.42 dB (ff_hot) | -10.82 dB | -10.33 dB (ff_hot) | 2.33 dB |
+| Input reflection, 10 MHz to 20 GHz | at most 0 dB | -0.34 dB | -0.33 dB (ss_hot) | -0.34 dB | -0.33 dB (ss_cold) | 0.33 dB |
+| Phase margin of the bias loop | at least 45 deg | 77.2 deg | 74.6 deg (ff_hot) | 74.7 deg | 71.8 deg (ff_hot) | 26.8 deg |
+| Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples | within 1 dB | -0.13 to 0.20 dB | tt only | -0.23 to 0.27 dB | tt only | 0.73 dB |
+| Phase error at 2.4 GHz, same samples | reported | 1.4 to 2.9 deg | tt only | 1.0 to 3.1 deg | tt only | |
+| Power | at most 23 mW | 13.21 mW | tt only | 13.65 mW | tt only | 9.35 mW |
+| Power-down current | at most 2 uA | ff_hot only | 0.078 uA (ff_hot) | ff_hot only | 0.078 uA (ff_hot) | 1.92 uA |
+| Wake-up to 2 % of both drain currents | at most 2 us | 0.16 us | 0.62 us (ss_cold) | 0.18 us | 0.73 us (ss_cold) | 1.27 us |
+| Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 19.45 dB | 18.14 dB (ss_hot) | 18.73 dB | 17.43 dB (ss_hot) | 6.43 dB |
+| M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.17 mA | 1.71 mA (ss_cold) | 2.17 mA | 1.62 mA (ss_cold) | 0.62 mA |
+| Model gain against transistors | within 0.5 dB | not built | | not built | | |
+| IIP3 at 2.4 GHz, on the model (stretch) | at least -12 dBm | not built | | not built | | |
+
+The noise figure at ss_hot has 0.25 dB of margin on the extracted cells
+(4.2455 dB against 4.5 dB). The corners are those of the specification: tt;
+ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors); ss_hot (the same at
+70 C); ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The model rows
+are not built yet. They, and everything else not built or not met, are listed
+in `signoff/pending`, which CI prints.
+
+Each drawn cell also has a configuration of its own, which runs DRC, LVS,
+extraction and one row on that cell alone at tt, ss_hot or ss_cold, and
+ff_hot (`make signoff`, commit 53f6f7d):
+
+| Configuration | Row | Limit | Extracted |
 |---|---|---|---|
-| Gain, least from 0.4 to 2.5 GHz | at least 11 dB | 18.34 dB | 17.00 dB (ss_hot) |
-| Noise figure at 2.4 GHz | at most 4.5 dB | 3.63 dB | 4.38 dB (ss_hot) |
-| S11, greatest from 0.4 to 2.5 GHz | at most -8 dB | -11.24 dB | -10.24 dB (ss_hot) |
-| Input reflection, 10 MHz to 20 GHz | at most 0 dB | -0.34 dB | -0.33 dB (ss_hot) |
-| Gain imbalance at 2.4 GHz, 30 mismatch samples | within 1 dB at 3 sigma | mean 0.06 dB, 3 sigma 0.38 dB | tt only |
-| Phase error at 2.4 GHz, 30 mismatch samples | reported | mean 3.3 deg, 3 sigma 3.7 deg | tt only |
-| Power | at most 23 mW | 9.31 mW | tt only |
-| Power-down current | at most 2 uA | not a row at tt | 0.108 uA (ff_hot) |
-| Wake-up to 2 % of both drain currents | at most 2 us | 0.20 us | 0.57 us (ss_cold) |
-| Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 18.68 dB | 17.35 dB (ss_hot) |
-| M1 current after a 50 us supply ramp, en high | at least 1 mA | 1.53 mA | 1.24 mA (ss_cold) |
-| Model gain against transistors | within 0.5 dB | not built | |
-| IIP3 at 2.4 GHz, on the model (stretch) | at least -12 dBm | not built | |
+| `signoff/lna_core.toml` | Gain of the gain stage alone at 2.4 GHz, bias held by the bench | at least 11 dB | 18.04 dB at tt, 16.34 dB at ss_hot |
+| `signoff/lna_bias.toml` | en edge until vg stays within 2 % of its final value | at most 1 us | 0.054 us at tt, 0.087 us at ss_cold |
 
-The corners are those of the specification: tt; ss_cold (ss, 1.62 V, 0 C, high
-resistors and capacitors); ss_hot (the same at 70 C); ff_hot (ff, 1.98 V, 70 C,
-low resistors and capacitors). Everything not built or not met yet is listed in
-`signoff/pending`, which CI prints.
+## Layout
+
+| Cell | Drawn area (bounding box) |
+|---|---|
+| lna_core | 17,012 um2 |
+| lna_bias | 13,577 um2 |
+
+![lna_core](doc/figures/lna_core_layout.png)
+
+lna_core holds two rows of unit devices, 4/0.15 um fingers in six-finger
+units. Row A interleaves M1 and M2 1:2 with dummies at both ends, each unit in
+its own p-well over one deep n-well, with M1's wells tied to rfin and M2's and
+the dummies' to vss. Row B holds the cascodes M3 and M4 in the same order. The
+loads RL1 and RL2 are one interdigitated array of res_high_po units with
+dummies above the rows, with the decoupling of vg and vcas and the padding
+capacitor on outn above them. Cc is an array of sixteen 1 pF MIM units below
+the rows, with its bottom plate on rfin.
+
+![lna_bias](doc/figures/lna_bias_layout.png)
+
+lna_bias is one row of kit devices over a channel of met3 tracks, with the
+MIMs of the bias loop and of the timer over the left end of the row. The
+PNGs are drawn from the GDS by `make figures`.
+
+The p-well to deep n-well junctions of the isolated wells are not extracted as
+devices by Magic. They are carried in the undrawn top level
+(`circuits/dholna.spice`) with the kit's junction model, sized from the drawn
+wells, so the schematic and the extracted runs both see them.
+
+## Records outside CI
+
+These runs take longer than CI should, or use corners of their own. They were
+made once on commit 53f6f7d, on the extracted cells.
+
+- Crossings of the specification's ranges that the locked corners do not
+  name (slow and cold with low resistors, fast and hot at low supply, fast
+  devices with high resistors and capacitors, and others), ten corners in all,
+  by `make crossings` from `signoff/crossings/crossings.toml`. Every row was
+  met: gain at least 16.80 dB (ff_hot_low_supply_high_rc), noise figure at
+  most 4.06 dB (ss_hot_low_rc), S11 at most -10.32 dB (ff_hot_low_supply),
+  power-down current at most 0.040 uA, wake-up at most 0.50 us
+  (ss_cold_low_rc), start-up current at least 1.64 mA
+  (ff_cold_low_supply_high_rc), phase margin at least 71.6 deg
+  (ff_cold_high_supply).
+- Gain imbalance with 200 fixed-seed mismatch samples at tt, by
+  `make balance-200`. No sample failed. The samples spanned -0.19 to 0.23 dB
+  (mean 0.013 dB, sigma 0.080 dB, so -0.23 to 0.25 dB at 3 sigma) at 2.4 GHz
+  and -0.28 to 0.20 dB at 0.4 GHz. The phase error spanned 1.4 to 3.0 deg,
+  and the sensitivity to 10 fF more on outn 0.117 to 0.129 dB.
 
 ## Using it
 
-The project needs the sign-off command `signoff` on PATH, with ngspice and the
-SKY130 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff` on PATH, with ngspice, Magic,
+Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed
+is on the pending list. Both commands below set up what they need on a fresh
+machine: a virtual environment under `build/` with the pinned packages of
+`requirements.txt`, and the GDS of both cells under `build/layout`.
 
 ```
-signoff run signoff/dholna.toml     # the sign-off, every bench at every corner
-make test                           # the measurement code's tests (pytest)
+make signoff     # the sign-off of every configuration in signoff/, then the pending list
+make test        # the measurement code's tests (pytest)
 ```
 
 `make sim-BENCH` runs one bench at the typical corner while designing, for
 example `make sim-noise`. `make oppoint` prints the operating point of the
 gain stage at the four corners (gm1, and gm, gmbs and gds of one unit of M1 to
 M4). Its device probes need the schematic's instance names, and no row uses
-it, so the sign-off does not run it. Python packages are pinned in
-`requirements.txt`. CI (`.ci/run`) installs them, runs the tests and the
-sign-off of every configuration in `signoff/`, and prints the pending list.
+it, so the sign-off does not run it. CI (`.ci/run`) installs what is missing,
+then runs `make test` and `make signoff`.
+
+dholna has no clocked logic, so no configuration has timing arcs or a
+Liberty view.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | `lna_core.spice` and `lna_bias.spice` (leaf cells), `dholna.spice` (top level) |
+| `circuits/` | `lna_core.spice` and `lna_bias.spice` (leaf cells), `dholna.spice` (top level with the well junctions and top-level routes) |
+| `layout/` | one Magic script per drawn cell, run by `make layout` |
 | `benches/` | one ngspice deck a bench with its post script, and `environment.spice` (source, pad and bond wire, choke, peaking coils, mixer load, en driver) |
 | `measure/` | raw-file reader and RF figures |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
-| `signoff/` | the configuration, the unchanged copy of the locked limits, and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | the configurations (`dholna.toml`, and one per drawn cell), the unchanged copy of the locked limits, the pending list, and `crossings/` (run outside CI) |
+| `doc/` | design review table, design notes, and `figures/` with the layout PNGs and their generator |
