@@ -9,9 +9,9 @@ xcoils vdd lp1 lp2 peaking_coils
 xmixer outp outn 0 mixer_load
 
 * vg and vcas at the values the bias cell gives at tt, behind 10 kohm
-vvg vgset 0 0.8
+vvg vgset 0 0.83
 rvg vgset vg 10k
-vvcas vcasset 0 1.4
+vvcas vcasset 0 1.39
 rvcas vcasset vcas 10k
 vfc fc 0 0
 

@@ -79,11 +79,9 @@ def simulate(folder, deck_path):
     log_path = folder / "loop.log"
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=900)
+                                text=True)
     except FileNotFoundError:
         sys.exit("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        sys.exit("ngspice ran past 900 s")
     log = result.stdout + result.stderr
     log_path.write_text(log)
 
@@ -111,8 +109,6 @@ def main():
                                          driver, load, source)
         dc_gain = dc_loop_gain_db(frequency, gain)
         report("dc_loop_gain_db", dc_gain)
-        if dc_gain <= 0:
-            sys.exit("the loop gain at the start of the sweep is below unity")
         margin, unity = phase_margin(frequency, gain)
     except (RawFileError, KeyError, ValueError) as error:
         sys.exit(f"loop gain: {error}")

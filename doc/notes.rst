@@ -239,8 +239,8 @@ commit 53f6f7d), inside the 0.25 dB kept for extraction.
 Cuts lost on the grid
 ---------------------
 
-Magic rounds a via cut whose edges fall off the 5 nm grid, and a cut rounded
-below its minimum size is left out of the GDS with no DRC error, which leaves
-the net open for LVS to find. The layout scripts put each via's centre on the
-grid before drawing it, and via1 stretches both metals along the contact
-strip.
+Magic snaps via cuts to a grid of its own, and a cut that comes out below its
+minimum size is left out of the GDS with no DRC error, which leaves the net
+open for LVS to find. lna_bias puts each via's centre on the 5 nm grid before
+drawing it, and lna_core draws its via3 0.8 um square, so that a whole cut
+always lands inside it.
