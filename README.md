@@ -67,11 +67,12 @@ in `signoff/pending`, which CI prints.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS,
 extraction and one row on that cell alone at tt, ss_hot or ss_cold, and
-ff_hot (`make signoff`, commit 53f6f7d):
+ff_hot (`signoff run signoff/lna_core.toml` on commit 69777de, and `make
+signoff` on commit 53f6f7d for lna_bias):
 
 | Configuration | Row | Limit | Extracted |
 |---|---|---|---|
-| `signoff/lna_core.toml` | Gain of the gain stage alone at 2.4 GHz, bias held by the bench | at least 11 dB | 18.04 dB at tt, 16.34 dB at ss_hot |
+| `signoff/lna_core.toml` | Gain of the gain stage alone at 2.4 GHz, bias held by the bench | at least 11 dB | 18.82 dB at tt, 17.35 dB at ss_hot |
 | `signoff/lna_bias.toml` | en edge until vg stays within 2 % of its final value | at most 1 us | 0.054 us at tt, 0.087 us at ss_cold |
 
 ## Layout
