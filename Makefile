@@ -2,16 +2,28 @@
 
 CONFIG := signoff/dholna.toml
 CONFIGS := signoff/dholna.toml signoff/lna_core.toml signoff/lna_bias.toml
-BENCHES := ac noise balance stability loop wake sleep startup function oppoint
+BENCHES := ac noise balance stability loop wake sleep startup function model oppoint
 CELLS := lna_core lna_bias
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout venv test signoff pending lock oppoint crossings balance-200 figures \
+# a failing run piped into tee must fail its target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
+	figures curves \
 	$(addprefix sim-,$(BENCHES)) clean
 
-all: venv layout
+all: venv layout model
+
+# the Verilog-A model, compiled for ngspice
+model: build/model/dholna.osdi
+
+build/model/dholna.osdi: model/dholna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # pinned Python packages, in a virtual environment of the project's own
 venv: $(VENV)/ready
@@ -65,9 +77,17 @@ crossings: all
 balance-200: all
 	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
 
+linearity: all
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m model.linearity
+
 # the layout PNGs of the docs, from the drawn cells (klayout's Python module)
 figures: layout
 	$${PYTHON_EXE:-python3} doc/figures/layout_png.py
+
+# the datasheet's curves, from the sign-off run and the 200-sample balance record
+curves: venv
+	$(PYTHON) doc/figures/curves_png.py
 
 clean:
 	rm -rf build .pytest_cache

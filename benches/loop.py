@@ -1,12 +1,9 @@
 """Phase margin of the bias loop on ng, from Tian's probe in the whole dholna."""
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from benches.post import report, run_folder
+from benches.post import environment_file, report, run_deck, run_folder
 from measure import (LoopEditError, RawFileError, break_gates, dc_loop_gain_db, device_count,
                      insert_probe, phase_margin, read_tian_runs, tian_control)
 
@@ -17,16 +14,6 @@ LOAD = "ng_loop"
 DRAINS = ("p1", "p4")
 SWEEP = "dec 50 1e3 1e10"
 INSTANCE = "xdut.xbias"
-
-
-def environment_file(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"{name} is not set: the loop bench runs as a signoff command bench")
-    path = Path(value)
-    if not path.is_file():
-        sys.exit(f"{name} names {path}, which does not exist")
-    return path
 
 
 def broken_netlist(netlist):
@@ -75,23 +62,6 @@ def deck(header, cells):
     return "\n".join(lines) + "\n", vectors
 
 
-def simulate(folder, deck_path):
-    log_path = folder / "loop.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-                                text=True)
-    except FileNotFoundError:
-        sys.exit("ngspice is not on PATH")
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-
-    # ngspice leaves 0 as its exit code after a failed write or a bad alter
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        shown = "\n".join(errors[:5]) or log[-1500:]
-        sys.exit(f"ngspice failed (exit {result.returncode}), see {log_path}:\n{shown}")
-
-
 def main():
     folder = run_folder()
     header = environment_file("SIGNOFF_HEADER")
@@ -100,9 +70,9 @@ def main():
     cells = folder / "cells_loop.spice"
     cells.write_text(broken_netlist(netlist))
     text, (driver, load, source) = deck(header, cells)
-    deck_path = folder / "loop.spice"
-    deck_path.write_text(text)
-    simulate(folder, deck_path)
+    failure = run_deck(folder, "loop", text)
+    if failure:
+        sys.exit(failure)
 
     try:
         frequency, gain = read_tian_runs(folder / "loop_voltage.raw", folder / "loop_current.raw",

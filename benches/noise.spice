@@ -1,4 +1,4 @@
-* dholna noise: noise figure at 2.4 GHz on the differential output
+* dholna noise: noise figure from 0.4 to 2.5 GHz on the differential output
 .include circuits/dholna.spice
 .include benches/environment.spice
 
@@ -11,9 +11,9 @@ xdut rfin outp outn lp1 lp2 en vdd 0 dholna
 .control
 set num_threads=1
 * No save list here: with one, ngspice keeps no data for the noise analysis.
-ac lin 1 2.4e9 2.4e9
+ac lin 22 0.4e9 2.5e9
 write noise.raw v(outp) v(outn)
-noise v(outp,outn) vs lin 1 2.4e9 2.4e9
+noise v(outp,outn) vs lin 22 0.4e9 2.5e9
 setplot noise1
 set appendwrite
 write noise.raw onoise_spectrum

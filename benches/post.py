@@ -1,7 +1,9 @@
-"""Shared steps of the post scripts: find the run, read its raw file, print figures."""
+"""Shared steps of the post scripts and command benches: find the run, run decks, print figures."""
 
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -38,3 +40,38 @@ def report(name: str, value: float) -> None:
     if not math.isfinite(value):
         sys.exit(f"{name} is not a finite number ({value})")
     print(f"{name} = {value:.6g}")
+
+
+def environment_file(name: str) -> Path:
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{name} is not set: this bench runs as a signoff command bench")
+    path = Path(value)
+    if not path.is_file():
+        sys.exit(f"{name} names {path}, which does not exist")
+    return path
+
+
+def run_deck(folder: Path, name: str, text: str) -> str:
+    """Write NAME.spice in folder and run it in batch mode, keeping NAME.log.
+
+    Returns why the run failed, or an empty string.
+    """
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    log_path = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True)
+    except FileNotFoundError:
+        return "ngspice is not on PATH"
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+
+    # ngspice leaves 0 as its exit code after a failed write or a bad alter
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        shown = "\n".join(errors[:5]) or log[-1500:]
+        return f"ngspice failed on {name} (exit {result.returncode}), see {log_path}:\n{shown}"
+    return ""
+

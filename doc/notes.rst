@@ -244,3 +244,50 @@ minimum size is left out of the GDS with no DRC error, which leaves the net
 open for LVS to find. lna_bias puts each via's centre on the 5 nm grid before
 drawing it, and lna_core draws its via3 0.8 um square, so that a whole cut
 always lands inside it.
+
+Gain that moved with the level of the fitting tone
+--------------------------------------------------
+
+The cubic term of the model comes from a 2.4 GHz tone at three levels on the
+extracted cells at each corner. The first version started the tone at its peak
+(phase 90). The operating point then held half the peak at rfin as DC, and the
+move to a zero mean passed Cc and held M2's gate off its bias for the 0.15 us
+of Rb Cc, far longer than the 10 ns run. The CG path read an expansive cubic
+(c3 +8.5 per V^2 at tt), and both paths changed gain in proportion to the
+amplitude instead of its square. Starting the tone at zero fixed it. Both
+paths now compress as a cubic should (c3 -8.6 and -2.6 per V^2 at tt, each
+level within 0.0013 dB of the fitted line). The two-tone runs on the model
+start at zero too, for the same reason at the choke.
+
+Operating point against the settled transient, extracted
+--------------------------------------------------------
+
+On the extracted cells at tt, the DC operating point gives M1 2.191 mA, while
+a transient that starts from that operating point with en held high settles at
+2.246 mA (trapezoidal, 5 ns steps) or 2.219 mA (gear). With 50 ps steps it
+went the other way, to 2.174 mA after 100 ns. vcas moves most, by 11 mV. The schematic holds its
+operating point in the same run. The wake bench's final value (2.246 mA) is
+the trapezoidal figure, and the ac and noise benches run at the operating
+point, so the two disagree by 2.5 % of the drain current. This is not
+resolved: we have not found which element of the extracted netlist makes the
+transient's resting point depend on the integrator. The model takes its
+drain currents and small-signal figures from the operating point, as the ac
+bench does, and its bias time constant from the transient, as the wake bench
+does.
+
+Model IIP3 against a transistor two-tone run
+--------------------------------------------
+
+The model carries one memoryless cubic per path, fitted from single-tone
+compression. At tt it reads IIP3 8.65 dBm, while two tones of -25 dBm on the
+extracted cells give 6.13 dBm (2.39 and 2.41 GHz) and 5.91 dBm (2.38 and
+2.42 GHz), so the model is about 2.5 dB optimistic. Fitting each path's cubic
+from the transistors' IM3 instead did not close the gap (7.36 dBm on the
+model): the IM3 sidebands of the CS path differ by 3 dB and in phase by
+100 degrees, which points to memory in the bias and coupling networks at the
+tone spacing that a memoryless cubic cannot follow. We kept the single-tone
+fit and give the transistor figure in the datasheet. The same model keeps
+compressing softly at high level (P1dB -0.45 dBm), while the transistors are
+already 4.8 dB down at that input, so the model's P1dB is not a figure to
+design with.
+

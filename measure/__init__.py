@@ -17,6 +17,7 @@ from .rf import (
     settled_mean,
     settling_time,
     tone_amplitude,
+    two_tone_iip3_dbm,
     value_at,
 )
 from .loop import (

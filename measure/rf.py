@@ -373,3 +373,24 @@ def iip3_dbm(input_dbm, fundamental_dbm, intermod_dbm):
     fundamental_dbm = _array("fundamental_dbm", fundamental_dbm, allow_complex=False)
     intermod_dbm = _array("intermod_dbm", intermod_dbm, allow_complex=False)
     return input_dbm + (fundamental_dbm - intermod_dbm) / 2
+
+
+def two_tone_iip3_dbm(t, y, tones, input_dbm, t_start, t_stop):
+    """Input-referred intercept of a two-tone record, the worse of its two sides.
+
+    tones are the two input frequencies, each of input_dbm available power. Each
+    output tone is set against the IM3 product next to it, 2 f1 - f2 below and
+    2 f2 - f1 above.
+    """
+    first, second = sorted(float(tone) for tone in tones)
+    spacing = second - first
+    if spacing <= 0 or first - spacing <= 0:
+        raise ValueError(f"tones {first:g} and {second:g} Hz leave no room for the products")
+
+    def level(freq):
+        return float(dbm_from_peak(abs(tone_amplitude(t, y, freq, t_start, t_stop))))
+
+    lower = iip3_dbm(input_dbm, level(first), level(first - spacing))
+    upper = iip3_dbm(input_dbm, level(second), level(second + spacing))
+    return float(min(lower, upper))
+

@@ -221,13 +221,10 @@ def test_missing_vector_fails(loop_run):
 
 
 def test_ngspice_error_with_exit_zero_fails(tmp_path):
-    from benches.loop import simulate
-    deck = tmp_path / "broken.spice"
-    deck.write_text("write with nothing to write\nr1 a 0 1k\ni1 0 a dc 1m\n"
-                    ".control\nset num_threads=1\nop\nwrite out.raw v(nowhere)\n.endc\n.end\n")
-    with pytest.raises(SystemExit) as failure:
-        simulate(tmp_path, deck)
-    assert "ngspice failed" in str(failure.value)
+    from benches.post import run_deck
+    text = ("write with nothing to write\nr1 a 0 1k\ni1 0 a dc 1m\n"
+            ".control\nset num_threads=1\nop\nwrite out.raw v(nowhere)\n.endc\n.end\n")
+    assert "ngspice failed" in run_deck(tmp_path, "broken", text)
 
 
 # the netlist edit
