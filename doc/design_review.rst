@@ -162,10 +162,14 @@ reading found, with the fix and the run or test that covers each.
    * - R13
      - Once the cells carry their layout, a patch to a cell's schematic
        alone changes nothing that the sign-off simulates, so
-       ``m1_body_on_vss`` would catch nothing.
+       ``m1_body_on_vss`` would catch nothing. A model fault aimed at
+       model_gain is refitted away, because the model is fitted from the
+       same faulted netlist.
      - serious
      - The fault patches what is simulated: the layout script and the
-       schematic together, rebuilt with ``make layout``.
+       schematic together, rebuilt with ``make layout``. The model fault
+       (``rfin_wire_load``, in the undrawn top level) is aimed at a row of
+       our own on the model's S11, whose bound is the input match limit.
      - faults check of ``signoff/dholna.toml``
    * - R14
      - On extracted cells the function bench, with 10 ps steps over 2.35 us,

@@ -37,9 +37,11 @@ The margin is the distance from the limit to the worst extracted figure.
 - Schematic: `signoff run signoff/dholna.toml` on commit 9b744a7, before the
   cells were drawn. The schematic then carried estimated wire loads (240 fF on
   rfin, 15 and 20 fF on outp and outn).
-- Extracted: `make signoff` on commit 53f6f7d. Both cells are drawn by their
-  Magic scripts, pass DRC and LVS, and are extracted with capacitance. Every
-  bench simulates the extracted netlists.
+- Extracted: `make signoff` on commit 53f6f7d for the transistor rows, and on
+  commit d732def for the model rows (the transistor rows read the same there).
+  Both cells are drawn by their Magic scripts, pass DRC and LVS, and are
+  extracted with capacitance. Every bench simulates the extracted netlists,
+  and the model is fitted from them at each corner.
 
 | Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Margin |
 |---|---|---|---|---|---|---|
@@ -55,15 +57,26 @@ The margin is the distance from the limit to the worst extracted figure.
 | Wake-up to 2 % of both drain currents | at most 2 us | 0.16 us | 0.62 us (ss_cold) | 0.18 us | 0.73 us (ss_cold) | 1.27 us |
 | Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 19.45 dB | 18.14 dB (ss_hot) | 18.73 dB | 17.43 dB (ss_hot) | 6.43 dB |
 | M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.17 mA | 1.71 mA (ss_cold) | 2.17 mA | 1.62 mA (ss_cold) | 0.62 mA |
-| Model gain against transistors | within 0.5 dB | not built | | not built | | |
-| IIP3 at 2.4 GHz, on the model (stretch) | at least -12 dBm | not built | | not built | | |
+| Model gain less transistor gain at 2.4 GHz | within 0.5 dB | not run | | 0.081 dB | 0.124 dB (ff_hot) | 0.376 dB |
+| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | not run | | 8.65 dBm | 4.20 dBm (ss_hot) | 16.2 dB |
+| Model S11, greatest from 0.4 to 2.5 GHz (own row) | at most -8 dB | not run | | -10.76 dB | -10.33 dB (ff_hot) | 2.33 dB |
+| Model bias time constant (own row) | at most 0.511 us | not run | | 0.046 us | 0.187 us (ss_cold) | 0.324 us |
 
 The noise figure at ss_hot has 0.25 dB of margin on the extracted cells
 (4.2455 dB against 4.5 dB). The corners are those of the specification: tt;
 ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors); ss_hot (the same at
-70 C); ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The model rows
-are not built yet. They, and everything else not built or not met, are listed
-in `signoff/pending`, which CI prints.
+70 C); ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The two model
+rows marked as our own carry limits of the specification over to the fitted
+model: the input match limit to its S11, and the wake-up limit to its bias
+time constant (2 us over ln 50). Every row is met, and `signoff/pending`,
+which CI prints, holds no row.
+
+The datasheet (`doc/datasheet.rst`) gives every row with its minimum,
+typical and maximum, the pins and operating conditions, the main curves, the
+Verilog-A model with its fitted parameters, and the linearity record. The
+model's IIP3 reads about 2.5 dB higher than a two-tone run on the extracted
+cells at tt (8.65 against 6.13 dBm), and its compression at high level is too
+soft. The datasheet and the design notes say why.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS,
 extraction and one row on that cell alone at tt, ss_hot or ss_cold, and
@@ -119,6 +132,13 @@ made once on commit 53f6f7d, on the extracted cells.
   (ss_cold_low_rc), start-up current at least 1.64 mA
   (ff_cold_low_supply_high_rc), phase margin at least 71.6 deg
   (ff_cold_high_supply).
+- Linearity of the model at tt, by `make linearity` on commit d732def
+  (single-tone compression and two-tone IM3 against input level, with two
+  points on the extracted cells for comparison). The model reads IIP3
+  8.66 dBm and input P1dB -0.45 dBm. The transistors read 6.13 dBm from two
+  tones of -25 dBm and are 4.8 dB compressed at -0.5 dBm, so the model's
+  high-level figures are not for design. The record is written to
+  `build/linearity/linearity.txt` and drawn in `doc/figures/linearity.png`.
 - Gain imbalance with 200 fixed-seed mismatch samples at tt, by
   `make balance-200`. No sample failed. The samples spanned -0.19 to 0.23 dB
   (mean 0.013 dB, sigma 0.080 dB, so -0.23 to 0.25 dB at 3 sigma) at 2.4 GHz
@@ -139,15 +159,20 @@ make signoff     # the sign-off of every configuration in signoff/, then the pen
 make test        # the measurement code's tests (pytest)
 ```
 
-`make sim-BENCH` runs one bench at the typical corner while designing, for
-example `make sim-noise`. `make oppoint` prints the operating point of the
+`make` builds the venv, both layouts and the compiled model
+(`build/model/dholna.osdi`, by OpenVAF). `make sim-BENCH` runs one bench at
+the typical corner while designing, for example `make sim-noise` or
+`make sim-model`. `make oppoint` prints the operating point of the
 gain stage at the four corners (gm1, and gm, gmbs and gds of one unit of M1 to
 M4). Its device probes need the schematic's instance names, and no row uses
 it, so the sign-off does not run it. CI (`.ci/run`) installs what is missing,
 then runs `make test` and `make signoff`.
 
-dholna has no clocked logic, so no configuration has timing arcs or a
-Liberty view.
+dholna has no clocked logic (the enable buffer and the fast-charge timer are
+transistors inside lna_bias), so there is no synthesis, no timing view and no
+logic fault. `make curves` draws the datasheet's curves from the last
+`make signoff` run and the 200-sample record, and `make figures` the layout
+PNGs.
 
 ## Files
 
@@ -157,6 +182,7 @@ Liberty view.
 | `layout/` | one Magic script per drawn cell, run by `make layout` |
 | `benches/` | one ngspice deck a bench with its post script, and `environment.spice` (source, pad and bond wire, choke, peaking coils, mixer load, en driver) |
 | `measure/` | raw-file reader and RF figures |
+| `model/` | the Verilog-A model `dholna.va`, its fit (`fit.py`) and the linearity sweep (`linearity.py`) |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`dholna.toml`, and one per drawn cell), the unchanged copy of the locked limits, the pending list, and `crossings/` (run outside CI) |
-| `doc/` | design review table, design notes, and `figures/` with the layout PNGs and their generator |
+| `doc/` | datasheet, design review table, design notes, and `figures/` with the PNGs and their generators |
