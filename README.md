@@ -147,7 +147,7 @@ made once on commit 53f6f7d, on the extracted cells.
 
 ## Using it
 
-The project needs the sign-off command `signoff` on PATH, with ngspice, Magic,
+The project needs the sign-off command `signoff` on PATH, with ngspice, OpenVAF, Magic,
 Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed
 is on the pending list. Both commands below set up what they need on a fresh
