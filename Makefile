@@ -53,14 +53,14 @@ signoff: all
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; \
-	grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true; \
+	grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo none; \
 	exit $$status
 
 lock:
 	signoff lock
 
 pending:
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo none
 
 # one bench at the typical corner, while designing
 $(addprefix sim-,$(BENCHES)): sim-%: all
@@ -70,7 +70,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: all
 oppoint: all
 	signoff sim $(CONFIG) oppoint --schematic
 
-# records too long for CI, kept in the design notes
+# records too long for CI, written up in the README and the datasheet
 crossings: all
 	signoff run signoff/crossings/crossings.toml | tee build/crossings.signoff.log
 

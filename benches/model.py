@@ -94,7 +94,10 @@ def tones_deck(cells):
     # the peak at rfin as DC, and the move to a zero mean would pass Cc and hold
     # M2's gate off its bias for the 0.15 us of Rb Cc.
     sources = [f"vs emf 0 sin(0 1m {TONE:.6g})", f"ven endrive 0 {run_supply()}"]
-    control = []
+
+    # Trapezoidal integration took 11 Newton iterations a step at ss_hot and six
+    # times the CPU of tt. Gear reads the same compression (c3 within 3 %).
+    control = ["option method=gear"]
     for index, dbm in enumerate(TONE_LEVELS_DBM):
         control += [
             f"alter @vs[sin] = [ 0 {emf_amplitude(dbm):.6g} {TONE:.6g} 0 0 0 ]",

@@ -259,6 +259,17 @@ paths now compress as a cubic should (c3 -8.6 and -2.6 per V^2 at tt, each
 level within 0.0013 dB of the fitted line). The two-tone runs on the model
 start at zero too, for the same reason at the choke.
 
+Model bench over its budget at ss_hot
+-------------------------------------
+
+The transistor tone runs of the model bench took 21 s of CPU at tt but 128 s
+at ss_hot, which put the bench over its 120 s a corner. The step count was
+alike (6,958 points against 5,008 for one level), but trapezoidal integration
+needed 11 Newton iterations a point at ss_hot against 2 at tt. With gear the
+same deck took 22 s and read the same cubic terms (c3 -12.4 and -8.4 per
+V^2 against -12.2 and -8.7 with trapezoidal), so the tone runs integrate with
+gear.
+
 Operating point against the settled transient, extracted
 --------------------------------------------------------
 
@@ -283,8 +294,8 @@ compression. At tt it reads IIP3 8.65 dBm, while two tones of -25 dBm on the
 extracted cells give 6.13 dBm (2.39 and 2.41 GHz) and 5.91 dBm (2.38 and
 2.42 GHz), so the model is about 2.5 dB optimistic. Fitting each path's cubic
 from the transistors' IM3 instead did not close the gap (7.36 dBm on the
-model): the IM3 sidebands of the CS path differ by 3 dB and in phase by
-100 degrees, which points to memory in the bias and coupling networks at the
+model): the cubic terms read from the CS path's two IM3 sidebands differ by
+3 dB in size and by 100 degrees in phase, which points to memory in the bias and coupling networks at the
 tone spacing that a memoryless cubic cannot follow. We kept the single-tone
 fit and give the transistor figure in the datasheet. The same model keeps
 compressing softly at high level (P1dB -0.45 dBm), while the transistors are

@@ -9,6 +9,7 @@ from .rf import (
     gain_db,
     iip3_dbm,
     imbalance_db,
+    mean_after,
     noise_factor,
     noise_figure_db,
     phase_error_deg,

@@ -214,7 +214,8 @@ def crossing(x, values, level):
 
 # transients
 
-def _mean_over(t, y, t_from):
+def mean_after(t, y, t_from):
+    """Time-weighted mean of a record from t_from to its end."""
     inside = t > t_from
     times = np.concatenate(([t_from], t[inside]))
     samples = np.concatenate(([np.interp(t_from, t, y)], y[inside]))
@@ -244,7 +245,7 @@ def settling_time(t, y, t_edge, tol=0.02, final_window=1e-6):
         raise ValueError(f"the record ({t[-1] - t[0]:g} s) is shorter than "
                          f"final_window ({final_window:g} s)")
 
-    final = _mean_over(t, y, window_start)
+    final = mean_after(t, y, window_start)
     peak = float(np.max(np.abs(y)))
     if peak == 0 or abs(final) <= 1e-9 * peak:
         raise ValueError("the final value is zero, so a relative band has no meaning")
@@ -292,11 +293,11 @@ def settled_mean(t, y, window, tol_abs, tol_rel=0.0):
     if np.count_nonzero(t > middle) < 2 or np.count_nonzero((t > start) & (t <= middle)) < 2:
         raise ValueError("too few samples in the window")
 
-    mean = _mean_over(t, y, start)
+    mean = mean_after(t, y, start)
     tol = max(tol_abs, tol_rel * abs(mean))
 
-    first = _mean_over(t[t <= middle], y[t <= middle], start)
-    second = _mean_over(t, y, middle)
+    first = mean_after(t[t <= middle], y[t <= middle], start)
+    second = mean_after(t, y, middle)
     if abs(second - first) > tol:
         raise ValueError(f"not settled: the halves of the window read {first:g} and {second:g}")
 

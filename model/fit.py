@@ -11,13 +11,15 @@ import numpy as np
 from scipy.optimize import least_squares
 
 # least sweep points for a three-parameter path fit, and the worst residual it may leave
-# The cubic may miss each level by a tenth of the compression it spans, plus a floor.
 MIN_PATH_POINTS = 6
 MAX_PATH_RESIDUAL_DB = 0.25
 MAX_PATH_RESIDUAL_DEG = 3.0
 MAX_INPUT_RESIDUAL = 0.05
+
+# The cubic may miss each level by a tenth of the compression it spans, plus a floor.
 MAX_CUBIC_RESIDUAL = 0.1
 CUBIC_FLOOR_DB = 0.002
+
 SETTLING_BAND = 0.02
 
 

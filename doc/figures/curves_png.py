@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from measure import (RawFileError, crossing, find_plot, gain_db, imbalance_db,
+from measure import (RawFileError, crossing, find_plot, gain_db, imbalance_db, mean_after,
                      noise_figure_db, read_raw, s11_db, value_at)
 
 LIMITS = ROOT / "signoff/dholna.limits.toml"
@@ -163,15 +163,6 @@ def noise_figure(spec, corners, rows):
 
 # wake-up
 
-def final_value(t, y):
-    # The same mean as settling_time's: time-weighted over the record's last microsecond.
-    start = t[-1] - FINAL_WINDOW
-    inside = t > start
-    times = np.concatenate(([start], t[inside]))
-    samples = np.concatenate(([np.interp(start, t, y)], y[inside]))
-    return np.trapezoid(samples, times) / (times[-1] - times[0])
-
-
 def wake(spec, corners, rows):
     folders, sources = corner_folders(spec, "wake", corners)
     limit = rows["wakeup"]["max"]
@@ -185,7 +176,7 @@ def wake(spec, corners, rows):
         shown_part = (t >= edge - 0.1e-6) & (t <= edge + 1.1 * limit * 1e-6)
         for number, vector in enumerate(("i(v.xenv.xcoils.vid1)", "i(v.xenv.xcoils.vid2)")):
             current = run[vector]
-            final = 1e3 * final_value(t, current)
+            final = 1e3 * mean_after(t, current, t[-1] - FINAL_WINDOW)
             axes.axhspan(final * (1 - SETTLE_TOLERANCE), final * (1 + SETTLE_TOLERANCE),
                          color=corners[corner]["color"], alpha=0.12, linewidth=0)
             axes.plot(1e6 * (t[shown_part] - edge), 1e3 * current[shown_part],

@@ -119,13 +119,14 @@ wells, so the schematic and the extracted runs both see them.
 
 ## Records outside CI
 
-These runs take longer than CI should, or use corners of their own. They were
-made once on commit 53f6f7d, on the extracted cells.
+These runs take longer than CI should, or use corners of their own. Each was
+made once on the extracted cells, on the commit that its entry names.
 
 - Crossings of the specification's ranges that the locked corners do not
   name (slow and cold with low resistors, fast and hot at low supply, fast
   devices with high resistors and capacitors, and others), ten corners in all,
-  by `make crossings` from `signoff/crossings/crossings.toml`. Every row was
+  by `make crossings` from `signoff/crossings/crossings.toml` on commit
+  53f6f7d. Every row was
   met: gain at least 16.80 dB (ff_hot_low_supply_high_rc), noise figure at
   most 4.06 dB (ss_hot_low_rc), S11 at most -10.32 dB (ff_hot_low_supply),
   power-down current at most 0.040 uA, wake-up at most 0.50 us
@@ -140,7 +141,7 @@ made once on commit 53f6f7d, on the extracted cells.
   high-level figures are not for design. The record is written to
   `build/linearity/linearity.txt` and drawn in `doc/figures/linearity.png`.
 - Gain imbalance with 200 fixed-seed mismatch samples at tt, by
-  `make balance-200`. No sample failed. The samples spanned -0.19 to 0.23 dB
+  `make balance-200` on commit 53f6f7d. No sample failed. The samples spanned -0.19 to 0.23 dB
   (mean 0.013 dB, sigma 0.080 dB, so -0.23 to 0.25 dB at 3 sigma) at 2.4 GHz
   and -0.28 to 0.20 dB at 0.4 GHz. The phase error spanned 1.4 to 3.0 deg,
   and the sensitivity to 10 fF more on outn 0.117 to 0.129 dB.
