@@ -95,9 +95,10 @@ def tones_deck(cells):
     # M2's gate off its bias for the 0.15 us of Rb Cc.
     sources = [f"vs emf 0 sin(0 1m {TONE:.6g})", f"ven endrive 0 {run_supply()}"]
 
-    # Trapezoidal integration took 11 Newton iterations a step at ss_hot and six
-    # times the CPU of tt. Gear reads the same compression (c3 within 3 %).
-    control = ["option method=gear"]
+    # Plain trapezoidal integration took 11 Newton iterations a point at ss_hot
+    # (135 s of CPU), and gear as many at ss_cold (218 s). A little damping
+    # (xmu 0.4 against 0.5) kept every corner near 20 to 30 s.
+    control = ["option xmu=0.4"]
     for index, dbm in enumerate(TONE_LEVELS_DBM):
         control += [
             f"alter @vs[sin] = [ 0 {emf_amplitude(dbm):.6g} {TONE:.6g} 0 0 0 ]",

@@ -262,13 +262,21 @@ start at zero too, for the same reason at the choke.
 Model bench over its budget at ss_hot
 -------------------------------------
 
-The transistor tone runs of the model bench took 21 s of CPU at tt but 128 s
+The transistor tone runs of the model bench took 21 s of CPU at tt but 135 s
 at ss_hot, which put the bench over its 120 s a corner. The step count was
 alike (6,958 points against 5,008 for one level), but trapezoidal integration
-needed 11 Newton iterations a point at ss_hot against 2 at tt. With gear the
-same deck took 22 s and read the same cubic terms (c3 -12.4 and -8.4 per
-V^2 against -12.2 and -8.7 with trapezoidal), so the tone runs integrate with
-gear.
+needed 11 Newton iterations a point at ss_hot against 2 at tt. Gear fixed
+ss_hot and broke ss_cold (218 s), and tighter reltol changed nothing. Trapezoidal
+with a little damping (xmu 0.4 against the default 0.5) ran the three levels
+in 19 to 32 s at all four corners. We have not found the node that makes
+Newton work so hard, and xmu 0.45 was slow again at tt and ss_cold, so this
+setting is a workaround that a change of netlist may undo.
+
+The three integrations also show how well the cubic terms are known. c3 of the
+CG path moved by up to 6 % between them (-8.6 to -9.1 per V^2 at tt), because
+the compression at -30 dBm is 0.01 dB, about the size of the integration
+error in the gain. c3 of the CS path is worse where that path barely
+compresses: -1.3 to -2.2 per V^2 at ss_cold.
 
 Operating point against the settled transient, extracted
 --------------------------------------------------------
