@@ -137,7 +137,7 @@ Sequencing
 Electrical characteristics
 --------------------------
 
-The figures come from ``make signoff`` on commit d732def. Both cells were
+The figures come from ``make signoff`` on commit a044603. Both cells were
 drawn by their Magic scripts, passed DRC and LVS, and every transistor bench
 simulated their extracted netlists (capacitance only). Typical is tt. Minimum
 and maximum are taken over the four locked corners, except where a row is
@@ -248,11 +248,11 @@ distance from the limit to the worst figure.
      - 0.376
      - model against extracted
    * - IIP3 at 2.4 GHz, two tones (dBm), stretch row
-     - 4.20 (ss_hot)
-     - 8.65
-     - 9.06 (ff_hot)
+     - 4.26 (ss_hot)
+     - 8.49
+     - 8.65 (ff_hot)
      - at least -12
-     - 16.2
+     - 16.3
      - model
    * - Model S11, greatest from 0.4 to 2.5 GHz (dB), own row
      - -10.76 (tt)
@@ -281,7 +281,7 @@ limit.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS and
 extraction and one row on that cell alone (``make signoff`` on commit
-d732def).
+a044603).
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +326,7 @@ Curves
 ------
 
 Gain, S11 and noise figure are drawn at the four locked corners from the runs
-of ``make signoff`` on commit d732def, extracted. The PNGs are made by
+of ``make signoff`` on commit a044603, extracted. The PNGs are made by
 ``make curves`` (``doc/figures/curves_png.py``) from those runs.
 
 .. image:: figures/gain.png
@@ -390,8 +390,8 @@ so the model saturates instead of folding back at large inputs.
      - 110 to 123, 437 to 531
    * - c3_p, c3_n
      - cubic term of each path (1/V^2)
-     - -8.6, -2.6
-     - -12.2 to -7.3, -8.9 to -1.3
+     - -9.0, -2.7
+     - -12.3 to -8.1, -8.7 to -1.4
    * - gx, cin
      - input conductance beside the CG current (mS), input capacitance (fF)
      - 0.86, 1058
@@ -432,7 +432,7 @@ simulates the extracted cells and fits the parameters from those runs:
 
 The bench then simulates the model in the same environment and prints the
 gain error, the model's S11, its wake-up time and its IIP3 from two tones of
--25 dBm at 2.39 and 2.41 GHz. It takes about 30 s of CPU per corner.
+-25 dBm at 2.39 and 2.41 GHz. In the run above it took 26 to 48 s a corner.
 
 The model follows the transistors closely in the small-signal rows. Its gain
 at 2.4 GHz is 0.07 to 0.12 dB high, its S11 is within 0.13 dB of the
@@ -445,7 +445,7 @@ Linearity
 ``make linearity`` sweeps the model at tt and records every point in
 ``build/linearity/linearity.txt``. It also runs the extracted cells at two of
 those points for comparison. The figures below come from that target on
-commit d732def.
+commit a044603.
 
 .. list-table::
    :header-rows: 1
@@ -458,24 +458,27 @@ commit d732def.
      - 18.83
      - 18.75
    * - IIP3, lines of slope 1 and 3 fitted from -40 to -25 dBm (dBm)
-     - 8.66
+     - 8.50
      -
    * - IIP3 from two tones of -25 dBm at 2.39 and 2.41 GHz (dBm)
-     - 8.65
+     - 8.49
      - 6.13
    * - Input P1dB (dBm)
-     - -0.45
+     - -0.60
      -
-   * - Compression at -0.5 dBm input (dB)
+   * - Compression at -0.6 dBm input (dB)
      - 1.0
-     - 4.8
+     - 4.7
 
-The model's IIP3 is about 2.5 dB higher than that of the transistors, and its
+The model's IIP3 is about 2.4 dB higher than that of the transistors, and its
 compression at high level is far too soft. The model carries one memoryless
 cubic per path, fitted from single-tone compression, while the transistors'
 IM3 sidebands differ in size and phase, which points to memory in the bias
 and coupling networks at the tone spacing. Use 6 dBm as the IIP3 at tt, and
-do not use the model's P1dB. The design notes give the details.
+do not use the model's P1dB. The cubic terms themselves are known only to a
+few percent, because the compression at the lowest fitting level is about the
+size of the integration error (c3 of the CG path moved by 6 % at tt between
+integration methods). The design notes give the details.
 
 .. image:: figures/linearity.png
 

@@ -256,7 +256,7 @@ of Rb Cc, far longer than the 10 ns run. The CG path read an expansive cubic
 (c3 +8.5 per V^2 at tt), and both paths changed gain in proportion to the
 amplitude instead of its square. Starting the tone at zero fixed it. Both
 paths now compress as a cubic should (c3 -8.6 and -2.6 per V^2 at tt, each
-level within 0.0013 dB of the fitted line). The two-tone runs on the model
+level within 0.0013 dB of the fitted line, with the integration of that time). The two-tone runs on the model
 start at zero too, for the same reason at the choke.
 
 Model bench over its budget at ss_hot
@@ -298,15 +298,16 @@ Model IIP3 against a transistor two-tone run
 --------------------------------------------
 
 The model carries one memoryless cubic per path, fitted from single-tone
-compression. At tt it reads IIP3 8.65 dBm, while two tones of -25 dBm on the
-extracted cells give 6.13 dBm (2.39 and 2.41 GHz) and 5.91 dBm (2.38 and
-2.42 GHz), so the model is about 2.5 dB optimistic. Fitting each path's cubic
-from the transistors' IM3 instead did not close the gap (7.36 dBm on the
-model): the cubic terms read from the CS path's two IM3 sidebands differ by
-3 dB in size and by 100 degrees in phase, which points to memory in the bias and coupling networks at the
-tone spacing that a memoryless cubic cannot follow. We kept the single-tone
-fit and give the transistor figure in the datasheet. The same model keeps
-compressing softly at high level (P1dB -0.45 dBm), while the transistors are
-already 4.8 dB down at that input, so the model's P1dB is not a figure to
-design with.
+compression. At tt it read IIP3 8.65 dBm with plain trapezoidal tone runs and
+8.49 dBm with the damped runs used now, while two tones of -25 dBm on the
+extracted cells give 6.13 dBm (2.39 and 2.41 GHz) and 5.91 dBm (2.38 and 2.42
+GHz), so the model is about 2.4 dB optimistic. Fitting each path's cubic from
+the transistors' IM3 instead did not close the gap (7.36 dBm on the model):
+the cubic terms read from the CS path's two IM3 sidebands differ by 3 dB in
+size and by 100 degrees in phase, which points to memory in the bias and
+coupling networks at the tone spacing that a memoryless cubic cannot follow.
+We kept the single-tone fit and give the transistor figure in the datasheet.
+The same model keeps compressing softly at high level (P1dB -0.60 dBm, ``make
+linearity`` on commit a044603), while the transistors are already 4.7 dB down
+at that input, so the model's P1dB is not a figure to design with.
 

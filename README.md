@@ -38,7 +38,7 @@ The margin is the distance from the limit to the worst extracted figure.
   cells were drawn. The schematic then carried estimated wire loads (240 fF on
   rfin, 15 and 20 fF on outp and outn).
 - Extracted: `make signoff` on commit 53f6f7d for the transistor rows, and on
-  commit d732def for the model rows (the transistor rows read the same there).
+  commit a044603 for the model rows (the transistor rows read the same there).
   Both cells are drawn by their Magic scripts, pass DRC and LVS, and are
   extracted with capacitance. Every bench simulates the extracted netlists,
   and the model is fitted from them at each corner.
@@ -58,7 +58,7 @@ The margin is the distance from the limit to the worst extracted figure.
 | Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 19.45 dB | 18.14 dB (ss_hot) | 18.73 dB | 17.43 dB (ss_hot) | 6.43 dB |
 | M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.17 mA | 1.71 mA (ss_cold) | 2.17 mA | 1.62 mA (ss_cold) | 0.62 mA |
 | Model gain less transistor gain at 2.4 GHz | within 0.5 dB | not run | | 0.081 dB | 0.124 dB (ff_hot) | 0.376 dB |
-| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | not run | | 8.65 dBm | 4.20 dBm (ss_hot) | 16.2 dB |
+| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | not run | | 8.49 dBm | 4.26 dBm (ss_hot) | 16.3 dB |
 | Model S11, greatest from 0.4 to 2.5 GHz (own row) | at most -8 dB | not run | | -10.76 dB | -10.33 dB (ff_hot) | 2.33 dB |
 | Model bias time constant (own row) | at most 0.511 us | not run | | 0.046 us | 0.187 us (ss_cold) | 0.324 us |
 
@@ -74,8 +74,8 @@ which CI prints, holds no row.
 The datasheet (`doc/datasheet.rst`) gives every row with its minimum,
 typical and maximum, the pins and operating conditions, the main curves, the
 Verilog-A model with its fitted parameters, and the linearity record. The
-model's IIP3 reads about 2.5 dB higher than a two-tone run on the extracted
-cells at tt (8.65 against 6.13 dBm), and its compression at high level is too
+model's IIP3 reads about 2.4 dB higher than a two-tone run on the extracted
+cells at tt (8.49 against 6.13 dBm), and its compression at high level is too
 soft. The datasheet and the design notes say why.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS,
@@ -133,11 +133,11 @@ made once on the extracted cells, on the commit that its entry names.
   (ss_cold_low_rc), start-up current at least 1.64 mA
   (ff_cold_low_supply_high_rc), phase margin at least 71.6 deg
   (ff_cold_high_supply).
-- Linearity of the model at tt, by `make linearity` on commit d732def
+- Linearity of the model at tt, by `make linearity` on commit a044603
   (single-tone compression and two-tone IM3 against input level, with two
   points on the extracted cells for comparison). The model reads IIP3
-  8.66 dBm and input P1dB -0.45 dBm. The transistors read 6.13 dBm from two
-  tones of -25 dBm and are 4.8 dB compressed at -0.5 dBm, so the model's
+  8.50 dBm and input P1dB -0.60 dBm. The transistors read 6.13 dBm from two
+  tones of -25 dBm and are 4.7 dB compressed at -0.6 dBm, so the model's
   high-level figures are not for design. The record is written to
   `build/linearity/linearity.txt` and drawn in `doc/figures/linearity.png`.
 - Gain imbalance with 200 fixed-seed mismatch samples at tt, by
