@@ -2,7 +2,7 @@
 
 CONFIG := signoff/dholna.toml
 CONFIGS := signoff/dholna.toml signoff/lna_core.toml signoff/lna_bias.toml
-BENCHES := ac noise balance stability loop wake sleep startup function model oppoint
+BENCHES := ac noise balance stability loop wake sleep startup function mode rest model oppoint
 CELLS := lna_core lna_bias
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

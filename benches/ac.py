@@ -1,4 +1,4 @@
-"""Gain, S11 and CS gate coupling from the ac bench."""
+"""Gain, S11 and CS gate coupling from the ac bench, in high gain and in low gain."""
 
 import numpy as np
 
@@ -7,15 +7,14 @@ from measure import band_max, band_min, gain_db, s11_db, value_at
 
 VS = 1.0
 
-sweep = plot("ac.raw", "AC Analysis")
-freq = sweep.scale
-gain = gain_db(sweep["v(outp)"] - sweep["v(outn)"], VS)
-s11 = s11_db(sweep["v(board)"], VS)
-coupling = 20 * np.log10(np.abs(sweep["v(xdut.xcore.g2)"] / sweep["v(rfin)"]))
+high = plot("ac.raw", "AC Analysis", 0)
+freq = high.scale
+gain = gain_db(high["v(outp)"] - high["v(outn)"], VS)
+s11 = s11_db(high["v(board)"], VS)
+coupling = 20 * np.log10(np.abs(high["v(xdut.xcore.g2)"] / high["v(rfin)"]))
 
 gain_min, f_gain_min = band_min(freq, gain, 0.4e9, 2.5e9)
 s11_max, f_s11_max = band_max(freq, s11, 0.4e9, 2.5e9)
-
 report("gain_min_db", gain_min)
 report("gain_min_freq_ghz", f_gain_min / 1e9)
 report("gain_2g4_db", value_at(freq, gain, 2.4e9))
@@ -24,7 +23,19 @@ report("s11_max_freq_ghz", f_s11_max / 1e9)
 report("cs_gate_coupling_2g4_db", value_at(freq, coupling, 2.4e9))
 
 # path transconductances at 100 MHz, from the coil currents
-i_cg = sweep["i(v.xenv.xcoils.vid1)"][0]
-i_cs = sweep["i(v.xenv.xcoils.vid2)"][0]
-report("cg_gm_ms", 1e3 * abs(i_cg / sweep["v(rfin)"][0]))
-report("cs_gm_ms", 1e3 * abs(i_cs / sweep["v(xdut.xcore.g2)"][0]))
+i_cg = high["i(v.xenv.xcoils.vid1)"][0]
+i_cs = high["i(v.xenv.xcoils.vid2)"][0]
+report("cg_gm_ms", 1e3 * abs(i_cg / high["v(rfin)"][0]))
+report("cs_gm_ms", 1e3 * abs(i_cs / high["v(xdut.xcore.g2)"][0]))
+
+# low gain, the same sweep with lg high
+low = plot("ac.raw", "AC Analysis", 1)
+if len(low.scale) != len(freq) or np.max(np.abs(low.scale - freq)) > 1.0:
+    raise SystemExit("the two sweeps of ac.raw differ")
+gain_lg = gain_db(low["v(outp)"] - low["v(outn)"], VS)
+s11_lg_max, f_s11_lg_max = band_max(freq, s11_db(low["v(board)"], VS), 0.4e9, 2.5e9)
+report("gain_lg_2g4_db", value_at(freq, gain_lg, 2.4e9))
+report("gain_lg_min_db", band_min(freq, gain_lg, 0.4e9, 2.5e9)[0])
+report("gain_step_2g4_db", value_at(freq, gain - gain_lg, 2.4e9))
+report("s11_lg_max_db", s11_lg_max)
+report("s11_lg_max_freq_ghz", f_s11_lg_max / 1e9)

@@ -1,12 +1,15 @@
-* dholna balance: gain and phase imbalance at 2.4 GHz
+* dholna balance: gain and phase imbalance at 2.4 GHz, in high and low gain
 .include circuits/dholna.spice
 .include benches/environment.spice
 
 vdd vdd 0 {vdd}
 vs emf 0 dc 0 ac 1
 ven endrive 0 {vdd}
-xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
-xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+* lg low, then high in the third pass
+.param lgset=0
+vlg lgdrive 0 {lgset*vdd}
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
 
 * probe of the balance's sensitivity to outn's load, 10 fF in the second run only
 .param cprobe=1e-21
@@ -21,6 +24,11 @@ alterparam cprobe=10e-15
 reset
 ac lin 3 0.4e9 2.4e9
 set appendwrite
+write balance.raw v(outp) v(outn)
+alterparam cprobe=1e-21
+alterparam lgset=1
+reset
+ac lin 3 0.4e9 2.4e9
 write balance.raw v(outp) v(outn)
 .endc
 .end

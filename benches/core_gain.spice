@@ -15,7 +15,13 @@ vvcas vcasset 0 1.39
 rvcas vcasset vcas 10k
 vfc fc 0 0
 
-xcore rfin outp outn lp1 lp2 vg vcas fc vdd 0 lna_core
+* enabled, high gain, both pins behind 1 kohm as in the bench environment
+ven endrive 0 {vdd}
+ren endrive en 1k
+vlg lgdrive 0 0
+rlg lgdrive lg 1k
+
+xcore rfin outp outn lp1 lp2 vg vcas fc lg en vdd 0 lna_core
 
 .control
 set num_threads=1

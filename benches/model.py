@@ -45,7 +45,7 @@ def emf_amplitude(dbm):
 
 # decks
 
-DUT_TRANSISTORS = "xdut rfin outp outn lp1 lp2 en vdd 0 dholna"
+DUT_TRANSISTORS = "xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna"
 DUT_MODEL = "ndut rfin outp outn lp1 lp2 en vdd 0 dholna_model"
 
 
@@ -62,7 +62,8 @@ def deck(title, sources, control, cells=None, card=None, vdd=None):
         "",
         f"vdd vdd 0 {vdd}",
         *sources,
-        "xenv emf board rfin_env outp outn lp1 lp2 endrive en vdd 0 environment",
+        "vlg lgdrive 0 0",
+        "xenv emf board rfin_env outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment",
         "vin rfin_env rfin 0",
         DUT_TRANSISTORS if cells is not None else DUT_MODEL,
     ]

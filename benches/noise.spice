@@ -1,12 +1,15 @@
-* dholna noise: noise figure from 0.4 to 2.5 GHz on the differential output
+* dholna noise: noise figure from 0.4 to 2.5 GHz on the differential output, in high and low gain
 .include circuits/dholna.spice
 .include benches/environment.spice
 
 vdd vdd 0 {vdd}
 vs emf 0 dc 0 ac 1
 ven endrive 0 {vdd}
-xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
-xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+* lg low, then high in the second pass
+.param lgset=0
+vlg lgdrive 0 {lgset*vdd}
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
 
 .control
 set num_threads=1
@@ -16,6 +19,14 @@ write noise.raw v(outp) v(outn)
 noise v(outp,outn) vs lin 22 0.4e9 2.5e9
 setplot noise1
 set appendwrite
+write noise.raw onoise_spectrum
+alterparam lgset=1
+reset
+ac lin 22 0.4e9 2.5e9
+write noise.raw v(outp) v(outn)
+noise v(outp,outn) vs lin 22 0.4e9 2.5e9
+* the second noise analysis makes plots noise3 (spectrum) and noise4 (integrated)
+setplot noise3
 write noise.raw onoise_spectrum
 .endc
 .end

@@ -7,28 +7,31 @@
 vdd vdd 0 {vdd}
 vs emf 0 0
 ven endrive 0 {vdd}
-xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
-xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+vlg lgdrive 0 0
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
 
 .control
 set num_threads=1
 op
-let gm1_ms = 1e3*(@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm1c.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm1d.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm1e.msky130_fd_pr__nfet_01v8[gm])
-let gm2_ms = 1e3*(@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2b.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2c.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2d.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2e.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2f.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2g.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2h.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2i.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm2j.msky130_fd_pr__nfet_01v8[gm])
-let m1_unit_gm_ms = 1e3*@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[gm]
-let m1_unit_gmbs_ms = 1e3*@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[gmbs]
-let m1_unit_gds_ms = 1e3*@m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[gds]
-let m2_unit_gm_ms = 1e3*@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[gm]
-let m2_unit_gmbs_ms = 1e3*@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[gmbs]
-let m2_unit_gds_ms = 1e3*@m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[gds]
-let m3_unit_gm_ms = 1e3*@m.xdut.xcore.xm3a.msky130_fd_pr__nfet_01v8[gm]
-let m3_unit_gmbs_ms = 1e3*@m.xdut.xcore.xm3a.msky130_fd_pr__nfet_01v8[gmbs]
-let m3_unit_gds_ms = 1e3*@m.xdut.xcore.xm3a.msky130_fd_pr__nfet_01v8[gds]
-let m4_unit_gm_ms = 1e3*@m.xdut.xcore.xm4a.msky130_fd_pr__nfet_01v8[gm]
-let m4_unit_gmbs_ms = 1e3*@m.xdut.xcore.xm4a.msky130_fd_pr__nfet_01v8[gmbs]
-let m4_unit_gds_ms = 1e3*@m.xdut.xcore.xm4a.msky130_fd_pr__nfet_01v8[gds]
-let cascode_loss_cg = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[gds]/(@m.xdut.xcore.xm3a.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm3a.msky130_fd_pr__nfet_01v8[gmbs])
-let cascode_loss_cs = @m.xdut.xcore.xm2a.msky130_fd_pr__nfet_01v8[gds]/(@m.xdut.xcore.xm4a.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm4a.msky130_fd_pr__nfet_01v8[gmbs])
+* The six fingers of a unit, and the units of a device, share one bias in
+* high gain, so one inner finger stands for them.
+let gm1_ms = 30e3*@m.xdut.xcore.xm1a.xf2.msky130_fd_pr__nfet_01v8[gm]
+let gm2_ms = 60e3*@m.xdut.xcore.xm2a.xf2.msky130_fd_pr__nfet_01v8[gm]
+let m1_unit_gm_ms = 6e3*@m.xdut.xcore.xm1a.xf2.msky130_fd_pr__nfet_01v8[gm]
+let m1_unit_gmbs_ms = 6e3*@m.xdut.xcore.xm1a.xf2.msky130_fd_pr__nfet_01v8[gmbs]
+let m1_unit_gds_ms = 6e3*@m.xdut.xcore.xm1a.xf2.msky130_fd_pr__nfet_01v8[gds]
+let m2_unit_gm_ms = 6e3*@m.xdut.xcore.xm2a.xf2.msky130_fd_pr__nfet_01v8[gm]
+let m2_unit_gmbs_ms = 6e3*@m.xdut.xcore.xm2a.xf2.msky130_fd_pr__nfet_01v8[gmbs]
+let m2_unit_gds_ms = 6e3*@m.xdut.xcore.xm2a.xf2.msky130_fd_pr__nfet_01v8[gds]
+let m3_unit_gm_ms = 6e3*@m.xdut.xcore.xm3a.xf2.msky130_fd_pr__nfet_01v8[gm]
+let m3_unit_gmbs_ms = 6e3*@m.xdut.xcore.xm3a.xf2.msky130_fd_pr__nfet_01v8[gmbs]
+let m3_unit_gds_ms = 6e3*@m.xdut.xcore.xm3a.xf2.msky130_fd_pr__nfet_01v8[gds]
+let m4_unit_gm_ms = 6e3*@m.xdut.xcore.xm4a.xf2.msky130_fd_pr__nfet_01v8[gm]
+let m4_unit_gmbs_ms = 6e3*@m.xdut.xcore.xm4a.xf2.msky130_fd_pr__nfet_01v8[gmbs]
+let m4_unit_gds_ms = 6e3*@m.xdut.xcore.xm4a.xf2.msky130_fd_pr__nfet_01v8[gds]
+let cascode_loss_cg = @m.xdut.xcore.xm1a.xf2.msky130_fd_pr__nfet_01v8[gds]/(@m.xdut.xcore.xm3a.xf2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm3a.xf2.msky130_fd_pr__nfet_01v8[gmbs])
+let cascode_loss_cs = @m.xdut.xcore.xm2a.xf2.msky130_fd_pr__nfet_01v8[gds]/(@m.xdut.xcore.xm4a.xf2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xcore.xm4a.xf2.msky130_fd_pr__nfet_01v8[gmbs])
 let vg_v = v(xdut.vg)
 let vcas_v = v(xdut.vcas)
 let d1_v = v(xdut.xcore.d1)

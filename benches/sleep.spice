@@ -1,4 +1,4 @@
-* dholna sleep: supply current with en low
+* dholna sleep: supply current with en low, from high gain and from low gain
 .include circuits/dholna.spice
 .include benches/environment.spice
 
@@ -6,8 +6,11 @@ vdd vdd 0 {vdd}
 vs emf 0 0
 * enabled and settled, en falls at 2 us
 ven endrive 0 pulse({vdd} 0 2u 0.2n 0.2n 1 2)
-xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
-xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+* lg low, then high in the second run
+.param lgset=0
+vlg lgdrive 0 {lgset*vdd}
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
 
 .control
 set num_threads=1
@@ -15,6 +18,12 @@ set num_threads=1
 option method=gear
 save i(vdd) v(en) v(xdut.vg) v(xdut.vcas) v(xdut.fc)
 tran 2n 10u 0 5n
+write sleep.raw i(vdd) v(en) v(xdut.vg) v(xdut.vcas) v(xdut.fc)
+alterparam lgset=1
+reset
+option method=gear
+tran 2n 10u 0 5n
+set appendwrite
 write sleep.raw i(vdd) v(en) v(xdut.vg) v(xdut.vcas) v(xdut.fc)
 .endc
 .end

@@ -1,6 +1,6 @@
 * dholna: lna_core with its bias
-.subckt dholna rfin outp outn lp1 lp2 en vdd vss
-xcore rfin outp outn lp1 lp2 vg vcas fc vdd vss lna_core
+.subckt dholna rfin outp outn lp1 lp2 en lg vdd vss
+xcore rfin outp outn lp1 lp2 vg vcas fc lg en vdd vss lna_core
 xbias en vg vcas fc vdd vss lna_bias
 
 * isolated p-well junctions to the deep n-well on vdd
@@ -8,17 +8,30 @@ xbias en vg vcas fc vdd vss lna_bias
 * schematic and the extracted cells both see them. Sizes are the drawn wells.
 * The extracted cells also carry Magic's linear overlap of the wells (0.12 fF/um2),
 * which counts them about 30 % high there.
-xdw1a rfin vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30.4 perim=22.3
-xdw1b rfin vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30.4 perim=22.3
-xdw1c rfin vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30.4 perim=22.3
-xdw1d rfin vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30.4 perim=22.3
-xdw1e rfin vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=30.4 perim=22.3
-xdw2 vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=364.4 perim=267.1
-xdw4 xbias.src4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=97.3 perim=40.9
+ddw1a rfin vdd pw2dn_junction area=30.4 pj=22.3
+ddw1b rfin vdd pw2dn_junction area=30.4 pj=22.3
+ddw1c rfin vdd pw2dn_junction area=30.4 pj=22.3
+ddw1d rfin vdd pw2dn_junction area=30.4 pj=22.3
+ddw1e rfin vdd pw2dn_junction area=30.4 pj=22.3
+ddw2 vss vdd pw2dn_junction area=364.4 pj=267.1
+ddw4 xbias.src4 vdd pw2dn_junction area=97.3 pj=40.9
+
+* p-well to deep n-well junction, with the capacitance and leakage of the
+* kit's parasitic__diode_pw2dn card and no series resistance
+* The kit's card divides its series resistance by the area, which at areas in
+* um2 leaves about 1e-11 ohm inside each diode. That 1e11 S branch drowned the
+* other currents at the well's node: the operating point moved by up to 1.5 %
+* with unrelated elements and the solver, and no transient rested at it.
+.model pw2dn_junction d level=3 tlevc=1
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3.0 tref=30
 
 * estimated wire loads of the top-level routes
 cwrfin rfin vss 50f
 cwvg vg vss 30f
 cwvcas vcas vss 30f
 cwfc fc vss 15f
+cwlg lg vss 15f
 .ends dholna

@@ -195,7 +195,8 @@ def test_model_sweep_follows_its_equations(osdi, tmp_path, ngspice):
 vdd vdd 0 1.8
 vs emf 0 dc 0 ac 1
 ven endrive 0 1.8
-xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
+vlg lgdrive 0 0
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
 ndut rfin outp outn lp1 lp2 en vdd 0 dholna_model
 {card}
 .control

@@ -1,0 +1,34 @@
+"""Mode change: lg edge until both drain currents stay within 2 % of the new state's value."""
+
+import numpy as np
+
+from benches.post import plot, report, run_supply
+from measure import crossing, settling_time
+
+COILS = ("i(v.xenv.xcoils.vid1)", "i(v.xenv.xcoils.vid2)")
+
+run = plot("mode.raw", "Transient Analysis")
+t = run.scale
+vdd = run_supply()
+lg = run["v(lg)"]
+rise = crossing(t, lg, vdd / 2)
+after_rise = t > rise
+fall = crossing(t[after_rise], -lg[after_rise], -vdd / 2)
+
+# Each state is judged on its own stretch of the record, whose last
+# microsecond gives the final value.
+low_gain = t < fall
+to_low = [settling_time(t[low_gain], run[coil][low_gain], rise) for coil in COILS]
+to_high = [settling_time(t, run[coil], fall) for coil in COILS]
+report("mode_change_us", 1e6 * max(to_low + to_high))
+report("to_low_gain_us", 1e6 * max(to_low))
+report("to_high_gain_us", 1e6 * max(to_high))
+
+# currents of both states, and the dip of vcas while a switched node charges
+before = t < rise
+for name, coil in zip(("i1", "i2"), COILS):
+    report(f"{name}_hg_ma", 1e3 * float(np.mean(run[coil][before & (t > rise - 0.2e-6)])))
+    report(f"{name}_lg_ma", 1e3 * float(np.mean(run[coil][low_gain & (t > fall - 0.5e-6)])))
+vcas = run["v(xdut.vcas)"]
+vcas_before = float(np.mean(vcas[before & (t > rise - 0.2e-6)]))
+report("vcas_dip_mv", 1e3 * (vcas_before - float(np.min(vcas[t > rise]))))

@@ -1,0 +1,19 @@
+* dholna mode: lg toggled with en high, until both drain currents settle
+.include circuits/dholna.spice
+.include benches/environment.spice
+
+vdd vdd 0 {vdd}
+vs emf 0 0
+ven endrive 0 {vdd}
+* lg rises at 0.5 us and falls at 3 us
+vlg lgdrive 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 2.5u 10u)
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
+
+.control
+set num_threads=1
+save i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(lg) v(xdut.vcas) v(xdut.vg) v(xdut.xcore.vcas_hg) v(xdut.xcore.vcas_lg)
+tran 1n 5.5u 0 5n
+write mode.raw i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(lg) v(xdut.vcas) v(xdut.vg) v(xdut.xcore.vcas_hg) v(xdut.xcore.vcas_lg)
+.endc
+.end

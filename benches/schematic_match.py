@@ -1,0 +1,71 @@
+"""Drain currents at the operating point, schematic against the simulated (extracted) cells."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.post import environment_file, report, run_deck, run_folder
+from measure import RawFileError, find_plot, read_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = [ROOT / "circuits" / "lna_core.spice", ROOT / "circuits" / "lna_bias.spice"]
+COILS = {"i1": "i(v.xenv.xcoils.vid1)", "i2": "i(v.xenv.xcoils.vid2)"}
+
+
+def deck(header, cells):
+    includes = [f".include {path}" for path in cells]
+    lines = [
+        "* dholna schematic match: operating point",
+        f".include {header}",
+        *includes,
+        f".include {ROOT / 'circuits' / 'dholna.spice'}",
+        f".include {ROOT / 'benches' / 'environment.spice'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vs emf 0 0",
+        "ven endrive 0 {vdd}",
+        "vlg lgdrive 0 0",
+        "xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment",
+        "xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "write op.raw v(en) " + " ".join(COILS.values()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def drain_currents(folder, name, header, cells):
+    folder.mkdir(exist_ok=True)
+    failure = run_deck(folder, name, deck(header, cells))
+    if failure:
+        sys.exit(failure)
+    point = find_plot(read_raw(folder / "op.raw"), "Operating Point")
+    return {name: float(np.real(point[vector][0])) for name, vector in COILS.items()}
+
+
+def main():
+    folder = run_folder()
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    try:
+        simulated = drain_currents(folder / "simulated", "simulated", header, [netlist])
+        schematic = drain_currents(folder / "schematic", "schematic", header, SCHEMATICS)
+    except (RawFileError, KeyError) as error:
+        sys.exit(f"schematic match: {error}")
+    differences = []
+    for name in COILS:
+        difference = 100 * (schematic[name] / simulated[name] - 1)
+        differences.append(abs(difference))
+        report(f"{name}_ma", 1e3 * simulated[name])
+        report(f"{name}_schematic_ma", 1e3 * schematic[name])
+        report(f"{name}_difference_pct", difference)
+    report("difference_pct", max(differences))
+
+
+if __name__ == "__main__":
+    main()
