@@ -1,35 +1,50 @@
-"""Wake-up time, fast-charge release and enabled power."""
+"""Wake-up time, fast-charge release, enabled power, and recovery from an en glitch."""
 
 import numpy as np
 
 from benches.post import plot, report, run_supply
 from measure import crossing, settling_time
+from measure.glitch import low_pulse, recovery_time
 
 run = plot("wake.raw", "Transient Analysis")
 t = run.scale
 vdd = run_supply()
-edge = crossing(t, run["v(en)"], vdd / 2)
-
+en = run["v(en)"]
 i1 = run["i(v.xenv.xcoils.vid1)"]
 i2 = run["i(v.xenv.xcoils.vid2)"]
-settle_1 = settling_time(t, i1, edge)
-settle_2 = settling_time(t, i2, edge)
+edge = crossing(t, en, vdd / 2)
+glitch_start, glitch_end = low_pulse(t, en, vdd / 2, edge)
+
+# The wake-up figures read the record up to the glitch only, so that their
+# final values are those the first enable edge reached.
+wake = t < glitch_start
+t_wake = t[wake]
+settle_1 = settling_time(t_wake, i1[wake], edge)
+settle_2 = settling_time(t_wake, i2[wake], edge)
 report("wakeup_us", 1e6 * max(settle_1, settle_2))
 report("wakeup_i1_us", 1e6 * settle_1)
 report("wakeup_i2_us", 1e6 * settle_2)
 
-# settled currents over the last microsecond
-last = t > t[-1] - 1e-6
+# settled currents over the last microsecond before the glitch
+last = wake & (t > glitch_start - 1e-6)
 supply = -np.mean(run["i(vdd)"][last])
 report("power_mw", 1e3 * vdd * supply)
 report("i1_ma", 1e3 * np.mean(i1[last]))
 report("i2_ma", 1e3 * np.mean(i2[last]))
 
 # fast-charge release: the switch must open with M2's gate already at vg
-after = t > edge
+after = (t > edge) & wake
 fc = run["v(xdut.fc)"]
 release = crossing(t[after], fc[after], vdd / 2)
 gap = np.interp(release, t, run["v(xdut.xcore.g2)"] - run["v(xdut.vg)"])
 report("tfc_us", 1e6 * (release - edge))
 report("gate_gap_at_release_mv", 1e3 * gap)
-report("vg_settle_us", 1e6 * settling_time(t, run["v(xdut.vg)"], edge))
+report("vg_settle_us", 1e6 * settling_time(t_wake, run["v(xdut.vg)"][wake], edge))
+
+# en glitch: the timer must clear, and both currents must recover from the end of the pulse
+during = (t >= glitch_start) & (t <= glitch_end + 5e-9)
+report("glitch_width_ns", 1e9 * (glitch_end - glitch_start))
+report("glitch_timer_min_v", float(np.min(run["v(xdut.xbias.timer)"][during])))
+report("glitch_recovery_i1_us", 1e6 * settling_time(t, i1, glitch_end))
+report("glitch_recovery_i2_us", 1e6 * settling_time(t, i2, glitch_end))
+report("glitch_recovery_us", 1e6 * recovery_time(t, [i1, i2], glitch_end))

@@ -1,18 +1,20 @@
-* dholna wake: enable edge to settled drain currents, and power
+* dholna wake: enable edge to settled drain currents, power, and recovery from an en glitch
 .include circuits/dholna.spice
 .include benches/environment.spice
 
 vdd vdd 0 {vdd}
 vs emf 0 0
-* en rises at 1 us from sleep
-ven endrive 0 pulse(0 {vdd} 1u 0.2n 0.2n 1 2)
-xenv emf board rfin outp outn lp1 lp2 endrive en vdd 0 environment
-xdut rfin outp outn lp1 lp2 en vdd 0 dholna
+* en rises at 1 us from sleep, then drops for 3 ns (between the 50 % points)
+* at 11 us, once every current has settled
+ven endrive 0 pwl(0 0 1u 0 1.0002u {vdd} 11u {vdd} 11.0002u 0 11.003u 0 11.0032u {vdd})
+vlg lgdrive 0 0
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
 
 .control
 set num_threads=1
-save i(vdd) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(en) v(xdut.fc) v(xdut.vg) v(xdut.vcas) v(xdut.xcore.g2)
+save i(vdd) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(en) v(xdut.fc) v(xdut.vg) v(xdut.vcas) v(xdut.xcore.g2) v(xdut.xbias.timer)
 tran 2n 21u 0 5n
-write wake.raw i(vdd) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(en) v(xdut.fc) v(xdut.vg) v(xdut.vcas) v(xdut.xcore.g2)
+write wake.raw i(vdd) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(en) v(xdut.fc) v(xdut.vg) v(xdut.vcas) v(xdut.xcore.g2) v(xdut.xbias.timer)
 .endc
 .end

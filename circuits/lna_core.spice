@@ -103,7 +103,7 @@ xrl2d lp2 outn vss sky130_fd_pr__res_high_po w=2.85 l=4.0
 
 * padding on outn: RL2 Cout_n = RL1 Cout_p, trimmed on the extracted cell for
 * balance at 2.4 GHz (0.13 dB per 10 fF there)
-xcpn outn vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcpn outn vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=11.5
 
 * Cc, sixteen 1 pF units, 43 times M2's loaded gate at tt; bottom plate on rfin
 xcca g2 rfin sky130_fd_pr__cap_mim_m3_1 w=22 l=22

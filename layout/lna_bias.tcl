@@ -17,12 +17,12 @@ array set size {
     xmoff_p1 {1 0.15 1}    xmoff_p4 {1 0.15 1}
     xmoff_ng {1 0.15 1}    xmoff_nm {1 0.15 1}
     xmoff_vg {4 0.15 1}    xmoff_vcas {2 0.15 1}
-    xmtc {1 0.35 1}        xmtr {1 0.15 1}
+    xmtc {1 0.35 1}        xmtr {8 0.15 2}
     xmti1_n {0.42 0.5 1}   xmti1_p {0.42 0.5 1}
     xmti2_n {0.42 0.15 1}  xmti2_p {0.84 0.15 1}
     xmti3_n {1 0.15 1}     xmti3_p {2 0.15 1}
 }
-set rb_l 9.4
+set rb_l 8.8
 set rx_l 7
 set cng_side 32
 set ct_side 28

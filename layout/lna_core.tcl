@@ -7,7 +7,7 @@ set unit_fingers 6
 set load_w 2.85
 set load_l 4.0
 set rb_l 6.0
-set pad_w 11.5
+set pad_w 13.2
 set pad_l 11.5
 set cc_w 22.0
 set cc_l 22.0
@@ -17,35 +17,44 @@ set decap_w 30.0
 set decap_l 30.0
 set fc_finger_w 4.0
 set fc_fingers 2
+set inverter_n_w 0.42
+set inverter_p_w 0.84
+set driver_n_w 1.0
+set driver_p_w 4.0
+set pulldown_w 1.0
 
-# row order, outside in mirror symmetry: A is M1 or M3, B is M2 or M4, D a dummy
+# row A order, outside in mirror symmetry: A is M1, B is M2, D a dummy
 set row_order {D B A B B A B B A B B A B B A B D}
+# Row B in the same order: capitals stay on vcas, lower case are steering units
+# drawn with their dump unit as one twelve-finger device, dump fingers outside.
+set cascode_order {D b a b b a b B A B b a b b a b D}
 set load_order {D B A B B A B D}
 
 # floorplan
 set pitch 6.0
 set row_a 0.0
 set row_b 9.0
-set load_y 18.0
+set load_y 18.8
 set gate_bus 3.5
 set tracks {-1.6 -0.8 0.0 0.8 1.6}
 set row_a_nets {rfin vss {} d2 d1}
-set row_b_nets {d1 d2 outp vss outn}
+set row_b_nets {{d1 vss} d2 outp vdd outn}
 set bus_w 0.5
 set island_gap 0.3
 set ring_w 1.5
+set driver_x -10.4
+set driver_y 19.0
+set mim_tail 25.8
+set mim_base [expr {$mim_tail + 3.2}]
 
 # unit geometry as the generator draws it, about the unit's centre
 set finger_pitch [expr {$unit_l + 0.33}]
 set half_w [expr {$finger_w / 2.0}]
-set tap_x 2.095
-set ring_x [expr {$tap_x - 0.085}]
 set tap_y [expr {$half_w + 0.87}]
 set pad_y [expr {$half_w + 0.16}]
-set link_x 1.75
 
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
@@ -54,12 +63,13 @@ proc cut {layer x1 y1 x2 y2} {
     erase $layer
 }
 
-# vias centred on a point, with the directional surround on every side
+# vias centred on a point; via1 stretches its metals along y only, so that two
+# of them fit the 0.44 um between the contacts of a single finger
 proc via1 {x y {wx 0.26} {wy 0.26}} {
     set hx [expr {$wx / 2.0}]
     set hy [expr {$wy / 2.0}]
-    rect m1 [expr {$x - $hx - 0.03}] [expr {$y - $hy - 0.03}] [expr {$x + $hx + 0.03}] [expr {$y + $hy + 0.03}]
-    rect m2 [expr {$x - $hx - 0.03}] [expr {$y - $hy - 0.03}] [expr {$x + $hx + 0.03}] [expr {$y + $hy + 0.03}]
+    rect m1 [expr {$x - $hx}] [expr {$y - $hy - 0.03}] [expr {$x + $hx}] [expr {$y + $hy + 0.03}]
+    rect m2 [expr {$x - $hx}] [expr {$y - $hy - 0.03}] [expr {$x + $hx}] [expr {$y + $hy + 0.03}]
     rect via1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
@@ -88,9 +98,13 @@ proc fresh {name} {
     load $name -silent
 }
 
+# each device cell keeps its guard ring box, in um, for placing the drivers
 proc device {name generator params} {
+    global ring
     fresh $name
     sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
+    set ring($name) {}
+    foreach value [property FIXED_BBOX] {lappend ring($name) [expr {$value * 0.005}]}
     save $name
 }
 
@@ -108,13 +122,22 @@ proc pin {name layer x y index} {
 }
 
 # device cells
-device core_unit sky130_fd_pr__nfet_01v8 [list w $finger_w l $unit_l nf $unit_fingers]
-device core_fc sky130_fd_pr__nfet_01v8 [list w $fc_finger_w l $unit_l nf $fc_fingers]
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+device core_unit $nfet [list w $finger_w l $unit_l nf $unit_fingers]
+device core_pair $nfet [list w $finger_w l $unit_l nf [expr {2 * $unit_fingers}]]
+device core_fc $nfet [list w $fc_finger_w l $unit_l nf $fc_fingers]
+device core_inverter_n $nfet [list w $inverter_n_w l $unit_l botc 0]
+device core_inverter_p $pfet [list w $inverter_p_w l $unit_l botc 0]
+device core_driver_n $nfet [list w $driver_n_w l $unit_l botc 0]
+device core_driver_p $pfet [list w $driver_p_w l $unit_l botc 0]
+device core_pulldown $nfet [list w $pulldown_w l $unit_l botc 0]
 device core_load sky130_fd_pr__res_high_po_2p85 [list w $load_w l $load_l nx [llength $load_order]]
 device core_rb sky130_fd_pr__res_high_po_0p35 [list l $rb_l]
 device core_cc sky130_fd_pr__cap_mim_m3_1 [list w $cc_w l $cc_l nx $cc_nx ny $cc_ny]
-device core_decap_vcas sky130_fd_pr__cap_mim_m3_1 [list w $decap_w l $decap_l]
-device core_decap_vg sky130_fd_pr__cap_mim_m3_1 [list w $decap_w l $decap_l]
+foreach net {hg vcas vg lg} {
+    device core_decap_$net sky130_fd_pr__cap_mim_m3_1 [list w $decap_w l $decap_l]
+}
 device core_pad sky130_fd_pr__cap_mim_m3_1 [list w $pad_w l $pad_l]
 
 fresh lna_core
@@ -122,38 +145,77 @@ fresh lna_core
 # bus tracks run across the fingers of a row, one net each
 proc track {row net} {
     global tracks row_a row_b row_a_nets row_b_nets
-    set index [lsearch -exact [set row_${row}_nets] $net]
-    return [expr {[set row_$row] + [lindex $tracks $index]}]
+    set index 0
+    foreach names [set row_${row}_nets] {
+        if {$net in $names} {
+            return [expr {[set row_$row] + [lindex $tracks $index]}]
+        }
+        incr index
+    }
+    error "no track for $net in row $row"
 }
 
-# one transistor unit: source, drain and body on their tracks, gate up, down or tied off
-proc unit {cx row source drain body gate {gate_y 0}} {
-    global unit_fingers finger_pitch pad_y tap_y ring_x link_x row_a row_b
+# One unit of six fingers, or a steering unit and its dump unit as one device of
+# twelve. Groups lists the drain and gate bus of each six fingers, left to right;
+# sources take the even strips. A gate of "off" ties a dummy's gates to its ring.
+proc unit {cx row source body groups} {
+    global unit_fingers finger_pitch pad_y tap_y row_a row_b
+    set count [llength $groups]
+    set fingers [expr {$count * $unit_fingers}]
+    set half [expr {$fingers * $finger_pitch / 2.0}]
     set cy [set row_$row]
-    place core_unit $cx $cy
-    for {set k 0} {$k <= $unit_fingers} {incr k} {
-        set x [expr {$cx + ($k - $unit_fingers / 2.0) * $finger_pitch}]
-        via1 $x [track $row [expr {$k % 2 ? $drain : $source}]]
-    }
-    set body_y [track $row $body]
-    mcon [expr {$cx - $ring_x}] $body_y
-    via1 [expr {$cx - $ring_x}] $body_y
+    set off [expr {[lindex $groups 0 1] eq "off"}]
+    place [lindex {- core_unit core_pair} $count] $cx $cy
 
-    set first_bottom [expr {$cx - ($unit_fingers - 1) / 2.0 * $finger_pitch - 0.145}]
-    set first_top [expr {$first_bottom + $finger_pitch}]
-    set right [expr {$cx + $link_x + 0.28}]
-    rect m1 $first_top [expr {$cy + $pad_y}] $right [expr {$cy + $pad_y + 0.23}]
-    rect m1 $first_bottom [expr {$cy - $pad_y - 0.23}] $right [expr {$cy - $pad_y}]
-    if {$gate eq "off"} {
-        set x [expr {$cx + 0.5 * $finger_pitch}]
-        rect li [expr {$x - 0.085}] [expr {$cy + $pad_y + 0.03}] [expr {$x + 0.085}] [expr {$cy + $tap_y}]
-        rect li [expr {-$x + 2 * $cx - 0.085}] [expr {$cy - $tap_y}] [expr {-$x + 2 * $cx + 0.085}] [expr {$cy - $pad_y - 0.03}]
-        return
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set net [expr {$k % 2 ? [lindex $groups [expr {$k / $unit_fingers}] 0] : $source}]
+        via1 [expr {$cx - $half + $k * $finger_pitch}] [track $row $net]
     }
-    set low [expr {min($cy - $pad_y - 0.23, $gate_y)}]
-    set high [expr {max($cy + $pad_y + 0.23, $gate_y)}]
-    rect m1 [expr {$cx + $link_x}] $low $right $high
-    via1 [expr {$cx + $link_x + 0.14}] $gate_y
+
+    # body: on its track at the ring's left side in row A, and for dummies with
+    # their strips; on the vss bus under the ring in row B
+    set tie_x [expr {$cx - $half - 0.57}]
+    if {$row eq "a" || $off} {
+        set y [track $row $body]
+        mcon $tie_x $y
+        via1 $tie_x $y
+        if {$off} {rect m2 $tie_x [expr {$y - 0.16}] [expr {$cx + $half}] [expr {$y + 0.16}]}
+    }
+    if {$row eq "b"} {
+        mcon $cx [expr {$cy - $tap_y}]
+        via1 $cx [expr {$cy - $tap_y}]
+    }
+
+    # gate contacts alternate, odd fingers below and even ones above; each group's
+    # two rows are joined by a link on its outer side, right for the last group
+    set top [expr {$cy + $pad_y}]
+    set bottom [expr {$cy - $pad_y - 0.23}]
+    set index 0
+    foreach group $groups {
+        set gate_y [lindex $group 1]
+        set first [expr {$cx - $half + ($index * $unit_fingers + 0.5) * $finger_pitch}]
+        set last [expr {$first + ($unit_fingers - 1) * $finger_pitch}]
+        if {$index == $count - 1} {
+            set link [expr {$cx + $half + 0.31}]
+            set outer [expr {$link + 0.28}]
+            rect m1 [expr {$first + $finger_pitch - 0.145}] $top $outer [expr {$top + 0.23}]
+            rect m1 [expr {$first - 0.145}] $bottom $outer [expr {$bottom + 0.23}]
+        } else {
+            set link [expr {$cx - $half - 0.31}]
+            set outer [expr {$link - 0.28}]
+            rect m1 $outer $top [expr {$last + 0.145}] [expr {$top + 0.23}]
+            rect m1 $outer $bottom [expr {$last - $finger_pitch + 0.145}] [expr {$bottom + 0.23}]
+        }
+        if {$off} break
+        rect m1 $link [expr {min($bottom, $gate_y)}] $outer [expr {max($top + 0.23, $gate_y)}]
+        via1 [expr {($link + $outer) / 2.0}] $gate_y
+        incr index
+    }
+    if {$off} {
+        set x [expr {$cx + 0.5 * $finger_pitch}]
+        rect li [expr {$x - 0.085}] [expr {$top + 0.03}] [expr {$x + 0.085}] [expr {$cy + $tap_y}]
+        rect li [expr {-$x + 2 * $cx - 0.085}] [expr {$cy - $tap_y}] [expr {-$x + 2 * $cx + 0.085}] [expr {$bottom + 0.2}]
+    }
 }
 
 proc bus {y x1 x2 {width 0}} {
@@ -184,27 +246,21 @@ set row_left -2.3
 set row_right [expr {($columns - 1) * $pitch + 2.3}]
 set row_a_gate_top [expr {$row_a + $gate_bus}]
 set row_a_gate_bottom [expr {$row_a - $gate_bus}]
-set row_b_gate [expr {$row_b + $gate_bus}]
-
-# one row of units in the order A (M1 or M3), B (M2 or M4), D (dummy)
-proc unit_row {row a b} {
-    global row_order pitch
-    set index 0
-    foreach kind $row_order {
-        set cx [expr {$index * $pitch}]
-        switch $kind {
-            A {unit $cx $row {*}$a}
-            B {unit $cx $row {*}$b}
-            D {unit $cx $row vss vss vss off}
-        }
-        incr index
-    }
-}
 
 # row A: M1 on rfin wells, M2 and the dummies on vss wells
-unit_row a [list rfin d1 rfin top $row_a_gate_top] [list vss d2 vss bottom $row_a_gate_bottom]
+set index 0
+foreach kind $row_order {
+    set cx [expr {$index * $pitch}]
+    switch $kind {
+        A {unit $cx a rfin rfin [list [list d1 $row_a_gate_top]]}
+        B {unit $cx a vss vss [list [list d2 $row_a_gate_bottom]]}
+        D {unit $cx a vss vss {{vss off}}}
+    }
+    incr index
+}
 
 # isolated p-wells: one deep n-well, an n-well ring and strips between the units
+set tap_x [expr {($unit_fingers / 2.0) * $finger_pitch + 0.655}]
 set island_x [expr {$tap_x + $island_gap}]
 set island_y [expr {$tap_y + $island_gap}]
 set well_left [expr {-$island_x - $ring_w}]
@@ -228,8 +284,56 @@ foreach x [list [expr {$well_left + $ring_w / 2.0}] [expr {$well_right - $ring_w
 }
 set vdd_x [expr {$well_left + $ring_w / 2.0}]
 
-# row B: cascodes in the plain substrate
-unit_row b [list d1 outp vss top $row_b_gate] [list d2 outn vss top $row_b_gate]
+# row B: cascodes in the plain substrate, centred on row A, a pair being six
+# fingers wider than a unit
+set cascode {}
+set width 0.0
+foreach kind $cascode_order {
+    set fingers [expr {$kind in {a b} ? 2 * $unit_fingers : $unit_fingers}]
+    set slot [expr {$pitch + ($fingers - $unit_fingers) * $finger_pitch}]
+    lappend cascode [list $kind [expr {$width + $slot / 2.0}] [expr {$fingers * $finger_pitch / 2.0}]]
+    set width [expr {$width + $slot}]
+}
+set shift [expr {($columns - 1) * $pitch / 2.0 - $width / 2.0}]
+set row_b_left [expr {$shift + 0.7}]
+set row_b_right [expr {$shift + $width - 0.7}]
+set hg_y [expr {$row_b + $gate_bus}]
+set lg_y [expr {$hg_y + 0.7}]
+set vcas_y [expr {$lg_y + 0.7}]
+set cascode_vss [expr {$row_b - $tap_y}]
+
+set index 0
+foreach entry $cascode {
+    lassign $entry kind cx
+    set cx [expr {$cx + $shift}]
+    switch $kind {
+        A {unit $cx b d1 vss [list [list outp $vcas_y]]}
+        B {unit $cx b d2 vss [list [list outn $vcas_y]]}
+        a - b {
+            set source [expr {$kind eq "a" ? "d1" : "d2"}]
+            set output [expr {$kind eq "a" ? "outp" : "outn"}]
+            set groups [list [list vdd $lg_y] [list $output $hg_y]]
+            if {$index > [llength $cascode] / 2} {set groups [lreverse $groups]}
+            unit $cx b $source vss $groups
+        }
+        D {unit $cx b vss vss {{vss off}}}
+    }
+    incr index
+}
+
+# x span of the devices of some kinds in row B, out to their rings
+proc span {kinds} {
+    global cascode shift
+    set x1 1e9
+    set x2 -1e9
+    foreach entry $cascode {
+        lassign $entry kind cx half
+        if {$kind ni $kinds} continue
+        set x1 [expr {min($x1, $cx + $shift - $half - 0.86)}]
+        set x2 [expr {max($x2, $cx + $shift + $half + 0.86)}]
+    }
+    return [list $x1 $x2]
+}
 
 set first_a [lindex [column A] 0]
 set last_a [lindex [column A] end]
@@ -271,18 +375,21 @@ bus [track a d1] [expr {$first_a - 2.3}] [expr {$last_a + 2.3}]
 bus $row_a_gate_top [expr {$fc_x - 1.1}] [expr {$last_a + 2.3}] 0.4
 bus $row_a_gate_bottom [expr {$fc_x + 0.7}] [expr {$last_b + 2.3}] 0.4
 
-# buses of row B
-bus [track b d1] [expr {$first_a - 2.3}] [expr {$last_a + 2.3}]
-bus [track b d2] [expr {$first_b - 2.3}] [expr {$last_b + 2.3}]
-bus [track b vss] $row_left $row_right
-bus [track b outp] [expr {$first_a - 2.3}] [expr {$last_a + 2.3}]
-bus [track b outn] [expr {$first_b - 2.3}] [expr {$last_b + 2.3}]
-bus $row_b_gate [expr {min($first_a, $first_b) - 2.3}] [expr {max($last_a, $last_b) + 2.3}] 0.4
+# buses of row B, with vss under the rings and the three gate buses above
+bus [track b d1] {*}[span {a A}]
+bus [track b d2] {*}[span {b B}]
+bus [track b outp] {*}[span {a A}]
+bus [track b outn] {*}[span {b B}]
+bus [track b vdd] {*}[span {a b}]
+bus $cascode_vss $row_b_left $row_b_right
+foreach y [list $hg_y $lg_y $vcas_y] {bus $y $row_b_left $row_b_right 0.4}
 
-# d1, d2 and vss between the rows
+# d1, d2 and vss between the rows, vdd from the well ring
 foreach cx [column A] {jumper [expr {$cx + 1.85}] [track a d1] [track b d1]}
 foreach cx [column B] {jumper [expr {$cx + 1.85}] [track a d2] [track b d2]}
-foreach cx [column D] {jumper [expr {$cx + 1.85}] [track a vss] [track b vss]}
+foreach cx [column D] {jumper [expr {$cx + 1.85}] [track a vss] $cascode_vss}
+via1 $vdd_x [expr {$row_a + 1.2}]
+jumper $vdd_x [expr {$row_a + 1.2}] [track b vdd]
 
 # Cc under row A. Its rfin and g2 tails are drawn in the array's own cell, so that
 # lna_core covers no plate and Magic does not redraw the plates' cut arrays here.
@@ -370,57 +477,159 @@ bus $outn_y [expr {$load_left - 1.6}] [expr {$load_right}] 0.6
 bus $lp1_y [expr {$load_left}] [expr {$load_right}] 0.6
 bus $lp2_y [expr {$load_left}] [expr {$load_right}] 0.6
 
-# decoupling and padding MIMs in a row above the loads, with their tails drawn in
-# their own cells as for Cc, and the bottom plates joined on vss below them
-set mim_base [expr {$load_y + $load_l / 2.0 + 5.0}]
-set mim_tail [expr {$mim_base - 3.2}]
-proc mim {cell w l x net_x net_y} {
-    global mim_base mim_tail
-    set y [expr {$mim_base + $l / 2.0 + 0.2}]
+# Drivers of the steering gates, the en inverter and the pull-downs, left of the
+# loads. Every terminal drops in met3 to a met2 track of its net: the gate buses
+# of row B, or the tracks of a channel above them.
+set channel [dict create vcas_hg $hg_y vcas_lg $lg_y vcas $vcas_y]
+set index 1
+foreach net {vdd vss lg lg_b en en_b} {
+    dict set channel $net [expr {$vcas_y + $index * 0.7}]
+    set reach($net) {}
+    incr index
+}
+set cursor $driver_x
+
+proc riser {net x y} {
+    global channel reach
+    set track [dict get $channel $net]
+    via2 $x $y
+    via2 $x $track
+    rect m3 [expr {$x - 0.15}] $track [expr {$x + 0.15}] $y
+    lappend reach($net) $x
+}
+
+# one transistor with its ring's lower contact row on driver_y: gate strapped to
+# the left, drain to the left and source to the right in met2
+proc driver {cell w drain gate source body} {
+    global cursor driver_y ring
+    lassign $ring($cell) x1 y1 x2 y2
+    set cx [expr {$cursor - $x1}]
+    set cy [expr {$driver_y - $y1 + 0.085}]
+    set left [expr {$cx + $x1}]
+    set right [expr {$cx + $x2}]
+    place $cell $cx $cy
+
+    # With no lower gate contact the generator draws the channel low in its ring.
+    set mid [expr {$cy + $y1 + $w / 2.0 + 0.475}]
+    set xg [expr {$left - 1.3}]
+    set gate_y [expr {$mid + $w / 2.0 + 0.3}]
+    rect m1 $xg [expr {$gate_y - 0.1}] [expr {$cx + 0.145}] [expr {$gate_y + 0.1}]
+    via1 $xg $gate_y
+    riser $gate $xg $gate_y
+
+    set xd [expr {$left - 0.55}]
+    set xs [expr {$right + 0.55}]
+    via1 [expr {$cx - 0.22}] $mid
+    via1 [expr {$cx + 0.22}] $mid
+    rect m2 $xd [expr {$mid - 0.16}] [expr {$cx - 0.09}] [expr {$mid + 0.16}]
+    rect m2 [expr {$cx + 0.09}] [expr {$mid - 0.16}] $xs [expr {$mid + 0.16}]
+    riser $drain $xd $mid
+    riser $source $xs $mid
+
+    mcon $cx $driver_y
+    via1 $cx $driver_y
+    riser $body $cx $driver_y
+    set cursor [expr {$right + 2.6}]
+}
+
+# lg inverter, then the drivers of vcas_hg and vcas_lg, supplied from vcas
+driver core_inverter_n $inverter_n_w lg_b lg vss vss
+driver core_inverter_p $inverter_p_w lg_b lg vdd vdd
+driver core_driver_n $driver_n_w vcas_hg lg vss vss
+driver core_driver_p $driver_p_w vcas_hg lg vcas vdd
+driver core_driver_p $driver_p_w vcas_lg lg_b vcas vdd
+driver core_driver_n $driver_n_w vcas_lg lg_b vss vss
+
+# en inverter and the pull-downs
+driver core_inverter_n $inverter_n_w en_b en vss vss
+driver core_inverter_p $inverter_p_w en_b en vdd vdd
+driver core_pulldown $pulldown_w vcas_hg en_b vss vss
+driver core_pulldown $pulldown_w vcas_lg en_b vss vss
+
+# channel vdd down to row B's vdd track, vss out to the MIMs' vss drop
+set vdd_drop [expr {$driver_x - 2.1}]
+set vss_drop [expr {$cursor + 3.5}]
+jumper $vdd_drop [dict get $channel vdd] [track b vdd]
+lappend reach(vdd) $vdd_drop
+via2 $vss_drop [dict get $channel vss]
+lappend reach(vss) $vss_drop
+foreach net [array names reach] {
+    set xs [lsort -real $reach($net)]
+    bus [dict get $channel $net] [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] 0.4
+}
+
+# MIMs with their tails drawn in their own cells, as for Cc: the bottom plate in
+# met3 to the vss bar at mim_tail, the top plate down in met4 to its net
+proc mim {cell l x y net_x net_y} {
+    global mim_tail
+    set below [expr {-$l / 2.0 - 1.0}]
+    set plate [expr {$mim_tail < $y ? -$l / 2.0 - 0.1 : $l / 2.0 + 0.1}]
     load $cell
-    rect m4 [expr {$net_x - $x - 0.2}] [expr {1.0 - $l / 2.0}] [expr {$net_x - $x + 0.2}] [expr {$mim_tail - $y}]
-    rect m3 -0.3 [expr {-0.1 - $l / 2.0}] 0.3 [expr {$mim_tail - $y}]
+    rect m4 [expr {$net_x - $x - 0.2}] [expr {1.0 - $l / 2.0}] [expr {$net_x - $x + 0.2}] $below
+    rect m3 -0.3 $plate 0.3 [expr {$mim_tail - $y}]
     save $cell
     load lna_core
     place $cell $x $y
-    rect m4 [expr {$net_x - 0.2}] $net_y [expr {$net_x + 0.2}] [expr {$mim_tail + 0.5}]
+    rect m4 [expr {$net_x - 0.2}] $net_y [expr {$net_x + 0.2}] [expr {$y + $below + 0.2}]
     via2 $net_x $net_y
     via3 $net_x $net_y
 }
-set cdc_x [expr {$decap_w / 2.0 - 3.0}]
-set cdg_x [expr {($columns - 1) * $pitch - $decap_w / 2.0 + 3.0}]
-set pad_x [expr {$cdg_x - $decap_w / 2.0 - $pad_w / 2.0 - 4.0}]
-mim core_decap_vcas $decap_w $decap_l $cdc_x [expr {$cdc_x + 8.0}] $row_b_gate
-mim core_decap_vg $decap_w $decap_l $cdg_x [expr {$cdg_x - 13.0}] $row_a_gate_top
-mim core_pad $pad_w $pad_l $pad_x [expr {$pad_x - 1.0}] $outn_y
-bus $outn_y $load_right [expr {$pad_x - 0.5}] 0.6
-rect m3 [expr {$cdc_x - 0.3}] [expr {$mim_tail - 0.1}] [expr {$cdg_x + 0.3}] [expr {$mim_tail + 0.5}]
-foreach x [list [expr {$load_x - 18.0}] [expr {$cdg_x - 14.0}]] {
-    via2 $x [track b vss]
-    rect m3 [expr {$x - 0.3}] [track b vss] [expr {$x + 0.3}] [expr {$mim_tail + 0.3}]
+
+# decoupling in a row over the drivers and loads, as wide as row B; vg's tail
+# comes down between two jumpers of row A
+set decap_half [expr {$decap_w / 2.0 + 0.93}]
+set decap_y [expr {$mim_base + $decap_l / 2.0 + 0.2}]
+set decap_first [expr {$row_b_left - 0.7 + $decap_half}]
+set decap_step [expr {($row_b_right - $row_b_left + 1.4 - 2 * $decap_half) / 3.0}]
+set decap_x {}
+foreach step {0 1 2 3} {lappend decap_x [expr {$decap_first + $step * $decap_step}]}
+lassign $decap_x hg_x vcas_x vg_x lg_x
+mim core_decap_hg $decap_l $hg_x $decap_y [expr {$hg_x - 12.0}] $hg_y
+mim core_decap_vcas $decap_l $vcas_x $decap_y [expr {$vss_drop - 2.0}] $vcas_y
+mim core_decap_vg $decap_l $vg_x $decap_y [expr {11 * $pitch + 4.85}] $row_a_gate_top
+mim core_decap_lg $decap_l $lg_x $decap_y [expr {$lg_x + 10.0}] $lg_y
+
+# outn padding under the row's right end, on row B's outn track
+set pad_x [expr {$last_b - 4.0}]
+set padding_y [expr {$mim_tail - 7.4}]
+mim core_pad $pad_l $pad_x $padding_y [expr {$pad_x - 1.0}] [track b outn]
+
+# vss bar and its drops to row B's vss bus
+set bar_right [expr {$lg_x + 3.0}]
+rect m3 [expr {$hg_x - 0.3}] [expr {$mim_tail - 0.1}] $bar_right [expr {$mim_tail + 0.5}]
+foreach x [list $vss_drop $bar_right] {
+    via2 $x $cascode_vss
+    rect m3 [expr {$x - 0.3}] $cascode_vss [expr {$x + 0.3}] [expr {$mim_tail + 0.3}]
 }
 
 # ports in the order of the subcircuit, then the probed inner nets
 set port_index 0
 foreach {name layer x y} [list \
     rfin m2 [expr {$first_a - 1.5}] [track a rfin] \
-    outp m2 [expr {$first_a - 1.5}] [track b outp] \
-    outn m2 [expr {$first_b - 1.5}] [track b outn] \
+    outp m2 [expr {[lindex [span {a A}] 0] + 0.5}] [track b outp] \
+    outn m2 [expr {[lindex [span {b B}] 0] + 0.5}] [track b outn] \
     lp1 m2 [expr {$load_left + 0.5}] $lp1_y \
     lp2 m2 [expr {$load_left + 0.5}] $lp2_y \
     vg m2 [expr {$fc_x - 0.9}] $row_a_gate_top \
-    vcas m2 [expr {$first_a - 1.5}] $row_b_gate \
+    vcas m2 [expr {$row_b_left + 0.3}] $vcas_y \
     fc m1 [expr {$fc_link + 0.14}] $row_a \
+    lg m2 [expr {[lindex [lsort -real $reach(lg)] 0] - 0.1}] [dict get $channel lg] \
+    en m2 [expr {[lindex [lsort -real $reach(en)] 0] - 0.1}] [dict get $channel en] \
     vdd m1 $vdd_x $row_a \
-    vss m2 $row_left [track b vss]] {
+    vss m2 [expr {$row_b_left + 0.3}] $cascode_vss] {
     incr port_index
     pin $name $layer $x $y $port_index
 }
 pin g2 m2 [expr {$first_b - 1.5}] $row_a_gate_bottom 0
 pin d1 m2 [expr {$first_a - 1.5}] [track a d1] 0
 pin d2 m2 [expr {$first_b - 1.5}] [track a d2] 0
+pin vcas_hg m2 [expr {$row_b_left + 0.3}] $hg_y 0
+pin vcas_lg m2 [expr {$row_b_left + 0.3}] $lg_y 0
 
 select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "lna_core: %.2f by %.2f um, %.0f um2" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] \
+    [expr {($x2 - $x1) * ($y2 - $y1) * 0.005 * 0.005}]]
 save lna_core
 gds write lna_core
 quit -noprompt
