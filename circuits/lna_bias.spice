@@ -32,8 +32,9 @@ xmn42 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33
 xmn43 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmn44 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 
-* RB sized for gm1 near 20 mS at ss_hot, where the noise figure binds, so gm1
-* runs near 23 mS at tt and 25 mS at ff_hot
+* RB sized for gm1 near 20.5 mS at ss_hot, where the noise figure binds, so gm1
+* runs near 23.6 mS at tt and 25.8 mS at ff_hot. Shorter, the samples with the
+* most bias current push M4 to the edge of triode.
 xrb src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
 
 * PMOS diodes and copies, 64/0.35

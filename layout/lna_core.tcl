@@ -242,7 +242,6 @@ proc column {kind} {
 }
 
 set columns [llength $row_order]
-set row_left -2.3
 set row_right [expr {($columns - 1) * $pitch + 2.3}]
 set row_a_gate_top [expr {$row_a + $gate_bus}]
 set row_a_gate_bottom [expr {$row_a - $gate_bus}]
@@ -287,16 +286,16 @@ set vdd_x [expr {$well_left + $ring_w / 2.0}]
 # row B: cascodes in the plain substrate, centred on row A, a pair being six
 # fingers wider than a unit
 set cascode {}
-set width 0.0
+set row_b_width 0.0
 foreach kind $cascode_order {
     set fingers [expr {$kind in {a b} ? 2 * $unit_fingers : $unit_fingers}]
     set slot [expr {$pitch + ($fingers - $unit_fingers) * $finger_pitch}]
-    lappend cascode [list $kind [expr {$width + $slot / 2.0}] [expr {$fingers * $finger_pitch / 2.0}]]
-    set width [expr {$width + $slot}]
+    lappend cascode [list $kind [expr {$row_b_width + $slot / 2.0}] [expr {$fingers * $finger_pitch / 2.0}]]
+    set row_b_width [expr {$row_b_width + $slot}]
 }
-set shift [expr {($columns - 1) * $pitch / 2.0 - $width / 2.0}]
+set shift [expr {($columns - 1) * $pitch / 2.0 - $row_b_width / 2.0}]
 set row_b_left [expr {$shift + 0.7}]
-set row_b_right [expr {$shift + $width - 0.7}]
+set row_b_right [expr {$shift + $row_b_width - 0.7}]
 set hg_y [expr {$row_b + $gate_bus}]
 set lg_y [expr {$hg_y + 0.7}]
 set vcas_y [expr {$lg_y + 0.7}]
@@ -589,9 +588,11 @@ mim core_decap_vcas $decap_l $vcas_x $decap_y [expr {$vss_drop - 2.0}] $vcas_y
 mim core_decap_vg $decap_l $vg_x $decap_y [expr {11 * $pitch + 4.85}] $row_a_gate_top
 mim core_decap_lg $decap_l $lg_x $decap_y [expr {$lg_x + 10.0}] $lg_y
 
-# outn padding under the row's right end, on row B's outn track
+# outn padding under the row's right end, on row B's outn track. It hangs 1.5 um
+# under the vss bar and keeps 1.34 um of MIM spacing to the via on the track, so
+# pad_l can grow to about 11.8 um only; trim with pad_w.
 set pad_x [expr {$last_b - 4.0}]
-set padding_y [expr {$mim_tail - 7.4}]
+set padding_y [expr {$mim_tail - 1.6 - $pad_l / 2.0}]
 mim core_pad $pad_l $pad_x $padding_y [expr {$pad_x - 1.0}] [track b outn]
 
 # vss bar and its drops to row B's vss bus
