@@ -4,9 +4,11 @@ dholna datasheet
 dholna is a power-gated, noise-cancelling balun LNA on SKY130 for the
 402 MHz to 2.5 GHz receiver of a wearable patch chip. It takes a single-ended
 50 ohm antenna input and gives a balanced pair to a passive I/Q mixer, with
-about 18 dB of gain and a noise figure under 4.3 dB. With en low it draws well
+about 18 dB of gain and a noise figure at most 4.3 dB. With en low it draws well
 under a microamp, and both drain currents are back within 2 % of their final
-value less than 0.75 us after en rises.
+value less than 0.7 us after en rises. A low-gain mode, selected by the
+static pin lg, lowers the gain by about 14 dB for strong interferers while
+the input stays matched.
 
 A common-gate device (M1) matches the input at gm1 = 1/Rs and drives outp. A
 common-source device (M2, twice M1) is driven from the same node through a
@@ -16,30 +18,41 @@ cancels at the differential output. Both stages are cascoded, and their loads
 are res_high_po units in a 2:1 ratio with shunt-peaking coils outside the
 chip. A constant-gm beta multiplier holds gm1 near 20 mS over the corners, and
 a fast-charge switch across M2's gate resistor keeps that RC out of the
-wake-up. dholna has no clocked logic (the enable buffer and the fast-charge
-timer are transistors inside the bias cell), so there is no synthesis, timing
-view or logic fault.
+wake-up. In low gain, four of M3's five units and eight of M4's ten hand their
+share of the drain current to dump units whose drains are on vdd, so one
+fifth of each path's current reaches its load. M1, M2, their bias and the
+input node do not move, so the match and the noise-cancelling ratio hold,
+and both paths are steered by the same unit count, so they stay balanced.
+dholna has no clocked logic (the enable buffer, the fast-charge timer and the
+lg drivers are static CMOS), so there is no synthesis, timing view or logic
+fault.
 
 Block diagram
 -------------
 
 ::
 
-                 vdd                                   vdd
-                  |                                     |
-            L1 16 nH (external)                   L2 8 nH (external)
-                  | lp1                                 | lp2
-            RL1 300 ohm                           RL2 150 ohm
-                  +------ outp --> mixer               +------ outn --> mixer
-        vcas ---| M3                          vcas ---| M4
-                  |                                     |
-          vg ---| M1, common gate         +---------| M2, common source
-                  |                       |             |
-   Rs -- pad, bond wire -- rfin --- Cc 16 pF           vss
-     |                                    |
-   choke (external)          vg --- Rb ---+   fast-charge switch across Rb (fc)
+                 vdd                                        vdd
+                  |                                          |
+            L1 16 nH (external)                        L2 8 nH (external)
+                  | lp1                                      | lp2
+            RL1 300 ohm                                RL2 150 ohm
+                  +------ outp --> mixer                     +------ outn --> mixer
+   vcas    ---| M3a, 1 unit                    vcas    ---| M4a,b, 2 units
+   vcas_hg ---| M3b-e, 4 units                 vcas_hg ---| M4c-j, 8 units
+                  |                                          |
+                  +--| M3d, 4 units, drain vdd               +--| M4d, 8 units, drain vdd
+                  |    gate vcas_lg                          |    gate vcas_lg
+          vg ---| M1, common gate              +---------| M2, common source
+                  |                            |             |
+   Rs -- pad, bond wire -- rfin --- Cc 16 pF --+            vss
+     |                                         |
+   choke (external)               vg --- Rb ---+   fast-charge switch across Rb (fc)
      |
     vss                   en --> lna_bias --> vg, vcas, fc
+
+    lg --> inverters supplied from vcas --> vcas_hg (vcas in high gain, vss in low gain)
+                                        --> vcas_lg (vss in high gain, vcas in low gain)
 
 Pins
 ----
@@ -53,15 +66,17 @@ Pins
      - Function
    * - rfin
      - RF input
-     - 50 ohm input, to the source of M1. M1's bias current (2.2 mA at tt)
+     - 50 ohm input, to the source of M1. M1's bias current (2.3 mA at tt)
        leaves through this pin and must return to vss through an external
        choke. The pin sits a few millivolts above vss.
    * - outp
      - RF output
-     - In-phase output (common-gate path), about 1.08 V DC at tt.
+     - In-phase output (common-gate path), about 1.03 V DC at tt in high gain
+       and 1.65 V in low gain.
    * - outn
      - RF output
-     - Antiphase output (common-source path), about 1.03 V DC at tt.
+     - Antiphase output (common-source path), about 0.97 V DC at tt in high gain
+       and 1.64 V in low gain.
    * - lp1
      - supply
      - Top of RL1. Connect the 16 nH peaking coil from vdd. It carries M1's
@@ -69,10 +84,15 @@ Pins
    * - lp2
      - supply
      - Top of RL2. Connect the 8 nH peaking coil from vdd. It carries M2's
-       drain current (4.7 mA at tt).
+       drain current (5.0 mA at tt).
    * - en
      - digital input
      - Enable, active high, at vdd levels. Low puts dholna to sleep.
+   * - lg
+     - digital input
+     - Low-gain select, active high, at vdd levels, static. High steers four
+       fifths of each drain current to vdd, which lowers the gain by about
+       14 dB. Any level is allowed while en is low.
    * - vdd
      - supply
      - 1.62 to 1.98 V.
@@ -105,8 +125,8 @@ Every figure below was taken in the bench environment of
      - 16 nH (lp1) and 8 nH (lp2) from vdd, Q 8 at 2.4 GHz
    * - Load
      - 250 fF from each output to vss (the mixer's input)
-   * - en driver
-     - 0.2 ns edges behind 1 kohm
+   * - en and lg drivers
+     - 0.2 ns edges behind 1 kohm each
 
 The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
 resistors and capacitors), ss_hot (the same at 70 C) and ff_hot (ff, 1.98 V,
@@ -126,24 +146,40 @@ Sequencing
        gate to vg, which is at vss. Only leakage flows.
    * - en rises
      - The beta multiplier starts and charges vg and vcas. fc falls after
-       the timer has run, 0.40 to 0.71 us later. Both drain currents are within
-       2 % of final by 0.73 us at the slowest corner.
+       the timer has run, 0.39 to 0.69 us later. Both drain currents are within
+       2 % of final by 0.69 us at the slowest corner.
    * - en falls
      - The pull-downs take every gate off and the timer is cleared, so a
        short sleep still gets a full fast-charge time.
    * - vdd ramps with en high
      - The start-up branch brings the beta multiplier up.
+   * - en glitch (a short low pulse)
+     - The timer is cleared faster than vg is pulled down, so any glitch that
+       moves vg also restarts the fast charge. Both drain currents are back
+       within 2 % 0.51 us after a 3 ns pulse at the slowest corner.
+   * - lg toggled while enabled
+     - Either edge moves both drain currents to their new state within 2 % in
+       at most 0.37 us (ss_cold). vcas dips by 0.28 to 0.37 V while the newly
+       driven node's decoupling charges, and the input match does not move.
+   * - lg during sleep
+     - Ignored. Both switched nodes are pulled to vss while en is low, and the
+       supply current with lg high stays at 0.10 uA at ff_hot. The mode that
+       lg selects applies from the next enable edge.
 
 Electrical characteristics
 --------------------------
 
-The figures come from ``make signoff`` on commit a044603. Both cells were
+The figures come from ``make signoff`` on commit f445429. Both cells were
 drawn by their Magic scripts, passed DRC and LVS, and every transistor bench
 simulated their extracted netlists (capacitance only). Typical is tt. Minimum
 and maximum are taken over the four locked corners, except where a row is
 judged at one corner. Rows marked model are figures of the Verilog-A model,
-fitted at each corner from the same extracted cells. The margin is the
+fitted at each corner from the same extracted cells, and rows marked own are
+the project's own, with the limits of the design plan. The margin is the
 distance from the limit to the worst figure.
+
+High gain (lg low)
+~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -157,25 +193,32 @@ distance from the limit to the worst figure.
      - Margin
      - Source
    * - Gain, least from 0.4 to 2.5 GHz (dB)
-     - 17.07 (ss_hot)
-     - 18.39
-     - 19.16 (ff_hot)
+     - 16.50 (ss_hot)
+     - 17.90
+     - 18.60 (ff_hot)
      - at least 11
-     - 6.07
+     - 5.50
      - extracted
    * - Noise figure at 2.4 GHz (dB)
-     - 3.59 (ss_cold)
-     - 3.61
-     - 4.25 (ss_hot)
+     - 3.63 (ss_cold)
+     - 3.65
+     - 4.30 (ss_hot)
      - at most 4.5
-     - 0.25
+     - 0.20
      - extracted
+   * - Noise figure at 2.4 GHz at ss_hot, with the dump units (dB), own
+     -
+     -
+     - 4.30
+     - at most 4.35
+     - 0.05
+     - extracted, ss_hot
    * - S11, greatest from 0.4 to 2.5 GHz (dB)
-     - -10.82 (tt)
-     - -10.82
-     - -10.33 (ff_hot)
+     - -10.73 (tt)
+     - -10.73
+     - -10.10 (ff_hot)
      - at most -8
-     - 2.33
+     - 2.10
      - extracted
    * - Input reflection, 10 MHz to 20 GHz, with the mixer load (dB)
      - -0.35 (ff_hot)
@@ -185,103 +228,200 @@ distance from the limit to the worst figure.
      - 0.33
      - extracted
    * - Phase margin of the bias loop (deg)
-     - 71.8 (ff_hot)
-     - 74.7
-     - 77.0 (ss_cold)
+     - 72.2 (ff_hot)
+     - 74.9
+     - 77.2 (ss_cold)
      - at least 45
-     - 26.8
+     - 27.2
      - extracted
    * - Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples (dB)
-     - -0.23
+     - 0.02
      -
-     - 0.27
+     - 0.86
      - within 1
-     - 0.73
+     - 0.14
      - extracted, tt
    * - Phase error at 2.4 GHz, same samples (deg)
-     - 1.0
+     - 2.3
      -
-     - 3.1
+     - 4.0
      - reported
      -
      - extracted, tt
    * - Power, enabled (mW)
      -
-     - 13.65
+     - 14.25
      -
      - at most 23
-     - 9.35
+     - 8.75
      - extracted, tt
    * - Power-down current (uA)
      -
      -
-     - 0.078
+     - 0.079
      - at most 2
      - 1.92
      - extracted, ff_hot
    * - Wake-up, en edge until both drain currents stay within 2 % (us)
-     - 0.11 (ff_hot)
-     - 0.18
-     - 0.73 (ss_cold)
+     - 0.10 (ff_hot)
+     - 0.16
+     - 0.69 (ss_cold)
      - at most 2
-     - 1.27
+     - 1.31
+     - extracted
+   * - Recovery from a 3 ns low pulse on en (us), own
+     - 0.09 (ff_hot)
+     - 0.13
+     - 0.51 (ss_cold)
+     - at most 2
+     - 1.49
      - extracted
    * - Whole circuit from sleep, 2.4 GHz tone gain 2.0 to 2.1 us after en (dB)
-     - 17.43 (ss_hot)
-     - 18.73
-     - 19.49 (ff_hot)
+     - 16.86 (ss_hot)
+     - 18.25
+     - 18.94 (ff_hot)
      - at least 11
-     - 6.43
+     - 5.86
      - extracted
    * - M1 current after a 50 us supply ramp with en high (mA)
-     - 1.62 (ss_cold)
-     - 2.17
-     - 2.95 (ff_hot)
+     - 1.77 (ss_cold)
+     - 2.34
+     - 3.21 (ff_hot)
      - at least 1
-     - 0.62
+     - 0.77
      - extracted
+   * - Move of either drain current in 200 ns of transient from the operating point (%), own
+     -
+     - 0.000
+     - 0.000 (ss_hot)
+     - at most 0.2
+     - 0.2
+     - extracted, tt and ss_hot
+   * - Drain currents, schematic against extracted cells (%), own
+     -
+     - 0.000
+     - 0.000
+     - within 1
+     - 1
+     - schematic and extracted
    * - Model gain less transistor gain at 2.4 GHz (dB)
-     - 0.067 (ss_hot)
-     - 0.081
-     - 0.124 (ff_hot)
+     - 0.091 (ss_hot)
+     - 0.098
+     - 0.137 (ff_hot)
      - within 0.5
-     - 0.376
+     - 0.363
      - model against extracted
    * - IIP3 at 2.4 GHz, two tones (dBm), stretch row
-     - 4.26 (ss_hot)
-     - 8.49
-     - 8.65 (ff_hot)
+     - 1.38 (ss_hot)
+     - 7.27
+     - 7.79 (ff_hot)
      - at least -12
-     - 16.3
+     - 13.4
      - model
-   * - Model S11, greatest from 0.4 to 2.5 GHz (dB), own row
-     - -10.76 (tt)
-     - -10.76
-     - -10.33 (ff_hot)
+   * - Model S11, greatest from 0.4 to 2.5 GHz (dB), own
+     - -10.68 (tt)
+     - -10.68
+     - -10.12 (ff_hot)
      - at most -8
-     - 2.33
+     - 2.12
      - model
-   * - Model bias time constant (us), own row
-     - 0.029 (ff_hot)
-     - 0.046
-     - 0.187 (ss_cold)
+   * - Model bias time constant (us), own
+     - 0.026 (ff_hot)
+     - 0.042
+     - 0.177 (ss_cold)
      - at most 0.511
-     - 0.324
+     - 0.334
      - model
+
+Low gain (lg high)
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 13 10 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Margin
+     - Source
+   * - Gain at 2.4 GHz (dB)
+     - 3.06 (ss_hot)
+     - 4.24
+     - 5.15 (ff_hot)
+     - reported
+     -
+     - extracted
+   * - Gain step at 2.4 GHz, high gain less low gain (dB), own
+     - 13.81 (ff_hot)
+     - 14.02
+     - 14.06 (ss_cold)
+     - 12 to 16
+     - 1.81
+     - extracted
+   * - S11, greatest from 0.4 to 2.5 GHz (dB), own
+     - -10.93 (tt)
+     - -10.93
+     - -10.50 (ff_hot)
+     - at most -8
+     - 2.50
+     - extracted
+   * - Noise figure at 2.4 GHz (dB), own
+     - 12.58 (ss_cold)
+     - 12.79
+     - 13.67 (ss_hot)
+     - at most 15
+     - 1.33
+     - extracted
+   * - Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples (dB), own
+     - -0.78
+     -
+     - 0.53
+     - within 1
+     - 0.22
+     - extracted, tt
+   * - Phase error at 2.4 GHz, same samples (deg)
+     - 0.7
+     -
+     - 2.4
+     - reported
+     -
+     - extracted, tt
+   * - Mode change, lg edge until both drain currents stay within 2 %, either edge (us), own
+     - 0.19 (ff_hot)
+     - 0.28
+     - 0.37 (ss_cold)
+     - at most 0.5
+     - 0.13
+     - extracted
+   * - Power-down current with lg high (uA), own
+     -
+     -
+     - 0.100
+     - at most 2
+     - 1.90
+     - extracted, ff_hot
 
 The noise figure is judged at 2.4 GHz. Over the whole band it stays under
-4.30 dB at every corner (3.87 dB at tt), highest at 0.4 GHz at ff_hot and at
-2.5 GHz at ss_hot.
+4.37 dB at every corner in high gain (3.91 dB at tt), highest at 0.4 GHz at
+ff_hot and at 2.5 GHz at ss_hot. In low gain it reaches 15.5 dB at 0.4 GHz at
+ff_hot, where the row does not judge it. In low gain the drain currents fall
+to one fifth in the loads (0.45 and 0.95 mA at tt), so the outputs sit higher
+(about 1.65 V at tt) and compress later. Power at ff_hot reads 21.6 mW, which
+no row judges (the specification states power at tt).
 
-The two rows of the project's own carry limits of the specification over to
-the model. The model's S11 has the input match limit. The bias time constant
-is bounded by 2 us over ln 50 (0.511 us), the longest first-order time
-constant that lets both drain currents settle to 2 % within the wake-up
-limit.
+The rows of the project's own carry limits of the specification or of the
+design plan. The model's S11 has the input match limit. The bias time
+constant is bounded by 2 us over ln 50 (0.511 us), the longest first-order
+time constant that lets both drain currents settle to 2 % within the wake-up
+limit. The low-gain rows and the 4.35 dB for the high-gain noise figure with
+the dump units are the plan's targets for the mode.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS and
 extraction and one row on that cell alone (``make signoff`` on commit
-a044603).
+f445429).
 
 .. list-table::
    :header-rows: 1
@@ -292,10 +432,10 @@ a044603).
      - Extracted
    * - Gain of lna_core alone at 2.4 GHz, bias held by the bench
      - at least 11 dB
-     - 18.82 dB at tt, 17.35 dB at ss_hot
+     - 18.21 dB at tt, 16.72 dB at ss_hot
    * - lna_bias, en edge until vg stays within 2 % of its final value
      - at most 1 us
-     - 0.054 us at tt, 0.087 us at ss_cold
+     - 0.052 us at tt, 0.083 us at ss_cold
 
 Planted faults
 --------------
@@ -312,11 +452,15 @@ each was caught in the run above.
      - Caught by
    * - m1_body_on_vss
      - M1's bodies on vss, in the schematic and the layout script
-     - gain imbalance (1.22 to 1.73 dB at 3 sigma)
+     - gain imbalance (1.47 to 2.35 dB at 3 sigma)
+   * - m4_steering_unit_on_vcas
+     - one of M4's steering units left with its gate on vcas, in the schematic
+       and the layout script
+     - gain imbalance in low gain (-3.18 to -2.00 dB at 3 sigma)
    * - rfin_wire_load
      - the estimated wire load on rfin typed as 500 fF instead of 50 fF in
        the top level
-     - the model's S11 (-7.61 to -7.23 dB over the four corners), after the
+     - the model's S11 (-7.63 to -7.30 dB over the four corners), after the
        model was refitted from the faulted netlist
    * - m1_well_tap_on_vss
      - the p-taps of M1's wells on the vss track, layout only
@@ -325,9 +469,9 @@ each was caught in the run above.
 Curves
 ------
 
-Gain, S11 and noise figure are drawn at the four locked corners from the runs
-of ``make signoff`` on commit a044603, extracted. The PNGs are made by
-``make curves`` (``doc/figures/curves_png.py``) from those runs.
+Gain, S11 and noise figure in high gain are drawn at the four locked corners
+from the runs of ``make signoff`` on commit f445429, extracted. The PNGs are
+made by ``make curves`` (``doc/figures/curves_png.py``) from those runs.
 
 .. image:: figures/gain.png
 
@@ -340,10 +484,15 @@ run.
 
 .. image:: figures/wake.png
 
-The histogram holds the gain imbalance at 2.4 GHz of 200 fixed-seed mismatch
-samples at tt, from ``make balance-200`` on commit 53f6f7d on the extracted
-cells. No sample came near the limit (-0.19 to 0.23 dB, sigma 0.080 dB). The
-balance bench and both cells are unchanged since that commit.
+The histogram holds the high-gain imbalance at 2.4 GHz of 200 fixed-seed
+mismatch samples at tt, from ``make balance-200`` on commit f445429 on the
+extracted cells. The samples span 0.14 to 1.95 dB (mean 0.42 dB, sigma
+0.15 dB, so -0.03 to 0.87 dB at 3 sigma). One sample lies outside the 1 dB
+limit, at 1.95 dB, with the next at 0.98 dB. Its bias current is among the
+highest of the set, and M4 is at the edge of triode there (design notes). The
+row judges mean and 3 sigma of 30 samples, which the design meets. In low
+gain the same samples span -0.82 to 0.34 dB (mean -0.12 dB, sigma 0.21 dB) and
+none is outside the limit.
 
 .. image:: figures/imbalance_histogram.png
 
@@ -374,44 +523,47 @@ so the model saturates instead of folding back at large inputs.
      - Range over corners
    * - gm_p, gm_n
      - transconductance of the CG and CS paths (mS)
-     - 22.8, 45.6
-     - 19.8 to 24.8, 40.3 to 47.3
+     - 23.6, 47.5
+     - 20.6 to 25.6, 42.0 to 49.1
    * - tau_p, tau_n
      - pole of each path (ps)
-     - 9.6, 12.2
-     - 7.4 to 11.4, 8.7 to 15.3
+     - 11.6, 14.0
+     - 8.6 to 14.1, 9.9 to 17.5
    * - rload_p, rload_n
      - load resistors (ohm)
      - 299, 150
      - 262 to 345, 131 to 173
    * - cout_p, cout_n
      - capacitance on each output, the mixer's excluded (fF)
-     - 115, 478
-     - 110 to 123, 437 to 531
+     - 130, 543
+     - 126 to 139, 497 to 607
    * - c3_p, c3_n
      - cubic term of each path (1/V^2)
-     - -9.0, -2.7
-     - -12.3 to -8.1, -8.7 to -1.4
+     - -10.2, -4.3
+     - -19.5 to -8.5, -19.1 to -2.6
    * - gx, cin
      - input conductance beside the CG current (mS), input capacitance (fF)
-     - 0.86, 1058
-     - 0.75 to 1.16, 1057 to 1067
+     - 1.06, 1118
+     - 0.97 to 1.42, 1118 to 1124
    * - idrain_p, idrain_n
      - drain currents, enabled (mA)
-     - 2.19, 4.67
-     - 1.64 to 2.98, 3.47 to 6.38
+     - 2.34, 5.00
+     - 1.77 to 3.21, 3.75 to 6.90
    * - ibias
      - supply current of the bias, enabled (mA)
-     - 0.54
-     - 0.41 to 0.71
+     - 0.58
+     - 0.44 to 0.78
    * - isleep
      - supply current with en low (uA)
      - 0.001
-     - 0.0003 to 0.077
+     - 0.0004 to 0.077
    * - tau_bias
      - time constant from en to both drain currents (us)
-     - 0.046
-     - 0.029 to 0.187
+     - 0.042
+     - 0.026 to 0.177
+
+The parameters come from the model bench in ``make signoff`` on commit
+f445429. The model has no lg pin yet and is fitted in high gain.
 
 The model bench (``benches/model.py``, run by the sign-off at every corner)
 simulates the extracted cells and fits the parameters from those runs:
@@ -432,10 +584,10 @@ simulates the extracted cells and fits the parameters from those runs:
 
 The bench then simulates the model in the same environment and prints the
 gain error, the model's S11, its wake-up time and its IIP3 from two tones of
--25 dBm at 2.39 and 2.41 GHz. In the run above it took 26 to 48 s a corner.
+-25 dBm at 2.39 and 2.41 GHz.
 
 The model follows the transistors closely in the small-signal rows. Its gain
-at 2.4 GHz is 0.07 to 0.12 dB high, its S11 is within 0.13 dB of the
+at 2.4 GHz is 0.09 to 0.14 dB high, its S11 is within 0.05 dB of the
 transistors' worst figure, and its wake-up time is within 1 % of theirs,
 because tau_bias is set from that time.
 
@@ -445,7 +597,8 @@ Linearity
 ``make linearity`` sweeps the model at tt and records every point in
 ``build/linearity/linearity.txt``. It also runs the extracted cells at two of
 those points for comparison. The figures below come from that target on
-commit a044603.
+commit a044603, before the low-gain mode, the per-finger schematic, the
+junction card and the shorter RB, and were not rerun since.
 
 .. list-table::
    :header-rows: 1
@@ -493,10 +646,11 @@ Layout
      - Drawn area (bounding box)
      - Contents
    * - lna_core
-     - 17,012 um2
-     - M1 to M4, RL1 and RL2, Cc, padding and decoupling
+     - 21,768 um2
+     - M1 to M4 with the dump units, RL1 and RL2, Cc, lg drivers, padding
+       and decoupling
    * - lna_bias
-     - 13,577 um2
+     - 13,604 um2
      - beta multiplier, vg and vcas, start-up, power-down, timer
 
 .. image:: figures/lna_core_layout.png
@@ -504,24 +658,30 @@ Layout
 .. image:: figures/lna_bias_layout.png
 
 M1 and M2 are interleaved 1:2 from common six-finger units in isolated
-p-wells, with the cascodes in a second row in the same order. RL1 and RL2 are
-one interdigitated array of res_high_po units. The p-well to deep n-well
-junctions are carried in the undrawn top level (``circuits/dholna.spice``),
-sized from the drawn wells, because Magic does not extract them as devices.
-The layout PNGs are made by ``make figures``.
+p-wells, with the cascodes in a second row in the same common-centroid order.
+Each steering unit and its dump unit are one device of twelve fingers that
+share the source strip between them, with the dump fingers outside. RL1 and
+RL2 are one interdigitated array of res_high_po units. The p-well to deep
+n-well junctions are carried in the undrawn top level
+(``circuits/dholna.spice``), sized from the drawn wells, because Magic does
+not extract them as devices. The layout PNGs are made by ``make figures``.
 
 Open items
 ----------
 
-Every row of the specification is met, and ``signoff/pending`` holds no
-row. These points stay open:
+Every row of the specification and every row of the project's own is met,
+and ``signoff/pending`` holds no row. These points stay open:
 
-* On the extracted cells the transient does not rest at the DC operating
-  point. At tt a transient started from the operating point settles with
-  2.5 % more drain current in M1 (trapezoidal integration), less with gear,
-  and moves with the time step, while the schematic holds its operating
-  point. The ac and noise rows use the operating point and the wake-up rows
-  the transient. The cause is not found yet.
-* The model's IIP3 and compression are optimistic, see Linearity.
+* The model does not carry the low-gain mode, and its IIP3 and compression
+  are optimistic against the transistors (see Linearity). Its IIP3 at ss_hot
+  fell from 4.26 to 1.38 dBm with the redrawn cells, which we have not looked
+  into.
+* One of 200 mismatch samples reads 1.95 dB of high-gain imbalance (see
+  Curves).
+* At the crossing ss_hot_low_rc the gain step is 12.08 dB, 0.08 dB inside its
+  12 dB bound, probably because M4 nears triode in high gain at the higher
+  current there (not probed).
+* The dump units cost 0.13 dB of high-gain noise figure at ss_hot, more than
+  the 0.1 dB planned. The absolute figure meets its 4.35 dB row.
 * The antenna and density rules are not run, because the sign-off does not
   run them for these cells.

@@ -179,3 +179,117 @@ reading found, with the fix and the run or test that covers each.
        steps up to 1 ns elsewhere. Checked once at tt on the extracted cells
        against the ac bench (18.732 dB against 18.745 dB, 52 s).
      - function rows within the run budget
+
+The drawn and modelled design was reviewed again: rerun on a clean clone and
+at crossings of the ranges, read as netlists, layout order, benches and
+waveforms, with slips planted one at a time in copies of the measurement code
+and a new user's set-up tried from an empty HOME. R15 to R20 are its
+findings. The plan for the low-gain mode was then reviewed on its own, with
+the mode worked on the extracted cells, which gave R21 to R24. R15 and R18 to
+R20 concern the model, the measurement tests and the records, and are not
+repaired yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The model reads IIP3 8.49 dBm at tt and 4.26 dBm at ss_hot, while two
+       tones of -25 dBm on the extracted cells read about 1 to 1.6 dB less
+       (both sidebands averaged), because the model compresses only on its
+       input side and M3 and M4 also go into triode at high level.
+     - moderate
+     - Not repaired yet. Each path of the model is to gain its output swing
+       limit, fitted from transistor tone runs.
+     - not covered yet
+   * - R16
+     - At tt and ss_hot no transient rested at the operating point. From it,
+       the extracted cells moved by about +0.8 % of supply current within
+       20 ns, the schematic the other way, and other steps and integrators
+       rested elsewhere again.
+     - moderate
+     - The cause was the kit's card for the p-well to deep n-well junction.
+       It divides its series resistance by the area, so at our well areas
+       each diode held about 1e-11 ohm, a 1e11 S branch that drowned the
+       currents at its node. The operating point then moved by up to 1.5 %
+       with elements that carry no current and with the linear solver. The
+       junctions now use a card of our own with the kit's capacitance and
+       leakage and no series resistance (design notes).
+     - rest row at tt and ss_hot, extracted: 200 ns of transient from the
+       operating point within 0.2 % of each drain current
+   * - R17
+     - At ss_cold a 3 ns low pulse on en pulled vg to 0.06 V but left the
+       timer node at 1.2 V, so fc never fired and M2's gate recovered through
+       Rb alone (0.63 us to 2 %).
+     - minor
+     - The timer's reset is two 4 um fingers instead of one 1 um device, so
+       it clears the timer faster than vg falls and any glitch that moves vg
+       restarts the fast charge. Recovery from a 3 ns pulse is at most
+       0.51 us (ss_cold), extracted.
+     - glitch_recovery row at every corner, wake bench
+   * - R18
+     - The measurement tests missed nine planted slips (the IIP3 taking the
+       better sideband, the wrong intermodulation pairing, the phase margin
+       at the last unity crossing, a raw file with no points, doubled fit
+       limits, and worst-picks in the post scripts). ``cubic_iip3_amplitude``
+       is called by nothing.
+     - moderate
+     - Not repaired yet.
+     - not covered yet
+   * - R19
+     - A new user with an empty HOME met targets that fail on their own
+       (``make curves`` after ``make signoff``, ``make sim-oppoint`` on the
+       extracted netlists), README claims that differ from what the
+       commands do, and long targets that say nothing of their duration.
+     - moderate
+     - Not repaired yet.
+     - not covered yet
+   * - R20
+     - ``model/linearity.py``, a record run, imports ``benches/``.
+     - minor
+     - Not repaired yet.
+     - not covered yet
+   * - R21
+     - In low gain the noise figure at 2.4 GHz reads 12.5 to 13.6 dB over
+       the corners, against a first estimate of 9 to 10.5 dB, because with
+       one unit in five steered to the load the steering cascodes' noise
+       reaches the output undegenerated.
+     - serious
+     - The estimate counts the cascodes' noise, and the row is at most
+       15 dB at every corner.
+     - lowgain_noise_figure row at every corner, extracted
+   * - R22
+     - With the dump units on d1 and d2, the high-gain noise figure at ss_hot
+       rose by 0.09 dB before any routing was drawn.
+     - moderate
+     - Each dump unit is drawn with its steering unit as one twelve-finger
+       device, so the two share a source strip. Extracted, the dump units
+       still cost 0.13 dB at ss_hot, more than the 0.1 dB planned, so RB was
+       shortened from 9.4 to 8.8 um for more gm1 (design notes), and the
+       high-gain noise figure at ss_hot reads 4.30 dB against 4.35 dB.
+     - noise_figure_with_dump_units row at ss_hot, extracted
+   * - R23
+     - With en low in low gain, the switched node that was high floats once
+       vcas is pulled down, because its driver is supplied from vcas.
+     - minor
+     - Each switched node has a pull-down on en_b.
+     - lowgain_sleep_current row at ff_hot
+   * - R24
+     - At ss_hot the schematic ran more drain current than the extracted
+       cells and read a different nominal imbalance, so a mode designed on
+       the schematic would not carry to the layout.
+     - moderate
+     - ngspice bins a multi-finger instance by its total width, and the
+       kit scales its corner threshold shift by the instance width. The
+       schematic's 24 um six-finger instances therefore took the widest bin
+       and ran 11 to 28 % more current than the drawn 4 um fingers. Every
+       finger is now an instance of its own, as the layout extracts it, and
+       the schematic's drain currents equal the extracted cells' to four
+       digits at the four corners (design notes).
+     - operating-point comparison of schematic and extracted cells at the
+       four corners (design notes); every row runs on the extracted cells

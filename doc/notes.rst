@@ -311,3 +311,151 @@ The same model keeps compressing softly at high level (P1dB -0.60 dBm, ``make
 linearity`` on commit a044603), while the transistors are already 4.7 dB down
 at that input, so the model's P1dB is not a figure to design with.
 
+
+Schematic against the drawn fingers
+-----------------------------------
+
+With the cells drawn, the schematic ran far more drain current than the
+extracted cells. Scratch operating points of both netlists in the bench
+environment put M1's current on the schematic 20.8 % above the extracted
+cells at tt, 24.5 % at ss_cold, 28.2 % at ss_hot and 11.3 % at ff_hot.
+
+The schematic wrote each unit as one instance of w=24 nf=6, while Magic
+extracts six devices of w=4. ngspice picks a model bin from the instance's
+total width, so the schematic's units took the kit's widest bin (w above
+7 um) where the drawn fingers take the 3 to 5 um bin. One 24 um device with
+nf=6 against six 4 um devices, at 0.75 V on the gate and 0.5 V on the drain
+at 70 C, read 0.278 mA against 0.214 mA at tt and 0.183 against 0.134 mA at
+ss. ``.option wnflag=1`` bins by w/nf and made the two equal at tt, but not
+at ss (0.139 mA), because the kit also scales its corner threshold shift by
+the instance width. Every finger is now an instance of its own in both cells
+(``unit6`` in lna_core, ``pmos_mirror`` and single fingers in lna_bias), with
+the junction areas that the layout extracts. The schematic then sat 0.6 to
+0.9 % below the extracted cells, which the next entry explains, and after
+that fix both read the same drain currents to four digits at the four
+corners. The schematic_match row now holds the two within 1 %.
+
+Operating point that no transient kept
+--------------------------------------
+
+A transient started from the operating point (0.1 ns steps, 200 ns) moved
+M1's current on the extracted cells by -1.54 % at tt and +0.85 % at ss_hot,
+and on the schematic by +0.57 % at ss_hot. With gear it moved +1.10 %, with
+20 ps steps -2.39 %. The operating point itself moved by up to 1.3 % when a
+dummy transistor with all four terminals on src4 was added, which carries no
+current, and by 0.13 % between the sparse and KLU solvers. Removing the
+p-well junctions of the top level made every one of these runs agree, and
+put a 0 V source in series with the junction on src4 took most of the drift
+away.
+
+The junctions used the kit's ``parasitic__diode_pw2dn``. Its card gives a
+series resistance that ngspice divides by the instance area, and with the
+area in um2 (the unit in which its capacitance comes out right) that is
+about 1e-11 ohm per diode. The diode's inner node is then tied to its anode
+by 1e11 S, next to conductances of millisiemens, and the solution at that
+node is lost in rounding. A forward-biased test diode at 1 mA showed no drop
+across the resistance at all. The junctions now use ``pw2dn_junction`` in
+``circuits/dholna.spice``, a card with the kit's capacitance, grading and
+leakage figures and no series resistance, which does not matter for a
+reverse-biased well. The same runs then moved by 0.000 % at tt and ss_hot
+with trapezoidal steps of 0.1 ns and 20 ps and with gear. The rest row keeps
+this at 0.2 % at tt and ss_hot on the extracted cells.
+
+en glitch left to Rb
+--------------------
+
+A 3 ns low pulse on en pulled vg down through its 4 um pull-down but left the
+timer node above the threshold of its inverter, because the 1 um reset
+discharged 1.6 pF only part of the way. fc never fired, and M2's gate came
+back through Rb alone. On the schematic the wake bench's new glitch case read
+a recovery of 0.30 us at tt, 0.52 us at ss_cold, 0.53 us at ss_hot and
+0.26 us at ff_hot, with the timer's minimum at 0.78 to 1.16 V. The reset is
+now two 4 um fingers, which clear the timer faster than vg falls, so any
+glitch that moves vg restarts the fast charge and the recovery is bounded by
+a normal wake-up. The timer now reaches 0 V at every corner, and the
+recovery read 0.07, 0.47, 0.29 and 0.08 us on the same runs. Filtering en was
+not chosen, because a pulse a little longer than the filter's delay would
+still come out as a short pulse that moves vg without clearing the timer.
+
+ss_cold gains little, because near the end of the recovery the fast-charge
+switch has only about 0.77 V of gate drive with its body effect, so M2's gate
+makes its last approach through Rb either way, as in the wake-up itself.
+Glitch widths from 0.5 to 20 ns all recovered within about 0.52 us (0.62 us
+at 20 ns on the schematic at ss_cold, which is the wake-up). Below about 1 ns
+the timer is not cleared, but vg barely moves. A side effect is that fc now
+closes within about 1 ns of en falling, so the vg pull-down also discharges
+Cc, and vg_off_ns of the sleep bench rose from 1.5 to 12.5 ns at ff_hot. No
+row uses that figure, and the power-down current did not move.
+
+Noise figure with the dump units
+--------------------------------
+
+The first drawn mode read 4.414 dB of noise figure at ss_hot in high gain on
+the extracted cells, over the 4.35 dB that we keep for it. Against 4.2455 dB
+before the mode, part of the rise is the corrected operating point (M1 runs
+1.8 % less current at ss_hot without the stiff junction, entry above). Taking
+parts out of the extracted netlist at ss_hot showed what the mode costs: the
+72 dump fingers 0.09 dB, their wiring to vdd and the switched gate buses
+0.04 dB, both together 0.13 dB, against 0.08 dB for the same units on the
+schematic. Most of the layout's extra cost is the coupling of each dump drain
+strip to the source strips beside it (about 1.3 fF a strip, 15.5 fF on d1 and
+31 fF on d2). Thinner metal on the strips would cut it but add source
+resistance that the capacitance-only extraction does not see, so we kept it.
+The wiring on d1 went from 91 to 121 fF and on d2 from 153 to 203 fF.
+
+The noise figure follows gm1, so RB was shortened. With RB as the
+extracted netlist at ss_hot, lengths of 9.0, 8.6 and 8.2 um read 4.36, 4.30
+and 4.21 dB. At 8.2 um the gain imbalance over 30 mismatch samples at tt
+failed, 1.53 dB at 3 sigma: two samples with the most bias current read 1.16
+and 2.05 dB, because M4 reaches the edge of triode, as in the entry on bias
+current spread above. 8.6 um still put one sample at 1.40 dB (1.04 dB at
+3 sigma). RB is now 2.85/8.8 um, which reads 4.30 dB at ss_hot and 0.82 dB at
+3 sigma, with its worst sample at 1.00 dB. Power at tt rose from 13.2 to
+14.2 mW, and S11 at ff_hot from -10.29 to -10.10 dB.
+
+Imbalance in low gain
+---------------------
+
+With the padding trimmed for high gain, the extracted cells read -0.62 dB of
+nominal imbalance at 2.4 GHz in low gain against -0.12 dB in high gain, and
+the low-gain row failed at -1.33 dB (3 sigma of 30 samples). Mismatch spreads
+the low gain about three times as much as the high gain, because only one
+unit in five carries each path's signal. The shift between the modes is
+there on the schematic too (-0.30 dB at 0.4 GHz, -0.42 dB at 2.4 GHz), so it
+is not a layout effect. The DC split of both drain currents is equal to four
+digits (0.19155 and 0.19149 of the high-gain currents at tt), and we did not
+find which small-signal term makes the two paths step by different amounts.
+
+The padding on outn sets both modes together (0.12 dB per 10 fF), so we
+centred the pair rather than high gain alone. At 13.2 by 11.5 um (was 11.5 by
+11.5 um) the nominal imbalance reads +0.39 dB in high gain and -0.12 dB in
+low gain, and over 30 samples +0.03 to +0.87 dB and -0.78 to +0.53 dB at
+3 sigma (``make signoff`` on commit f445429). The first trim went the wrong way, because the sensitivity is
+positive (more capacitance on outn lowers |outn| near its resonance). The
+padding is wider rather than taller, because a 12.3 um square came within
+1.2 um of the vss bar and failed capm.2b_a and capm.11.
+
+Drawing the mode
+----------------
+
+Row B grew from 17 to 29 units (136.6 um against 102 um for row A), and the
+cell from 17,012 to 21,768 um2. The first drawings failed DRC in these ways:
+
+* The vcas gate vias of the centre units came too close to the guard ring of
+  the load array (m1 spacing). The loads moved up by 0.6 um.
+* On a single-finger device the generator draws a gate contact at both ends,
+  and the unused one left an m1 island under the minimum area. The drivers
+  are drawn with the lower contact off, and because the generator then moves
+  the channel down in its ring, the script places their vias from the ring
+  box.
+* Two via1 cuts 0.44 um apart on one finger broke m2 spacing, so via1
+  stretches its metals along y only.
+* The outn padding MIM came within 1.34 um of the vss bar and of the via on
+  the outn track (capm.11 and capm.2b_a). The bar moved up, the padding hangs
+  1.5 um under it, and the padding is trimmed by its width, since its length
+  can grow to about 11.8 um only.
+
+The old fault patches no longer applied to the rewritten script and were
+made again from it. The new fault m4_steering_unit_on_vcas moved the
+low-gain imbalance at tt from -0.12 to -2.60 dB on a scratch copy, and DRC
+and LVS of the faulted copy stayed clean.

@@ -119,7 +119,7 @@ def gain_and_s11(spec, corners, rows):
     s11_figure, s11_axes = new_axes("Input match (S11)", "Frequency (GHz)", "S11 (dB)")
 
     for corner, folder in folders.items():
-        sweep = raw_plot(folder, "ac.raw", "AC Analysis")
+        sweep = raw_plot(folder, "ac.raw", "AC Analysis", 0)
         gain = gain_db(sweep["v(outp)"] - sweep["v(outn)"], VS)
         s11 = s11_db(sweep["v(board)"], VS)
         freq, gain, s11 = in_band(folder, sweep.scale, gain, s11)
@@ -140,8 +140,8 @@ def noise_figure(spec, corners, rows):
     figure, axes = new_axes("Noise figure", "Frequency (GHz)", "Noise figure (dB)")
 
     for corner, folder in folders.items():
-        gain = raw_plot(folder, "noise.raw", "AC Analysis")
-        spectrum = raw_plot(folder, "noise.raw", "Noise Spectral Density")
+        gain = raw_plot(folder, "noise.raw", "AC Analysis", 0)
+        spectrum = raw_plot(folder, "noise.raw", "Noise Spectral Density", 0)
         if gain.points != spectrum.points or np.abs(gain.scale - spectrum.scale).max() > 1.0:
             raise MissingRun(f"{shown(folder)}: the ac and noise sweeps of noise.raw differ")
         v_diff = gain["v(outp)"] - gain["v(outn)"]
@@ -207,12 +207,12 @@ def imbalance_histogram(spec, rows):
     row = rows["gain_imbalance"]
     figure, axes = new_axes(f"Gain imbalance at 2.4 GHz, {SAMPLES} mismatch samples",
                             "Imbalance |outp| / |outn| (dB)", "Samples")
-    axes.hist(values, bins=np.arange(-1.0, 1.0 + 1e-9, 0.025), color="tab:blue",
+    axes.hist(values, bins=np.arange(np.floor(min(-1.0, values.min())), np.ceil(max(1.0, values.max())) + 1e-9, 0.025), color="tab:blue",
               label=f"mean {values.mean():.3f} dB, \u03c3 {values.std(ddof=1):.3f} dB")
     for bound in (row["min"], row["max"]):
         axes.axvline(bound, color="0.35", linestyle="--", linewidth=1.2,
                      label=f"limits, \u00b1{abs(bound):g} dB" if bound == row["max"] else None)
-    axes.set_xlim(row["min"] - 0.2, row["max"] + 0.2)
+    axes.set_xlim(min(row["min"], values.min()) - 0.2, max(row["max"], values.max()) + 0.2)
     axes.legend(fontsize=8, loc="upper left")
     return [(figure, "imbalance_histogram.png",
              [f"{shown(spec / 'balance')}/tt_sample_{{1..{SAMPLES}}}"])]

@@ -8,102 +8,137 @@ matches the input at gm1 = 1/Rs = 20 mS and drives outp. A common-source stage
 and cancels M1's channel noise at the differential output, because
 RL1 = Rs gm2 RL2. A constant-gm bias holds gm1 over the corners, draws about
 0.1 uA with en low, and brings both drain currents back within 2 % in well
-under 2 us.
+under 2 us. A static pin lg selects a low-gain mode for strong interferers:
+the cascodes steer four fifths of each drain current to vdd, so the gain
+falls by about 14 dB while the input stays matched and the outputs balanced.
 
 ```
-                vdd                                   vdd
-                 |                                     |
-           L1 16 nH (bench)                      L2 8 nH (bench)
-                 | lp1                                 | lp2
-           RL1 300 ohm                           RL2 150 ohm
-                 +------ outp --- mixer               +------ outn --- mixer, Cpad_n
-       vcas ---| M3 (5 units)               vcas ---| M4 (10 units)
-                 |                                     |
-         vg ---| M1, CG, 5 units, body on rfin  +---| M2, CS, 10 units
-                 |                              |      |
- Rs -- pad/bond -- rfin ------------ Cc 16 pF --+     vss
-    |                                           |
-  choke (bench)                     vg --- Rb --+  fast-charge switch across Rb (fc)
+                vdd                                        vdd
+                 |                                          |
+           L1 16 nH (bench)                           L2 8 nH (bench)
+                 | lp1                                      | lp2
+           RL1 300 ohm                                RL2 150 ohm
+                 +------ outp --- mixer                     +------ outn --- mixer, Cpad_n
+  vcas    ---| M3a (1 unit)                   vcas    ---| M4a,b (2 units)
+  vcas_hg ---| M3b-e (4 units)                vcas_hg ---| M4c-j (8 units)
+                 |        vdd                               |        vdd
+                 |         |                                |         |
+                 +--| M3d (4 units) --- vcas_lg             +--| M4d (8 units) --- vcas_lg
+                 | d1                                       | d2
+         vg ---| M1, CG, 5 units, body on rfin       +---| M2, CS, 10 units
+                 |                                   |      |
+ Rs -- pad/bond -- rfin ----------------- Cc 16 pF --+     vss
+    |                                                |
+  choke (bench)                          vg --- Rb --+  fast-charge switch across Rb (fc)
     |
    vss                    en --> lna_bias --> vg, vcas, fc
+
+   lg --> drivers supplied from vcas --> vcas_hg (vcas in high gain, vss in low gain)
+                                     --> vcas_lg (vss in high gain, vcas in low gain)
 ```
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, chip side of the pad; M1's current returns through an external choke |
+| outp, outn | output | in-phase (CG path) and antiphase (CS path) outputs, to the mixer |
+| lp1, lp2 | passive | tops of RL1 and RL2, to the 16 nH and 8 nH peaking coils |
+| en | input | enable, active high, 1.8 V CMOS; low puts dholna to sleep |
+| lg | input | low-gain select, active high, 1.8 V CMOS, static; ignored while en is low |
+| vdd, vss | supply | 1.62 to 1.98 V, ground |
 
 ## Results
 
-The table gives each row on the schematic and on the extracted cells, at the
-typical corner (tt, 1.8 V, 27 C) and at the worst of the four locked corners.
-The margin is the distance from the limit to the worst extracted figure.
+The table gives each row on the extracted cells, at the typical corner (tt,
+1.8 V, 27 C) and at the worst of the four locked corners, from `make signoff`
+on commit f445429. Both cells are drawn by their Magic scripts, pass DRC and
+LVS, and are extracted with capacitance. Every bench simulates the extracted
+netlists, and the model is fitted from them at each corner. The margin is the
+distance from the limit to the worst figure. Rows marked "own" are the
+project's own, with the limits of the design plan, and gate CI like the
+specification's.
 
-- Schematic: `signoff run signoff/dholna.toml` on commit 9b744a7, before the
-  cells were drawn. The schematic then carried estimated wire loads (240 fF on
-  rfin, 15 and 20 fF on outp and outn).
-- Extracted: `make signoff` on commit 53f6f7d for the transistor rows, and on
-  commit a044603 for the model rows (the transistor rows read the same there).
-  Both cells are drawn by their Magic scripts, pass DRC and LVS, and are
-  extracted with capacitance. Every bench simulates the extracted netlists,
-  and the model is fitted from them at each corner.
+| Row | Limit | tt | Worst | Margin |
+|---|---|---|---|---|
+| Gain, least from 0.4 to 2.5 GHz | at least 11 dB | 17.90 dB | 16.50 dB (ss_hot) | 5.50 dB |
+| Noise figure at 2.4 GHz | at most 4.5 dB | 3.65 dB | 4.30 dB (ss_hot) | 0.20 dB |
+| S11, greatest from 0.4 to 2.5 GHz | at most -8 dB | -10.73 dB | -10.10 dB (ff_hot) | 2.10 dB |
+| Input reflection, 10 MHz to 20 GHz | at most 0 dB | -0.34 dB | -0.33 dB (ss_cold) | 0.33 dB |
+| Phase margin of the bias loop | at least 45 deg | 74.9 deg | 72.2 deg (ff_hot) | 27.2 deg |
+| Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples | within 1 dB | 0.03 to 0.87 dB | tt only | 0.13 dB |
+| Phase error at 2.4 GHz, same samples | reported | 2.3 to 4.1 deg | tt only | |
+| Power | at most 23 mW | 14.25 mW | tt only | 8.75 mW |
+| Power-down current | at most 2 uA | ff_hot only | 0.079 uA (ff_hot) | 1.92 uA |
+| Wake-up to 2 % of both drain currents | at most 2 us | 0.16 us | 0.69 us (ss_cold) | 1.31 us |
+| Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 18.25 dB | 16.86 dB (ss_hot) | 5.86 dB |
+| M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.34 mA | 1.77 mA (ss_cold) | 0.77 mA |
+| Model gain less transistor gain at 2.4 GHz | within 0.5 dB | 0.098 dB | 0.137 dB (ff_hot) | 0.363 dB |
+| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | 7.27 dBm | 1.38 dBm (ss_hot) | 13.4 dB |
+| Model S11, greatest from 0.4 to 2.5 GHz (own) | at most -8 dB | -10.68 dB | -10.12 dB (ff_hot) | 2.12 dB |
+| Model bias time constant (own) | at most 0.511 us | 0.042 us | 0.177 us (ss_cold) | 0.334 us |
+| Gain step at 2.4 GHz, high gain less low gain (own) | 12 to 16 dB | 14.02 dB | 13.81 dB (ff_hot), 14.06 dB (ss_cold) | 1.81 dB |
+| Gain at 2.4 GHz in low gain (reported) | | 4.24 dB | 3.06 dB (ss_hot) | |
+| S11 in low gain, greatest from 0.4 to 2.5 GHz (own) | at most -8 dB | -10.93 dB | -10.50 dB (ff_hot) | 2.50 dB |
+| Noise figure at 2.4 GHz in low gain (own) | at most 15 dB | 12.79 dB | 13.67 dB (ss_hot) | 1.33 dB |
+| Gain imbalance in low gain, mean and 3 sigma of 30 samples (own) | within 1 dB | -0.78 to 0.53 dB | tt only | 0.22 dB |
+| Phase error in low gain, same samples (reported) | | 0.7 to 2.4 deg | tt only | |
+| Mode change, lg edge until both drain currents are within 2 %, either edge (own) | at most 0.5 us | 0.28 us | 0.37 us (ss_cold) | 0.13 us |
+| Power-down current with lg high (own) | at most 2 uA | ff_hot only | 0.100 uA (ff_hot) | 1.90 uA |
+| Noise figure at 2.4 GHz in high gain with the dump units (own) | at most 4.35 dB | ss_hot only | 4.30 dB (ss_hot) | 0.05 dB |
+| Recovery from a 3 ns low pulse on en (own) | at most 2 us | 0.13 us | 0.51 us (ss_cold) | 1.49 us |
+| Drain currents, schematic against extracted cells at the operating point (own) | within 1 % | 0.000 % | 0.000 % | 1 % |
+| Move of either drain current in 200 ns of transient from the operating point (own) | at most 0.2 % | 0.000 % | 0.000 % (ss_hot) | 0.2 % |
 
-| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Margin |
-|---|---|---|---|---|---|---|
-| Gain, least from 0.4 to 2.5 GHz | at least 11 dB | 19.14 dB | 17.80 dB (ss_hot) | 18.39 dB | 17.07 dB (ss_hot) | 6.07 dB |
-| Noise figure at 2.4 GHz | at most 4.5 dB | 3.59 dB | 4.19 dB (ss_hot) | 3.61 dB | 4.25 dB (ss_hot) | 0.25 dB |
-| S11, greatest from 0.4 to 2.5 GHz | at most -8 dB | -10.77 dB | -10.42 dB (ff_hot) | -10.82 dB | -10.33 dB (ff_hot) | 2.33 dB |
-| Input reflection, 10 MHz to 20 GHz | at most 0 dB | -0.34 dB | -0.33 dB (ss_hot) | -0.34 dB | -0.33 dB (ss_cold) | 0.33 dB |
-| Phase margin of the bias loop | at least 45 deg | 77.2 deg | 74.6 deg (ff_hot) | 74.7 deg | 71.8 deg (ff_hot) | 26.8 deg |
-| Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples | within 1 dB | -0.13 to 0.20 dB | tt only | -0.23 to 0.27 dB | tt only | 0.73 dB |
-| Phase error at 2.4 GHz, same samples | reported | 1.4 to 2.9 deg | tt only | 1.0 to 3.1 deg | tt only | |
-| Power | at most 23 mW | 13.21 mW | tt only | 13.65 mW | tt only | 9.35 mW |
-| Power-down current | at most 2 uA | ff_hot only | 0.078 uA (ff_hot) | ff_hot only | 0.078 uA (ff_hot) | 1.92 uA |
-| Wake-up to 2 % of both drain currents | at most 2 us | 0.16 us | 0.62 us (ss_cold) | 0.18 us | 0.73 us (ss_cold) | 1.27 us |
-| Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 19.45 dB | 18.14 dB (ss_hot) | 18.73 dB | 17.43 dB (ss_hot) | 6.43 dB |
-| M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.17 mA | 1.71 mA (ss_cold) | 2.17 mA | 1.62 mA (ss_cold) | 0.62 mA |
-| Model gain less transistor gain at 2.4 GHz | within 0.5 dB | not run | | 0.081 dB | 0.124 dB (ff_hot) | 0.376 dB |
-| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | not run | | 8.49 dBm | 4.26 dBm (ss_hot) | 16.3 dB |
-| Model S11, greatest from 0.4 to 2.5 GHz (own row) | at most -8 dB | not run | | -10.76 dB | -10.33 dB (ff_hot) | 2.33 dB |
-| Model bias time constant (own row) | at most 0.511 us | not run | | 0.046 us | 0.187 us (ss_cold) | 0.324 us |
+The corners are those of the specification: tt; ss_cold (ss, 1.62 V, 0 C,
+high resistors and capacitors); ss_hot (the same at 70 C); ff_hot (ff,
+1.98 V, 70 C, low resistors and capacitors). The two model rows carry limits
+of the specification over to the fitted model: the input match limit to its
+S11, and the wake-up limit to its bias time constant (2 us over ln 50). The
+high-gain noise figure at ss_hot has 0.20 dB of margin to the specification
+and 0.05 dB to the 4.35 dB that the plan keeps with the dump units in place.
+Every row is met, and `signoff/pending`, which CI prints, holds no row.
 
-The noise figure at ss_hot has 0.25 dB of margin on the extracted cells
-(4.2455 dB against 4.5 dB). The corners are those of the specification: tt;
-ss_cold (ss, 1.62 V, 0 C, high resistors and capacitors); ss_hot (the same at
-70 C); ff_hot (ff, 1.98 V, 70 C, low resistors and capacitors). The two model
-rows marked as our own carry limits of the specification over to the fitted
-model: the input match limit to its S11, and the wake-up limit to its bias
-time constant (2 us over ln 50). Every row is met, and `signoff/pending`,
-which CI prints, holds no row.
+The schematic is written finger by finger as the layout extracts it, so its
+drain currents equal the extracted cells' (the schematic_match row). The
+schematic figures of the first cut, before the cells were drawn, no longer
+describe the circuit and are left to the history of the design notes.
 
 The datasheet (`doc/datasheet.rst`) gives every row with its minimum,
 typical and maximum, the pins and operating conditions, the main curves, the
 Verilog-A model with its fitted parameters, and the linearity record. The
-model's IIP3 reads about 2.4 dB higher than a two-tone run on the extracted
-cells at tt (8.49 against 6.13 dBm), and its compression at high level is too
-soft. The datasheet and the design notes say why.
+model does not carry the low-gain mode yet, and its IIP3 is optimistic
+against two-tone runs on the extracted cells. The datasheet and the design
+notes say why.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS,
 extraction and one row on that cell alone at tt, ss_hot or ss_cold, and
-ff_hot (`signoff run signoff/lna_core.toml` on commit 69777de, and `make
-signoff` on commit 53f6f7d for lna_bias):
+ff_hot (`make signoff` on commit f445429):
 
 | Configuration | Row | Limit | Extracted |
 |---|---|---|---|
-| `signoff/lna_core.toml` | Gain of the gain stage alone at 2.4 GHz, bias held by the bench | at least 11 dB | 18.82 dB at tt, 17.35 dB at ss_hot |
-| `signoff/lna_bias.toml` | en edge until vg stays within 2 % of its final value | at most 1 us | 0.054 us at tt, 0.087 us at ss_cold |
+| `signoff/lna_core.toml` | Gain of the gain stage alone at 2.4 GHz, bias held by the bench | at least 11 dB | 18.21 dB at tt, 16.72 dB at ss_hot |
+| `signoff/lna_bias.toml` | en edge until vg stays within 2 % of its final value | at most 1 us | 0.052 us at tt, 0.083 us at ss_cold |
 
 ## Layout
 
 | Cell | Drawn area (bounding box) |
 |---|---|
-| lna_core | 17,012 um2 |
-| lna_bias | 13,577 um2 |
+| lna_core | 21,768 um2 |
+| lna_bias | 13,604 um2 |
 
 ![lna_core](doc/figures/lna_core_layout.png)
 
 lna_core holds two rows of unit devices, 4/0.15 um fingers in six-finger
 units. Row A interleaves M1 and M2 1:2 with dummies at both ends, each unit in
 its own p-well over one deep n-well, with M1's wells tied to rfin and M2's and
-the dummies' to vss. Row B holds the cascodes M3 and M4 in the same order. The
+the dummies' to vss. Row B holds the cascodes in the same common-centroid
+order. Each steering unit is drawn with its dump unit as one device of twelve
+fingers, so the two share the source strip between them, with the dump
+fingers on the outer side; the unit of M3 and the two of M4 that stay on vcas
+sit in the middle. The lg and en inverters, the vcas-supplied drivers and the
+pull-downs sit left of the loads, and the decoupling of vcas_hg, vcas, vg and
+vcas_lg is a row of four MIMs above. The
 loads RL1 and RL2 are one interdigitated array of res_high_po units with
-dummies above the rows, with the decoupling of vg and vcas and the padding
-capacitor on outn above them. Cc is an array of sixteen 1 pF MIM units below
+dummies above the rows, with the padding capacitor on outn beside them. Cc is an array of sixteen 1 pF MIM units below
 the rows, with its bottom plate on rfin.
 
 ![lna_bias](doc/figures/lna_bias_layout.png)
@@ -114,8 +149,11 @@ PNGs are drawn from the GDS by `make figures`.
 
 The p-well to deep n-well junctions of the isolated wells are not extracted as
 devices by Magic. They are carried in the undrawn top level
-(`circuits/dholna.spice`) with the kit's junction model, sized from the drawn
-wells, so the schematic and the extracted runs both see them.
+(`circuits/dholna.spice`), sized from the drawn wells, so the schematic and
+the extracted runs both see them. They use a card of the project's own with
+the capacitance and leakage of the kit's p-well to deep n-well junction and no
+series resistance, because the kit's card leaves about 1e-11 ohm in each
+diode, which spoiled the operating point (design notes).
 
 ## Records outside CI
 
@@ -126,25 +164,35 @@ made once on the extracted cells, on the commit that its entry names.
   name (slow and cold with low resistors, fast and hot at low supply, fast
   devices with high resistors and capacitors, and others), ten corners in all,
   by `make crossings` from `signoff/crossings/crossings.toml` on commit
-  53f6f7d. Every row was
-  met: gain at least 16.80 dB (ff_hot_low_supply_high_rc), noise figure at
-  most 4.06 dB (ss_hot_low_rc), S11 at most -10.32 dB (ff_hot_low_supply),
-  power-down current at most 0.040 uA, wake-up at most 0.50 us
-  (ss_cold_low_rc), start-up current at least 1.64 mA
-  (ff_cold_low_supply_high_rc), phase margin at least 71.6 deg
-  (ff_cold_high_supply).
-- Linearity of the model at tt, by `make linearity` on commit a044603
-  (single-tone compression and two-tone IM3 against input level, with two
-  points on the extracted cells for comparison). The model reads IIP3
-  8.50 dBm and input P1dB -0.60 dBm. The transistors read 6.13 dBm from two
-  tones of -25 dBm and are 4.7 dB compressed at -0.6 dBm, so the model's
-  high-level figures are not for design. The record is written to
-  `build/linearity/linearity.txt` and drawn in `doc/figures/linearity.png`.
+  f445429 (about 1 minute on 8 cores). Every row was met, those of the
+  low-gain mode too: gain at least 16.27 dB (ff_hot_low_supply_high_rc),
+  noise figure at most 4.07 dB (sf_hot_low_supply), S11 at most -10.09 dB
+  (ff_hot_low_supply), power-down current at most 0.041 uA, wake-up at most
+  0.48 us (ss_cold_low_rc), start-up current at least 1.76 mA
+  (ff_cold_low_supply_high_rc), phase margin at least 71.9 deg
+  (ff_cold_high_supply), recovery from an en glitch at most 0.37 us
+  (ss_cold_low_rc, printed, no row there), gain step 12.08 to 14.14 dB
+  (least at ss_hot_low_rc, 0.08 dB inside its bound), low-gain S11 at most
+  -10.33 dB (fs_cold_high_supply), low-gain noise figure at most 13.61 dB
+  (ff_hot_low_supply_high_rc), mode change at most 0.45 us
+  (ff_cold_low_supply_high_rc), power-down current with lg high at most
+  0.051 uA.
 - Gain imbalance with 200 fixed-seed mismatch samples at tt, by
-  `make balance-200` on commit 53f6f7d. No sample failed. The samples spanned -0.19 to 0.23 dB
-  (mean 0.013 dB, sigma 0.080 dB, so -0.23 to 0.25 dB at 3 sigma) at 2.4 GHz
-  and -0.28 to 0.20 dB at 0.4 GHz. The phase error spanned 1.4 to 3.0 deg,
-  and the sensitivity to 10 fF more on outn 0.117 to 0.129 dB.
+  `make balance-200` on commit f445429 (about 2 minutes). In high gain the
+  samples spanned 0.14 to 1.95 dB at 2.4 GHz (mean 0.42 dB, sigma 0.15 dB,
+  so -0.03 to 0.87 dB at 3 sigma). One sample failed the 1 dB limit at
+  1.95 dB, with the next at 0.98 dB: it runs among the highest bias currents
+  of the set, and M4 is at the edge of triode there. In low gain the samples
+  spanned -0.82 to 0.34 dB (mean -0.12 dB, sigma 0.21 dB) and none failed.
+  The phase error spanned 2.1 to 4.1 deg in high gain and 1.0 to 2.4 deg in
+  low gain, and the sensitivity to 10 fF more on outn 0.087 to 0.121 dB.
+- Linearity of the model at tt, by `make linearity` on commit a044603,
+  before the low-gain mode, the per-finger schematic, the junction card and
+  the shorter RB, and not rerun since. The model then read IIP3 8.50 dBm and
+  input P1dB -0.60 dBm. The transistors read 6.13 dBm from two tones of
+  -25 dBm and were 4.7 dB compressed at -0.6 dBm, so the model's high-level
+  figures are not for design. The record is written to
+  `build/linearity/linearity.txt` and drawn in `doc/figures/linearity.png`.
 
 ## Using it
 
@@ -169,8 +217,8 @@ M4). Its device probes need the schematic's instance names, and no row uses
 it, so the sign-off does not run it. CI (`.ci/run`) installs what is missing,
 then runs `make test` and `make signoff`.
 
-dholna has no clocked logic (the enable buffer and the fast-charge timer are
-transistors inside lna_bias), so there is no synthesis, no timing view and no
+dholna has no clocked logic (the enable buffer, the fast-charge timer and the
+lg drivers are static CMOS), so there is no synthesis, no timing view and no
 logic fault. `make curves` draws the datasheet's curves from the last
 `make signoff` run and the 200-sample record, and `make figures` the layout
 PNGs.
@@ -181,7 +229,7 @@ PNGs.
 |---|---|
 | `circuits/` | `lna_core.spice` and `lna_bias.spice` (leaf cells), `dholna.spice` (top level with the well junctions and top-level routes) |
 | `layout/` | one Magic script per drawn cell, run by `make layout` |
-| `benches/` | one ngspice deck a bench with its post script, and `environment.spice` (source, pad and bond wire, choke, peaking coils, mixer load, en driver) |
+| `benches/` | one ngspice deck a bench with its post script, and `environment.spice` (source, pad and bond wire, choke, peaking coils, mixer load, en and lg drivers) |
 | `measure/` | raw-file reader and RF figures |
 | `model/` | the Verilog-A model `dholna.va`, its fit (`fit.py`) and the linearity sweep (`linearity.py`) |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
