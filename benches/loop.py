@@ -1,13 +1,11 @@
 """Phase margin of the bias loop on ng, from Tian's probe in the whole dholna."""
 
 import sys
-from pathlib import Path
 
-from benches.post import environment_file, report, run_deck, run_folder
+from benches.post import enabled_deck, environment_file, report, run_deck, run_folder
 from measure import (LoopEditError, RawFileError, break_gates, dc_loop_gain_db, device_count,
                      insert_probe, phase_margin, read_tian_runs, tian_control)
 
-ROOT = Path(__file__).resolve().parent.parent
 CELL = "lna_bias"
 DRIVER = "ng"
 LOAD = "ng_loop"
@@ -40,27 +38,9 @@ def deck(header, cells):
     vectors = [f"v({INSTANCE}.{DRIVER})", f"v({INSTANCE}.{LOAD})", f"i(v.{INSTANCE}.vloop)"]
     control = tian_control(f"v.{INSTANCE}.vloop", f"i.{INSTANCE}.iloop", vectors, SWEEP,
                            "loop_voltage.raw", "loop_current.raw")
-    lines = [
-        "* dholna loop: Tian's probe on ng, enabled, in the bench environment",
-        f".include {header}",
-        f".include {cells}",
-        f".include {ROOT / 'circuits' / 'dholna.spice'}",
-        f".include {ROOT / 'benches' / 'environment.spice'}",
-        "",
-        "vdd vdd 0 {vdd}",
-        "vs emf 0 0",
-        "ven endrive 0 {vdd}",
-        "vlg lgdrive 0 0",
-        "xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment",
-        "xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna",
-        "",
-        ".control",
-        "set num_threads=1",
-        *control,
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", vectors
+    text = enabled_deck("dholna loop: Tian's probe on ng, enabled, in the bench environment",
+                        [header, cells], control)
+    return text, vectors
 
 
 def main():

@@ -52,6 +52,34 @@ def environment_file(name: str) -> Path:
     return path
 
 
+def enabled_deck(title: str, includes: list, control: list) -> str:
+    """A deck of dholna enabled in high gain, quiet, in the bench environment.
+
+    includes names the model header and the cells, in that order.
+    """
+    root = Path(__file__).resolve().parent.parent
+    lines = [
+        f"* {title}",
+        *[f".include {path}" for path in includes],
+        f".include {root / 'circuits' / 'dholna.spice'}",
+        f".include {root / 'benches' / 'environment.spice'}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vs emf 0 0",
+        "ven endrive 0 {vdd}",
+        "vlg lgdrive 0 0",
+        "xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment",
+        "xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna",
+        "",
+        ".control",
+        "set num_threads=1",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def run_deck(folder: Path, name: str, text: str) -> str:
     """Write NAME.spice in folder and run it in batch mode, keeping NAME.log.
 

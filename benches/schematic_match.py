@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.post import environment_file, report, run_deck, run_folder
+from benches.post import enabled_deck, environment_file, report, run_deck, run_folder
 from measure import RawFileError, find_plot, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,29 +14,8 @@ COILS = {"i1": "i(v.xenv.xcoils.vid1)", "i2": "i(v.xenv.xcoils.vid2)"}
 
 
 def deck(header, cells):
-    includes = [f".include {path}" for path in cells]
-    lines = [
-        "* dholna schematic match: operating point",
-        f".include {header}",
-        *includes,
-        f".include {ROOT / 'circuits' / 'dholna.spice'}",
-        f".include {ROOT / 'benches' / 'environment.spice'}",
-        "",
-        "vdd vdd 0 {vdd}",
-        "vs emf 0 0",
-        "ven endrive 0 {vdd}",
-        "vlg lgdrive 0 0",
-        "xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment",
-        "xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna",
-        "",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "write op.raw v(en) " + " ".join(COILS.values()),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    control = ["op", "write op.raw v(en) " + " ".join(COILS.values())]
+    return enabled_deck("dholna schematic match: operating point", [header, *cells], control)
 
 
 def drain_currents(folder, name, header, cells):
