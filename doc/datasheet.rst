@@ -627,8 +627,9 @@ The model's IIP3 is about 2.4 dB higher than that of the transistors, and its
 compression at high level is far too soft. The model carries one memoryless
 cubic per path, fitted from single-tone compression, while the transistors'
 IM3 sidebands differ in size and phase, which points to memory in the bias
-and coupling networks at the tone spacing. Use 6 dBm as the IIP3 at tt, and
-do not use the model's P1dB. The cubic terms themselves are known only to a
+and coupling networks at the tone spacing. The transistor figures of this
+record belong to the cells before the mode and the shorter RB, and the
+model's P1dB is not a figure to design with. The cubic terms themselves are known only to a
 few percent, because the compression at the lowest fitting level is about the
 size of the integration error (c3 of the CG path moved by 6 % at tt between
 integration methods). The design notes give the details.
