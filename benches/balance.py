@@ -19,6 +19,7 @@ report("imbalance_per_10ff_outn_db",
 
 # low gain
 low = plot("balance.raw", "AC Analysis", 2)
-report("imbalance_lg_db", value_at(low.scale, imbalance_db(low["v(outp)"], low["v(outn)"]), 2.4e9))
+imbalance_lg = imbalance_db(low["v(outp)"], low["v(outn)"])
+report("imbalance_lg_db", value_at(low.scale, imbalance_lg, 2.4e9))
 report("phase_error_lg_deg", value_at(low.scale, phase_error_deg(low["v(outp)"], low["v(outn)"]), 2.4e9))
-report("imbalance_lg_0g4_db", value_at(low.scale, imbalance_db(low["v(outp)"], low["v(outn)"]), 0.4e9))
+report("imbalance_lg_0g4_db", value_at(low.scale, imbalance_lg, 0.4e9))

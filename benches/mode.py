@@ -3,7 +3,8 @@
 import numpy as np
 
 from benches.post import plot, report, run_supply
-from measure import crossing, settling_time
+from measure import crossing
+from measure.glitch import recovery_time
 
 COILS = ("i(v.xenv.xcoils.vid1)", "i(v.xenv.xcoils.vid2)")
 
@@ -18,11 +19,11 @@ fall = crossing(t[after_rise], -lg[after_rise], -vdd / 2)
 # Each state is judged on its own stretch of the record, whose last
 # microsecond gives the final value.
 low_gain = t < fall
-to_low = [settling_time(t[low_gain], run[coil][low_gain], rise) for coil in COILS]
-to_high = [settling_time(t, run[coil], fall) for coil in COILS]
-report("mode_change_us", 1e6 * max(to_low + to_high))
-report("to_low_gain_us", 1e6 * max(to_low))
-report("to_high_gain_us", 1e6 * max(to_high))
+to_low = recovery_time(t[low_gain], [run[coil][low_gain] for coil in COILS], rise)
+to_high = recovery_time(t, [run[coil] for coil in COILS], fall)
+report("mode_change_us", 1e6 * max(to_low, to_high))
+report("to_low_gain_us", 1e6 * to_low)
+report("to_high_gain_us", 1e6 * to_high)
 
 # currents of both states, and the dip of vcas while a switched node charges
 before = t < rise
