@@ -2,7 +2,7 @@
 
 CONFIG := signoff/dholna.toml
 CONFIGS := signoff/dholna.toml signoff/lna_core.toml signoff/lna_bias.toml
-BENCHES := ac noise balance stability loop wake sleep startup function mode rest model oppoint
+BENCHES := ac noise balance stability loop wake sleep startup function mode rest model headroom oppoint
 CELLS := lna_core lna_bias
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
+.PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity two-tone \
 	figures curves \
 	$(addprefix sim-,$(BENCHES)) clean
 
@@ -76,6 +76,11 @@ crossings: all
 
 balance-200: all
 	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
+
+# two tones of -30 and -25 dBm at 2.4 GHz on the extracted cells, tt and ss_hot
+# (about 5 minutes on 2 cores)
+two-tone: all
+	signoff sim signoff/records/records.toml two_tone --corner tt,ss_hot | tee build/two-tone.log
 
 linearity: all
 	signoff sim $(CONFIG) model --corner tt

@@ -1,5 +1,6 @@
 """Raw-file reader and RF figures for the dholna benches."""
 
+from .headroom import least_headroom
 from .rawfile import Plot, RawFileError, find_plot, read_raw
 from .rf import (
     band_max,
