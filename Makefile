@@ -13,6 +13,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
+	bias-sensitivity \
 	figures curves \
 	$(addprefix sim-,$(BENCHES)) clean
 
@@ -76,6 +77,14 @@ crossings: all
 
 balance-200: all
 	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
+
+# mismatch budget of the bias current by device group, schematic, about 2 minutes
+BIAS_RUNS := build/signoff/bias_sensitivity.sim
+bias-sensitivity: all
+	signoff sim signoff/records/bias_sensitivity.toml bias_budget --schematic -j 3
+	signoff sim signoff/records/bias_sensitivity.toml bias_samples --schematic --samples 30 -j 3
+	$(PYTHON) -m benches.bias_sensitivity --table $(BIAS_RUNS).bias_budget/spec/bias_budget \
+	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
 
 linearity: all
 	signoff sim $(CONFIG) model --corner tt

@@ -26,40 +26,93 @@ xmbuf_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * Both drains sit on matched PMOS diodes rather than one on its own gate, so the
 * pair sees the same VDS and its DIBL cancels. A plain diode-connected pair moved
 * gm1 from 12 to 18 mS between 1.62 and 1.98 V at tt.
-xmn1 p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn41 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
-xmn42 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn43 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn44 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+* Four units of mn1 and sixteen of mn4 at the old current density, so the pair's
+* offset is halved and gm1 still tracks RB. Every mn1 finger is drawn in an
+* isolated p-well of its own on vss and every four mn4 fingers in one on src4,
+* alternating, because a finger of mn1 in a well on src4 would be forward biased.
+xmn1_a p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1_b p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1_c p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1_d p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn4_a p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_b p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_c p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_d p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_e p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_f p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_g p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_h p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_i p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_j p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_k p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_l p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_m p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_n p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_o p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_p p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 
-* RB sized for gm1 near 20.5 mS at ss_hot, where the noise figure binds, so gm1
-* runs near 23.6 mS at tt and 25.8 mS at ff_hot. Shorter, the samples with the
-* most bias current push M4 to the edge of triode.
-xrb src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
+* RB as four fingers of the old 2.85/8.8, in parallel, for gm1 near 20.5 mS at
+* ss_hot at four times the pair current. The same finger keeps the head and body
+* shares of the old RB, so gm1 follows the resistor corners as before.
+xrb_a src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
+xrb_b src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
+xrb_c src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
+xrb_d src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
 
-* PMOS diodes and copies, 64/0.35
+* PMOS diodes, four 64/0.35 units each for the pair's four unit currents
 * The gate length stays short because the PMOS threshold rises with length, and
 * 1 um devices left the four-unit device under 0.2 V of VDS at 1.62 V. Eight
 * fingers keep VSG near 1 V.
-xmp1 p1 p1 vdd vdd pmos_mirror
-xmp4 p4 p4 vdd vdd pmos_mirror
+* Every unit that hangs from p1 or p4 has its source on its own res_high_po of
+* about 150 mV, drawn beside it, so that a copy's threshold offset moves its
+* current about 2.5 times less. A copy without the resistor would carry several
+* times the unit current, so the replica, vcas and timer copies are degenerated
+* as well.
+xmp1_a p1 p1 sp1_a vdd pmos_mirror
+xmp1_b p1 p1 sp1_b vdd pmos_mirror
+xmp1_c p1 p1 sp1_c vdd pmos_mirror
+xmp1_d p1 p1 sp1_d vdd pmos_mirror
+xmp4_a p4 p4 sp4_a vdd pmos_mirror
+xmp4_b p4 p4 sp4_b vdd pmos_mirror
+xmp4_c p4 p4 sp4_c vdd pmos_mirror
+xmp4_d p4 p4 sp4_d vdd pmos_mirror
+xrp1_a vdd sp1_a vss sky130_fd_pr__res_high_po w=2.85 l=14
+xrp1_b vdd sp1_b vss sky130_fd_pr__res_high_po w=2.85 l=14
+xrp1_c vdd sp1_c vss sky130_fd_pr__res_high_po w=2.85 l=14
+xrp1_d vdd sp1_d vss sky130_fd_pr__res_high_po w=2.85 l=14
+xrp4_a vdd sp4_a vss sky130_fd_pr__res_high_po w=2.85 l=14
+xrp4_b vdd sp4_b vss sky130_fd_pr__res_high_po w=2.85 l=14
+xrp4_c vdd sp4_c vss sky130_fd_pr__res_high_po w=2.85 l=14
+xrp4_d vdd sp4_d vss sky130_fd_pr__res_high_po w=2.85 l=14
 
 * current comparison on ng
 * ng is charged by a copy of the four-unit current and discharged by a copy of
 * the unit current, so the loop settles where the two are equal. Every copy has
 * its drain near 0.8 V, so the PMOS output conductance cancels as well.
-* The nm mirror is 16/1 because its offset moves the balance point one for one.
-* At 4/0.15 it spread gm1 by 20 % (one sigma) over mismatch.
-xmp4s ng p4 vdd vdd pmos_mirror
-xmp1s nm p1 vdd vdd pmos_mirror
-xmnm1 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xmnm2 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmnm3 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmnm4 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xmns1 ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xmns2 ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmns3 ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmns4 ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58
+* The copies carry one unit current each, a quarter of their diode's.
+* The nm mirror is 32/2 in eight fingers because its offset moves the balance
+* point one for one. At 4/0.15 it spread gm1 by 20 % (one sigma) over mismatch,
+* and at 16/1 it still held a fifth of the variance of the old pair.
+xmp4s ng p4 sp4s vdd pmos_mirror
+xrp4s vdd sp4s vss sky130_fd_pr__res_high_po w=2.85 l=14
+xmp1s nm p1 sp1s vdd pmos_mirror
+xrp1s vdd sp1s vss sky130_fd_pr__res_high_po w=2.85 l=14
+xmnm_a nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xmnm_b nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmnm_c nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmnm_d nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmnm_e nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmnm_f nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmnm_g nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmnm_h nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xmns_a ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xmns_b ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmns_c ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmns_d ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmns_e ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmns_f ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmns_g ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmns_h ng nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * dominant pole of the loop
 * Without it the loop oscillates near 320 MHz, because the PMOS diode nodes
@@ -73,23 +126,45 @@ xmsu_off start en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xmsu_kick p4 start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vg replica, two fingers at twice the unit current
+* Left at its current to keep the power at tt under 16 mW, although it now
+* holds nearly half of the variance of I1.
 * The replica of M1 is cascoded by a replica of M3, so its VDS follows d1 in the
 * core. As a plain diode it ran at 0.8 V of VDS against 0.5 V on M1, and DIBL
 * spread gm1 over 15 to 26 mS across the corners.
-xmpr_a vg p1 vdd vdd pmos_mirror
-xmpr_b vg p1 vdd vdd pmos_mirror
+xmpr_a vg p1 spr_a vdd pmos_mirror
+xmpr_b vg p1 spr_b vdd pmos_mirror
+xrpr_a vdd spr_a vss sky130_fd_pr__res_high_po w=2.85 l=14
+xrpr_b vdd spr_b vss sky130_fd_pr__res_high_po w=2.85 l=14
 xmrc1 vg vcas replica_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmrc2 vg vcas replica_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmr1 replica_drain vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmr2 replica_drain vg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 
-* vcas generator, replica of M3 at the unit current
-* vcas sits one cascode VGS above vcas_foot, so d1 lands on vcas_foot. The unit
-* current in the resistor follows the overdrive, and the wide diode caps it at
-* the fast corner, which keeps d1 within 0.45 to 0.55 V.
-xmpv vcas p1 vdd vdd pmos_mirror
-xmvc vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrx vcas_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=7
+* vcas generator, M3 at a sixteenth of its current density
+* vcas sits one VGS of mvc above vcas_foot, and mvc runs sixteen fingers on the
+* unit current, so d1 lands about 0.17 V under the foot at ss_hot. The wide
+* diode carries most of the foot current where the resistors are low, so the
+* foot moves by under 30 mV between ss_hot and ss_hot_low_rc (a resistor alone
+* moves it by about 45 mV there) and d1 and d2 stay near 0.35 V at both.
+xmpv vcas p1 spv vdd pmos_mirror
+xrpv vdd spv vss sky130_fd_pr__res_high_po w=2.85 l=14
+xmvc1 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmvc2 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc3 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc4 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc5 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc6 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc7 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc8 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc9 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc10 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc11 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc12 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc13 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc14 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc15 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvc16 vcas vcas vcas_foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xrx vcas_foot vss vss sky130_fd_pr__res_high_po w=0.35 l=8
 xmvd1 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmvd2 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmvd3 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
@@ -97,7 +172,47 @@ xmvd4 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=
 xmvd5 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmvd6 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmvd7 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmvd8 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmvd8 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd9 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd10 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd11 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd12 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd13 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd14 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd15 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd16 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd17 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd18 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd19 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd20 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd21 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd22 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd23 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd24 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd25 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd26 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd27 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd28 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd29 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd30 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd31 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd32 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd33 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd34 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd35 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd36 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd37 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd38 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd39 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd40 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd41 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd42 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd43 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd44 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd45 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd46 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd47 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmvd48 vcas_foot vcas_foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 
 * power-down
 * vg also discharges Cc through the fast-charge switch, hence the 4 um pull-down.
@@ -115,7 +230,9 @@ xmoff_vcas vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * pulls vg down, and any en glitch that disturbs vg restarts the fast charge.
 * With a 1 um reset a 3 ns glitch pulled vg to 0.06 V but left the timer at
 * 1.2 V, and M2's gate then recovered through Rb alone.
-xmtc timer p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Its source resistor is about 64 times a unit's, 0.35 um wide to keep it short.
+xmtc timer p1 stc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtc vdd stc vss sky130_fd_pr__res_high_po w=0.35 l=130
 xmtr1 timer en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmtr2 timer en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xct timer vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28

@@ -459,3 +459,73 @@ The old fault patches no longer applied to the rewritten script and were
 made again from it. The new fault m4_steering_unit_on_vcas moved the
 low-gain imbalance at tt from -0.12 to -2.60 dB on a scratch copy, and DRC
 and LVS of the faulted copy stayed clean.
+
+Bias current spread by device group
+-----------------------------------
+
+``make bias-sensitivity`` puts 1 mV in series with the gates of one device of
+lna_bias (or of M1 or M3 in lna_core) at a time, on an edited copy of the
+schematic, and reads the shift of I1 at the operating point at tt and ss_hot.
+Each shift is multiplied by the kit's sigma for that device, and the groups
+are summed in power. signoff's header loads the continuous models of
+``libs.tech/combined``, whose only local draw on a MOS is one threshold shift
+per instance, ``sw_mm_vth0/sqrt(w l)`` from ``models_global.spice``. The
+nfet_01v8 card scales it by a geometry factor that is 1.59 for a 4/0.15 finger,
+so one such finger has 6.9 mV of sigma (the plan had 4.3 mV). An 8/0.35 pfet
+finger has 3.5 mV. RB's body and head draws are counted as well. The 30
+samples run the same operating point with the kit's own draws.
+
+The share of sigma(I1)/I1 at tt, in %, before (commit 2b66762) and after the
+change below:
+
+================  ========  =========  ========  =========
+Group             Before    Share      After     Share
+================  ========  =========  ========  =========
+pair              9.41      56.5       4.85      46.7
+p1 mirror         3.87      9.5        1.14      2.6
+p4 mirror         4.84      14.9       1.22      3.0
+nm mirror         2.57      4.2        1.39      3.8
+replica           4.81      14.8       4.68      43.7
+vcas generator    0.07      0.0        0.07      0.0
+RB                0.34      0.1        0.34      0.2
+root sum square   12.52                7.09
+30 samples        12.90                5.79
+================  ========  =========  ========  =========
+
+At ss_hot the same budget reads 11.99 % before and 6.94 % after. The budget
+agrees with the samples before the change and reads high after it, where the
+largest terms are the pair and the replica.
+
+The pair now has four units of mn1 and sixteen of mn4 at the old current
+density, with RB as four of the old fingers in parallel, so gm1 is unchanged
+(26.0 mS at tt on the operating-point probe). Every unit that hangs from p1 or
+p4 has about 150 mV of res_high_po in its source, which cut the two mirrors'
+share by three. The nm mirror went from 16/1 to 32/2 at the same current.
+The replica is left at its current, so it now holds nearly half the variance.
+Over 30 samples at tt the ac bench's ``cg_gm_ms`` reads 3.18 % of sigma over
+mean (``signoff sim signoff/dholna.toml ac --schematic --corner tt --samples
+30``).
+
+Cascode headroom with the lower foot
+------------------------------------
+
+The vcas generator's cascode replica mvc now runs sixteen 4/0.15 fingers on
+the unit current instead of one, so vcas sits lower and d1 lands about 0.17 V
+under the foot. The foot is 0.35/8 in parallel with 48 diode fingers. Read at
+the operating point on a scratch copy of the oppoint bench (schematic), in mV
+above VDSAT:
+
+==============  =====  =====  =====  =====  =====  =====  =====
+Corner          M1     M2     M3     M4     d1 V   d2 V   foot V
+==============  =====  =====  =====  =====  =====  =====  =====
+tt              256    251    539    491    0.380  0.373  0.537
+ss_cold         295    292    437    399    0.405  0.399  0.551
+ss_hot          219    215    341    298    0.357  0.350  0.528
+ff_hot          170    163    626    566    0.323  0.312  0.494
+ss_hot_low_rc   195    188    178    118    0.358  0.347  0.556
+==============  =====  =====  =====  =====  =====  =====  =====
+
+The foot moves by 28 mV between ss_hot and ss_hot_low_rc. With the foot
+resistor alone at 0.35/5.5 and eight mvc fingers, d2 sat at 0.36 V at both
+corners but the foot moved by 44 mV. A foot of diodes only sat at 0.62 to
+0.65 V, too high for any width we tried.
