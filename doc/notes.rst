@@ -529,3 +529,12 @@ The foot moves by 28 mV between ss_hot and ss_hot_low_rc. With the foot
 resistor alone at 0.35/5.5 and eight mvc fingers, d2 sat at 0.36 V at both
 corners but the foot moved by 44 mV. A foot of diodes only sat at 0.62 to
 0.65 V, too high for any width we tried.
+
+On the schematic the gain imbalance over 30 samples at tt now reads 0.77 to
+1.01 dB (sigma 0.055 dB against 0.184 dB before), so the row misses at
+1.04 dB, mean plus 3 sigma. The schematic carries no wire loads since the
+cells were drawn, and its nominal imbalance reads 0.76 dB with the old bias
+against +0.39 dB on the extracted cells, where the padding on outn was
+trimmed. The new bias adds 0.10 dB to the nominal figure (0.87 dB,
+``signoff sim signoff/dholna.toml balance --schematic --corner tt --samples
+0``), which the padding has to take back once lna_bias is redrawn.
