@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity two-tone \
+.PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
+	two-tone bias-sensitivity \
 	figures curves \
 	$(addprefix sim-,$(BENCHES)) clean
 
@@ -81,6 +82,14 @@ balance-200: all
 # (about 5 minutes on 2 cores)
 two-tone: all
 	signoff sim signoff/records/records.toml two_tone --corner tt,ss_hot | tee build/two-tone.log
+
+# mismatch budget of the bias current by device group, schematic, about 2 minutes
+BIAS_RUNS := build/signoff/bias_sensitivity.sim
+bias-sensitivity: all
+	signoff sim signoff/records/bias_sensitivity.toml bias_budget --schematic -j 3
+	signoff sim signoff/records/bias_sensitivity.toml bias_samples --schematic --samples 30 -j 3
+	$(PYTHON) -m benches.bias_sensitivity --table $(BIAS_RUNS).bias_budget/spec/bias_budget \
+	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
 
 linearity: all
 	signoff sim $(CONFIG) model --corner tt
