@@ -4,7 +4,7 @@ import numpy as np
 
 from benches.post import plot, report, run_supply
 from measure import crossing
-from measure.glitch import recovery_time
+from measure.glitch import edge_dips, lowest_after, recovery_time
 
 COILS = ("i(v.xenv.xcoils.vid1)", "i(v.xenv.xcoils.vid2)")
 
@@ -25,11 +25,18 @@ report("mode_change_us", 1e6 * max(to_low, to_high))
 report("to_low_gain_us", 1e6 * to_low)
 report("to_high_gain_us", 1e6 * to_high)
 
-# currents of both states, and the dip of vcas while a switched node charges
+# currents of both states
 before = t < rise
 for name, coil in zip(("i1", "i2"), COILS):
     report(f"{name}_hg_ma", 1e3 * float(np.mean(run[coil][before & (t > rise - 0.2e-6)])))
     report(f"{name}_lg_ma", 1e3 * float(np.mean(run[coil][low_gain & (t > fall - 0.5e-6)])))
-vcas = run["v(xdut.vcas)"]
-vcas_before = float(np.mean(vcas[before & (t > rise - 0.2e-6)]))
-report("vcas_dip_mv", 1e3 * (vcas_before - float(np.min(vcas[t > rise]))))
+
+# dips of vcas at both edges, and the lowest cascode drains over the changes
+dip_rise, dip_fall = edge_dips(t, run["v(xdut.vcas)"], [rise, fall])
+report("vcas_dip_mv", 1e3 * max(dip_rise, dip_fall))
+report("vcas_dip_rise_mv", 1e3 * dip_rise)
+report("vcas_dip_fall_mv", 1e3 * dip_fall)
+for name in ("d1", "d2"):
+    drain = run[f"v(xdut.xcore.{name})"]
+    report(f"{name}_hg_v", float(np.mean(drain[before & (t > rise - 0.2e-6)])))
+    report(f"{name}_min_v", lowest_after(t, drain, rise))

@@ -11,9 +11,11 @@ xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
 xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
 
 .control
+* d1 and d2 are inner nets of lna_core, reached by their flattened names, so
+* the layout must label them.
 set num_threads=1
-save i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(lg) v(xdut.vcas) v(xdut.vg) v(xdut.xcore.vcas_hg) v(xdut.xcore.vcas_lg)
+save i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(lg) v(xdut.vcas) v(xdut.vg) v(xdut.xcore.vcas_hg) v(xdut.xcore.vcas_lg) v(xdut.xcore.d1) v(xdut.xcore.d2)
 tran 1n 5.5u 0 5n
-write mode.raw i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(lg) v(xdut.vcas) v(xdut.vg) v(xdut.xcore.vcas_hg) v(xdut.xcore.vcas_lg)
+write mode.raw i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) v(lg) v(xdut.vcas) v(xdut.vg) v(xdut.xcore.vcas_hg) v(xdut.xcore.vcas_lg) v(xdut.xcore.d1) v(xdut.xcore.d2)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Wake-up time, fast-charge release, enabled power, and recovery from an en glitch."""
+"""Wake-up time, fast-charge release, enabled power, recovery from an en glitch, and wake-up in low gain."""
 
 import numpy as np
 
@@ -6,7 +6,7 @@ from benches.post import plot, report, run_supply
 from measure import crossing, settling_time
 from measure.glitch import low_pulse, recovery_time
 
-run = plot("wake.raw", "Transient Analysis")
+run = plot("wake.raw", "Transient Analysis", 0)
 t = run.scale
 vdd = run_supply()
 en = run["v(en)"]
@@ -48,3 +48,15 @@ report("glitch_timer_min_v", float(np.min(run["v(xdut.xbias.timer)"][during])))
 report("glitch_recovery_i1_us", 1e6 * settling_time(t, i1, glitch_end))
 report("glitch_recovery_i2_us", 1e6 * settling_time(t, i2, glitch_end))
 report("glitch_recovery_us", 1e6 * recovery_time(t, [i1, i2], glitch_end))
+
+# the same enable edge with lg held high, up to the glitch
+low_gain = plot("wake.raw", "Transient Analysis", 1)
+t = low_gain.scale
+edge = crossing(t, low_gain["v(en)"], vdd / 2)
+glitch_start, _ = low_pulse(t, low_gain["v(en)"], vdd / 2, edge)
+wake = t < glitch_start
+settle_1 = settling_time(t[wake], low_gain["i(v.xenv.xcoils.vid1)"][wake], edge)
+settle_2 = settling_time(t[wake], low_gain["i(v.xenv.xcoils.vid2)"][wake], edge)
+report("wakeup_lg_us", 1e6 * max(settle_1, settle_2))
+report("wakeup_lg_i1_us", 1e6 * settle_1)
+report("wakeup_lg_i2_us", 1e6 * settle_2)

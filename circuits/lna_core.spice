@@ -71,27 +71,64 @@ xm4di vdd vcas_lg d2 vss unit6
 xm4dj vdd vcas_lg d2 vss unit6
 
 * steering drivers
-* Both switched nodes are driven by inverters supplied from vcas, so the high
-* level is vcas itself. vcas_hg follows lg and vcas_lg follows its complement,
-* and the two switch together, so the cascode never starves d1 and d2.
+* Each switched node has a transmission gate from vcas and a pull-down. The
+* NMOS half (gate at vdd when on) charges the gate bus most of the way, since
+* with vcas near 1.2 V a 4/0.15 pfet has only 0.05 to 0.2 V of overdrive. The
+* PMOS half, in an n-well of its own on vcas to lose the body effect, finishes
+* the bus and holds it on vcas at RF, because the bus has no MIM of its own.
 xmlgb_n lg_b lg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmlgb_p lg_b lg vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmhg_n vcas_hg lg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhg_p vcas_hg lg vcas vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlo_n vcas_lg lg_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlo_p vcas_lg lg_b vcas vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlgf_n lg_buf lg_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmlgf_p lg_buf lg_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* vcas_hg, on vcas while lg is low
+* NMOS 2 x 4/0.15: bus up within a threshold of vcas in about 2 ns
+* PMOS 12 x 4/0.15: its on-resistance is the bus's RF ground. With 4 fingers
+* S11 at ff_hot rose 0.4 dB over a bus with its own 1.8 pF, with 12 it rises
+* 0.27 dB.
+* pull-down 0.42/1: slow, so that the bus that falls stays up until the
+* other has charged. At 1/0.15 both buses crossed near 0.9 V and d1 fell to
+* 0.13 V for a nanosecond (ss_cold, d1 at 0.31 V).
+xmhg_tn1 vcas_hg lg_b vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmhg_tn2 vcas_hg lg_b vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmhg_tp01 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmhg_tp02 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp03 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp04 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp05 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp06 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp07 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp08 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp09 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp10 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp11 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp12 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmhg_pd vcas_hg lg_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* vcas_lg, the same on the complement
+xmlg_tn1 vcas_lg lg_buf vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmlg_tn2 vcas_lg lg_buf vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmlg_tp01 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmlg_tp02 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp03 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp04 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp05 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp06 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp07 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp08 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp09 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp10 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp11 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp12 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmlg_pd vcas_lg lg_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pull-downs of the switched nodes while en is low
-* With vcas pulled to vss the driver that was high has no supply left, and its
-* node would float.
+* With vcas pulled to vss the gates have no supply left, and the nodes would
+* float.
 xmenb_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmenb_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmoff_hg vcas_hg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoff_lg vcas_lg en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* decoupling of the switched nodes, as for vcas
-xcdhg vcas_hg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdlg vcas_lg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * loads: 600 ohm units, RL1 = 300 ohm from two, RL2 = 150 ohm from four
 xrl1a lp1 outp vss sky130_fd_pr__res_high_po w=2.85 l=4.0
@@ -132,6 +169,15 @@ xmfc2 vg fc g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps
 
 * decoupling of vg and vcas
 xcdg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* vcas, four 30 x 30 units (7.2 pF)
+* Each lg edge charges the gates of twelve units from vcas. With one unit the
+* dip was 140 to 230 mV, with three 55 to 95 mV, with four it is at most 65 mV.
+* The switched nodes carry no MIM because every charge put there comes out of
+* vcas at the edge: 15 x 15 um on each still dipped vcas by 130 to 160 mV.
+xcdca vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdcb vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdcc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdcd vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends lna_core

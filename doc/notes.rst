@@ -459,3 +459,73 @@ The old fault patches no longer applied to the rewritten script and were
 made again from it. The new fault m4_steering_unit_on_vcas moved the
 low-gain imbalance at tt from -0.12 to -2.60 dB on a scratch copy, and DRC
 and LVS of the faulted copy stayed clean.
+
+Steering drivers at the lower vcas
+----------------------------------
+
+The first drivers of the switched nodes were inverters supplied from vcas,
+with 4/0.15 PMOS devices whose well was on vdd, and each node carried its own
+30 x 30 um MIM. On the schematic each lg edge dipped vcas by 275 to 373 mV
+over the four locked corners, and d1 and d2 fell from about 0.5 V to 0.08 to
+0.12 V while the new node charged. We lowered vcas in a scratch copy of
+lna_bias (xrx at 4.1 um, d1 at 0.37 V and vcas at 1.25 V at tt) to see what
+the bias rework will bring. There the PMOS had 0.05 to 0.2 V of overdrive, the
+switched node took about 100 ns to charge, and d1 stayed under 0.12 V for
+about 40 ns with one unit of M3 carrying the whole path.
+
+The dip is charge sharing. At every edge the node that rises takes its charge
+from vcas, which the vcas generator can only refill at its unit current. The
+charge is the node's MIM plus the gates of twelve cascode units, so we moved
+the MIM off the switched nodes and onto vcas. A 15 x 15 um MIM on each node
+still dipped vcas by 130 to 160 mV, while with none the gates alone dipped it
+by 140 to 230 mV against one 30 x 30 um unit on vcas and by at most 65 mV
+against four.
+
+Each node is now driven by a transmission gate from vcas and an NMOS
+pull-down. The NMOS half has its gate at vdd, so it charges the node to
+within a threshold of vcas in about 2 ns at any vcas. The PMOS half sits in an
+n-well on vcas, which removes its body effect, and finishes the charge. It
+also holds the node on vcas at RF now that the node has no MIM of its own, so
+its width is set by S11. Against the old 1.8 pF on each node, S11 at ff_hot
+rose 0.38 dB with 4 fingers and 0.27 dB with 12. A 1 ohm short from vcas_hg to
+vcas gave back the old figure, and 100 ohm cost 0.2 dB. The pull-downs are
+0.42/1, so the node that falls stays up until the other has charged. With
+1/0.15 pull-downs both nodes crossed near 0.9 V, and d1 dropped to 0.13 V for
+about a nanosecond at ss_cold with the lowered vcas.
+
+With the new drivers the schematic reads the figures below. Dips and d1 are
+from the mode bench, the high-gain noise figure is at ss_hot, and "lowered"
+is the scratch vcas.
+
+========================  ==============  ==============
+Figure                    present vcas    lowered vcas
+========================  ==============  ==============
+vcas dip, lg rising       41 to 53 mV     37 to 50 mV
+vcas dip, lg falling      49 to 65 mV     44 to 63 mV
+lowest d1                 0.39 to 0.46 V  0.26 to 0.38 V
+mode change               0.03 to 0.15 us 0.02 to 0.19 us
+wake-up in low gain       0.13 to 0.58 us 0.13 to 0.63 us
+NF at 2.4 GHz, ss_hot     3.84 dB         3.89 dB
+S11 at ff_hot             -11.55 dB       -11.61 dB
+========================  ==============  ==============
+
+Before the change the same schematic read 3.83 dB of noise figure at ss_hot
+and -11.82 dB of S11 at ff_hot at the present vcas. Gains moved by -0.03 to
+-0.07 dB. The lowest d1 now sits about 50 mV under its settled value, which
+is the vcas dip itself, so more vcas decoupling is the way to lower it
+further. Charge recycling (shorting the two nodes together for a few
+nanoseconds at each edge) would halve the charge, but needs a delay and a
+pulse, and we left it out of this cut.
+
+Balance over 30 mismatch samples at tt, on the schematic, read 0.56 to
+1.27 dB in high gain (mean and 3 sigma) and -0.51 to +0.46 dB in low gain.
+The old drivers read 0.26 to 1.37 dB and -0.20 to +0.85 dB on the same
+schematic, so the high-gain row misses there with either driver, because the
+outn padding was trimmed on the extracted cell. The new drivers move the mean
+by +0.10 dB in high gain and by -0.35 dB in low gain, which the padding will
+have to be trimmed for once the cell is redrawn and extracted.
+
+The drivers add about 100 um of gate width and an n-well on vcas, and the MIM grows
+by one 30 x 30 um unit, since the two units taken off the switched nodes go
+to vcas. The n-well's junction to the substrate adds capacitance and leakage
+on vcas that the schematic does not carry.

@@ -1,10 +1,10 @@
-"""Edges of a logic pulse, and the recovery of several records after it."""
+"""Edges of a logic pulse, the recovery of several records after it, and dips at edges."""
 
 from __future__ import annotations
 
 import numpy as np
 
-from .rf import _scalar, _time_record, settling_time
+from .rf import _array, _scalar, _time_record, settling_time
 
 
 def level_crossings(t, y, level):
@@ -46,3 +46,49 @@ def recovery_time(t, records, t_edge, tol=0.02, final_window=1e-6):
     if not records:
         raise ValueError("records is empty")
     return max(settling_time(t, y, t_edge, tol, final_window) for y in records)
+
+
+def _window_mean(t, y, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.trapezoid(samples, times) / (stop - start))
+
+
+def edge_dips(t, y, edges, reference_window=0.2e-6):
+    """How far y falls at each edge, below its mean over reference_window before it.
+
+    Each dip is read from that edge up to the next edge (or the end of the
+    record), so every edge is judged against its own level. A record that
+    only rises after an edge gives a dip of zero, never a negative one.
+    """
+    t, y = _time_record(t, y)
+    edges = _array("edges", edges, allow_complex=False).astype(float).reshape(-1)
+    reference_window = _scalar("reference_window", reference_window)
+    if reference_window <= 0:
+        raise ValueError(f"reference_window must be positive, got {reference_window}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be in increasing order")
+    if edges[0] - reference_window < t[0] or edges[-1] >= t[-1]:
+        raise ValueError(f"edges {edges[0]:g} to {edges[-1]:g} s with a reference window of "
+                         f"{reference_window:g} s do not fit the record {t[0]:g} to {t[-1]:g} s")
+    if np.any(np.diff(edges) < reference_window):
+        raise ValueError("two edges are closer than reference_window")
+
+    dips = []
+    stops = np.append(edges[1:], t[-1])
+    for edge, stop in zip(edges, stops):
+        reference = _window_mean(t, y, edge - reference_window, edge)
+        inside = (t >= edge) & (t <= stop)
+        lowest = min(float(np.min(y[inside], initial=np.inf)), float(np.interp(edge, t, y)))
+        dips.append(max(reference - lowest, 0.0))
+    return dips
+
+
+def lowest_after(t, y, t_from):
+    """Least value of y from t_from to the end of the record."""
+    t, y = _time_record(t, y)
+    t_from = _scalar("t_from", t_from)
+    if not t[0] <= t_from < t[-1]:
+        raise ValueError(f"t_from {t_from:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    return min(float(np.min(y[t >= t_from])), float(np.interp(t_from, t, y)))

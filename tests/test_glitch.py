@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.glitch import level_crossings, low_pulse, recovery_time
+from measure.glitch import edge_dips, level_crossings, low_pulse, lowest_after, recovery_time
 
 VDD = 1.8
 EDGE = 2e-6
@@ -121,5 +121,69 @@ def test_missing_records_are_refused():
 ])
 def test_garbled_input_is_refused(call):
     t, y = enable_record([(5e-9, 8e-9)])
+    with pytest.raises(ValueError):
+        call(t, y)
+
+
+# dips at edges
+
+def supply_record(dips, level=1.4, stop=6e-6, step=1e-9):
+    """A level with a triangular dip of (centre, depth, half width) for each entry."""
+    t = np.arange(0, stop + step / 2, step)
+    y = np.full_like(t, level)
+    for centre, depth, half_width in dips:
+        y = y - depth * np.clip(1 - np.abs(t - centre) / half_width, 0, None)
+    return t, y
+
+
+def test_dip_at_each_edge():
+    t, y = supply_record([(1.05e-6, 0.35, 20e-9), (3.04e-6, 0.12, 30e-9)])
+    rise, fall = edge_dips(t, y, [1e-6, 3e-6])
+    assert rise == pytest.approx(0.35, abs=1e-9)
+    assert fall == pytest.approx(0.12, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_deepest_point_after_an_edge_sets_its_dip(order):
+    depths = [0.08, 0.21][::order]
+    t, y = supply_record([(1.1e-6, depths[0], 20e-9), (1.6e-6, depths[1], 20e-9)])
+    assert edge_dips(t, y, [1e-6]) == pytest.approx([0.21], abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_edge_keeps_its_own_dip(order):
+    depths = [0.3, 0.05][::order]
+    t, y = supply_record([(1.1e-6, depths[0], 20e-9), (3.1e-6, depths[1], 20e-9)])
+    assert edge_dips(t, y, [1e-6, 3e-6]) == pytest.approx(depths, abs=1e-9)
+
+
+def test_dip_is_taken_from_the_level_before_each_edge():
+    # the level steps up by 50 mV between the edges, and the second dip is
+    # read from the new level
+    t, y = supply_record([(3.1e-6, 0.1, 20e-9)])
+    y = y + 0.05 * np.clip((t - 2e-6) / 0.1e-6, 0, 1)
+    assert edge_dips(t, y, [1e-6, 3e-6]) == pytest.approx([0.0, 0.1], abs=1e-9)
+
+
+def test_lowest_after():
+    t, y = supply_record([(0.5e-6, 0.4, 20e-9), (2e-6, 0.1, 20e-9)])
+    assert lowest_after(t, y, 1e-6) == pytest.approx(1.3, abs=1e-9)
+    assert lowest_after(t, y, 0.0) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, y: edge_dips(t, y, [3e-6, 1e-6]),
+    lambda t, y: edge_dips(t, y, [0.1e-6]),
+    lambda t, y: edge_dips(t, y, [1e-6, 7e-6]),
+    lambda t, y: edge_dips(t, y, [1e-6, 1.1e-6]),
+    lambda t, y: edge_dips(t, y, [1e-6], reference_window=0.0),
+    lambda t, y: edge_dips(t, y, []),
+    lambda t, y: edge_dips(t, np.where(t > 2e-6, np.nan, y), [1e-6]),
+    lambda t, y: edge_dips(t[::-1], y, [1e-6]),
+    lambda t, y: lowest_after(t, y[:-1], 1e-6),
+    lambda t, y: lowest_after(t, y, 7e-6),
+])
+def test_garbled_dip_input_is_refused(call):
+    t, y = supply_record([(1.1e-6, 0.2, 20e-9)])
     with pytest.raises(ValueError):
         call(t, y)
