@@ -170,14 +170,14 @@ xmfc2 vg fc g2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps
 * decoupling of vg and vcas
 xcdg vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* vcas, four 30 x 30 units (7.2 pF)
-* Each lg edge charges the gates of twelve units from vcas. With one unit the
-* dip was 140 to 230 mV, with three 55 to 95 mV, with four it is at most 65 mV.
-* The switched nodes carry no MIM because every charge put there comes out of
-* vcas at the edge: 15 x 15 um on each still dipped vcas by 130 to 160 mV.
-xcdca vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdcb vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdcc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcdcd vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vcas, three 30 x 40 units (the area of four 30 x 30, about 7.2 pF)
+* Each lg edge charges the gates of twelve units from vcas. With one 30 x 30
+* unit the dip was 140 to 230 mV, with three 55 to 95 mV, with four at most
+* 65 mV. The switched nodes carry no MIM because every charge put there comes
+* out of vcas at the edge: 15 x 15 um on each still dipped vcas by 130 to 160 mV.
+* Three taller units keep the drawn row of four MIMs.
+xcdca vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=40
+xcdcb vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=40
+xcdcc vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=40
 
 .ends lna_core

@@ -15,12 +15,16 @@ set cc_nx 4
 set cc_ny 4
 set decap_w 30.0
 set decap_l 30.0
+set vcas_decap_l 40.0
 set fc_finger_w 4.0
 set fc_fingers 2
 set inverter_n_w 0.42
 set inverter_p_w 0.84
-set driver_n_w 1.0
-set driver_p_w 4.0
+set gate_finger_w 4.0
+set gate_n_fingers 2
+set gate_p_fingers 12
+set slow_w 0.42
+set slow_l 1.0
 set pulldown_w 1.0
 
 # row A order, outside in mirror symmetry: A is M1, B is M2, D a dummy
@@ -42,8 +46,8 @@ set row_b_nets {{d1 vss} d2 outp vdd outn}
 set bus_w 0.5
 set island_gap 0.3
 set ring_w 1.5
-set driver_x -10.4
-set driver_y 19.0
+set driver_x -42.4
+set driver_y 19.7
 set mim_tail 25.8
 set mim_base [expr {$mim_tail + 3.2}]
 
@@ -129,15 +133,17 @@ device core_pair $nfet [list w $finger_w l $unit_l nf [expr {2 * $unit_fingers}]
 device core_fc $nfet [list w $fc_finger_w l $unit_l nf $fc_fingers]
 device core_inverter_n $nfet [list w $inverter_n_w l $unit_l botc 0]
 device core_inverter_p $pfet [list w $inverter_p_w l $unit_l botc 0]
-device core_driver_n $nfet [list w $driver_n_w l $unit_l botc 0]
-device core_driver_p $pfet [list w $driver_p_w l $unit_l botc 0]
+device core_gate_n $nfet [list w $gate_finger_w l $unit_l nf $gate_n_fingers botc 0]
+device core_gate_p $pfet [list w $gate_finger_w l $unit_l nf $gate_p_fingers botc 0]
+device core_slow_pd $nfet [list w $slow_w l $slow_l botc 0]
 device core_pulldown $nfet [list w $pulldown_w l $unit_l botc 0]
 device core_load sky130_fd_pr__res_high_po_2p85 [list w $load_w l $load_l nx [llength $load_order]]
 device core_rb sky130_fd_pr__res_high_po_0p35 [list l $rb_l]
 device core_cc sky130_fd_pr__cap_mim_m3_1 [list w $cc_w l $cc_l nx $cc_nx ny $cc_ny]
-foreach net {hg vcas vg lg} {
-    device core_decap_$net sky130_fd_pr__cap_mim_m3_1 [list w $decap_w l $decap_l]
+foreach name {vcas_a vcas_b vcas_c} {
+    device core_decap_$name sky130_fd_pr__cap_mim_m3_1 [list w $decap_w l $vcas_decap_l]
 }
+device core_decap_vg sky130_fd_pr__cap_mim_m3_1 [list w $decap_w l $decap_l]
 device core_pad sky130_fd_pr__cap_mim_m3_1 [list w $pad_w l $pad_l]
 
 fresh lna_core
@@ -481,7 +487,7 @@ bus $lp2_y [expr {$load_left}] [expr {$load_right}] 0.6
 # of row B, or the tracks of a channel above them.
 set channel [dict create vcas_hg $hg_y vcas_lg $lg_y vcas $vcas_y]
 set index 1
-foreach net {vdd vss lg lg_b en en_b} {
+foreach net {vdd vss lg lg_b lg_buf en en_b} {
     dict set channel $net [expr {$vcas_y + $index * 0.7}]
     set reach($net) {}
     incr index
@@ -499,7 +505,7 @@ proc riser {net x y} {
 
 # one transistor with its ring's lower contact row on driver_y: gate strapped to
 # the left, drain to the left and source to the right in met2
-proc driver {cell w drain gate source body} {
+proc driver {cell w l drain gate source body} {
     global cursor driver_y ring
     lassign $ring($cell) x1 y1 x2 y2
     set cx [expr {$cursor - $x1}]
@@ -518,10 +524,11 @@ proc driver {cell w drain gate source body} {
 
     set xd [expr {$left - 0.55}]
     set xs [expr {$right + 0.55}]
-    via1 [expr {$cx - 0.22}] $mid
-    via1 [expr {$cx + 0.22}] $mid
-    rect m2 $xd [expr {$mid - 0.16}] [expr {$cx - 0.09}] [expr {$mid + 0.16}]
-    rect m2 [expr {$cx + 0.09}] [expr {$mid - 0.16}] $xs [expr {$mid + 0.16}]
+    set contact [expr {$l / 2.0 + 0.145}]
+    via1 [expr {$cx - $contact}] $mid
+    via1 [expr {$cx + $contact}] $mid
+    rect m2 $xd [expr {$mid - 0.16}] [expr {$cx - $contact + 0.13}] [expr {$mid + 0.16}]
+    rect m2 [expr {$cx + $contact - 0.13}] [expr {$mid - 0.16}] $xs [expr {$mid + 0.16}]
     riser $drain $xd $mid
     riser $source $xs $mid
 
@@ -531,22 +538,114 @@ proc driver {cell w drain gate source body} {
     set cursor [expr {$right + 2.6}]
 }
 
-# lg inverter, then the drivers of vcas_hg and vcas_lg, supplied from vcas
-driver core_inverter_n $inverter_n_w lg_b lg vss vss
-driver core_inverter_p $inverter_p_w lg_b lg vdd vdd
-driver core_driver_n $driver_n_w vcas_hg lg vss vss
-driver core_driver_p $driver_p_w vcas_hg lg vcas vdd
-driver core_driver_p $driver_p_w vcas_lg lg_b vcas vdd
-driver core_driver_n $driver_n_w vcas_lg lg_b vss vss
+# rectangles of one layer in a saved device cell, in um about its origin
+proc mag_rects {cell layer} {
+    set file [open $cell.mag]
+    set inside 0
+    set found {}
+    while {[gets $file line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set inside [expr {$name eq $layer}]
+        } elseif {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend found [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $file
+    return $found
+}
+
+# A transistor of several fingers, placed as driver places one. The generator
+# centres its channel and alternates the gate contacts above and below, so the
+# gates are strapped in met1 on both sides and the straps joined in met2 at the
+# left. Drains take the odd strips to a met2 bar on the left, sources the even
+# ones to a bar on the right.
+proc driver_fingers {cell w drain gate source body} {
+    global cursor driver_y ring
+    lassign $ring($cell) x1 y1 x2 y2
+    set cx [expr {$cursor - $x1}]
+    set cy [expr {$driver_y - $y1 + 0.085}]
+    set left [expr {$cx + $x1}]
+    set right [expr {$cx + $x2}]
+    place $cell $cx $cy
+
+    set columns {}
+    set gates {}
+    foreach r [mag_rects $cell viali] {
+        lassign $r rx1 ry1 rx2 ry2
+        set x [expr {$cx + ($rx1 + $rx2) / 2.0}]
+        set y [expr {($ry1 + $ry2) / 2.0}]
+        if {abs($y) < $w / 2.0} {
+            lappend columns $x
+        } elseif {abs($y) < $w / 2.0 + 0.6} {
+            lappend gates $x
+        }
+    }
+    set columns [lsort -real -unique $columns]
+    set gate_end [expr {[lindex [lsort -real $gates] end] + 0.145}]
+
+    set xg [expr {$left - 1.3}]
+    foreach side {1 -1} {
+        set ya [expr {$cy + $side * ($w / 2.0 + 0.205)}]
+        set yb [expr {$cy + $side * ($w / 2.0 + 0.39)}]
+        rect m1 [expr {$xg - 0.13}] $ya $gate_end $yb
+        via1 $xg [expr {($ya + $yb) / 2.0}]
+    }
+    set gate_y [expr {$cy + $w / 2.0 + 0.3}]
+    rect m2 [expr {$xg - 0.13}] [expr {$cy - $w / 2.0 - 0.3}] [expr {$xg + 0.13}] $gate_y
+    riser $gate $xg $gate_y
+
+    set xd [expr {$left - 0.55}]
+    set xs [expr {$right + 0.55}]
+    set yd [expr {$cy + $w / 4.0}]
+    set ys [expr {$cy - $w / 4.0}]
+    set drains {}
+    set sources {}
+    set index 0
+    foreach x $columns {
+        if {$index % 2} {lappend drains $x} else {lappend sources $x}
+        incr index
+    }
+    foreach x $drains {via1 $x $yd}
+    foreach x $sources {via1 $x $ys}
+    rect m2 $xd [expr {$yd - 0.16}] [expr {[lindex $drains end] + 0.13}] [expr {$yd + 0.16}]
+    rect m2 [expr {[lindex $sources 0] - 0.13}] [expr {$ys - 0.16}] $xs [expr {$ys + 0.16}]
+    riser $drain $xd $yd
+    riser $source $xs $ys
+
+    mcon $cx $driver_y
+    via1 $cx $driver_y
+    riser $body $cx $driver_y
+    set cursor [expr {$right + 2.6}]
+}
+
+# lg inverter and its complement
+driver core_inverter_n $inverter_n_w $unit_l lg_b lg vss vss
+driver core_inverter_p $inverter_p_w $unit_l lg_b lg vdd vdd
+driver core_inverter_n $inverter_n_w $unit_l lg_buf lg_b vss vss
+driver core_inverter_p $inverter_p_w $unit_l lg_buf lg_b vdd vdd
+
+# transmission gates from vcas, the PMOS halves in n-wells on vcas, and the slow
+# pull-downs
+driver_fingers core_gate_n $gate_finger_w vcas_hg lg_b vcas vss
+driver_fingers core_gate_p $gate_finger_w vcas_hg lg_buf vcas vcas
+
+# room for vdd's drop to row B
+set vdd_drop [expr {$cursor - 0.3}]
+set cursor [expr {$cursor + 2.0}]
+
+driver core_slow_pd $slow_w $slow_l vcas_hg lg_buf vss vss
+driver core_slow_pd $slow_w $slow_l vcas_lg lg_b vss vss
+driver_fingers core_gate_p $gate_finger_w vcas_lg lg_b vcas vcas
+driver_fingers core_gate_n $gate_finger_w vcas_lg lg_buf vcas vss
 
 # en inverter and the pull-downs
-driver core_inverter_n $inverter_n_w en_b en vss vss
-driver core_inverter_p $inverter_p_w en_b en vdd vdd
-driver core_pulldown $pulldown_w vcas_hg en_b vss vss
-driver core_pulldown $pulldown_w vcas_lg en_b vss vss
+driver core_inverter_n $inverter_n_w $unit_l en_b en vss vss
+driver core_inverter_p $inverter_p_w $unit_l en_b en vdd vdd
+driver core_pulldown $pulldown_w $unit_l vcas_hg en_b vss vss
+driver core_pulldown $pulldown_w $unit_l vcas_lg en_b vss vss
 
 # channel vdd down to row B's vdd track, vss out to the MIMs' vss drop
-set vdd_drop [expr {$driver_x - 2.1}]
 set vss_drop [expr {$cursor + 3.5}]
 jumper $vdd_drop [dict get $channel vdd] [track b vdd]
 lappend reach(vdd) $vdd_drop
@@ -574,19 +673,22 @@ proc mim {cell l x y net_x net_y} {
     via3 $net_x $net_y
 }
 
-# decoupling in a row over the drivers and loads, as wide as row B; vg's tail
-# comes down between two jumpers of row A
+# decoupling in a row over the drivers and loads, as wide as row B: three
+# taller units on vcas and vg's; vg's tail comes down between two jumpers of row A
 set decap_half [expr {$decap_w / 2.0 + 0.93}]
-set decap_y [expr {$mim_base + $decap_l / 2.0 + 0.2}]
 set decap_first [expr {$row_b_left - 0.7 + $decap_half}]
 set decap_step [expr {($row_b_right - $row_b_left + 1.4 - 2 * $decap_half) / 3.0}]
 set decap_x {}
 foreach step {0 1 2 3} {lappend decap_x [expr {$decap_first + $step * $decap_step}]}
-lassign $decap_x hg_x vcas_x vg_x lg_x
-mim core_decap_hg $decap_l $hg_x $decap_y [expr {$hg_x - 12.0}] $hg_y
-mim core_decap_vcas $decap_l $vcas_x $decap_y [expr {$vss_drop - 2.0}] $vcas_y
-mim core_decap_vg $decap_l $vg_x $decap_y [expr {11 * $pitch + 4.85}] $row_a_gate_top
-mim core_decap_lg $decap_l $lg_x $decap_y [expr {$lg_x + 10.0}] $lg_y
+lassign $decap_x vcas_a_x vcas_b_x vg_x vcas_c_x
+proc decap_y {l} {
+    global mim_base
+    return [expr {$mim_base + $l / 2.0 + 0.2}]
+}
+mim core_decap_vcas_a $vcas_decap_l $vcas_a_x [decap_y $vcas_decap_l] [expr {$vcas_a_x - 12.0}] $vcas_y
+mim core_decap_vcas_b $vcas_decap_l $vcas_b_x [decap_y $vcas_decap_l] [expr {$vss_drop - 2.0}] $vcas_y
+mim core_decap_vg $decap_l $vg_x [decap_y $decap_l] [expr {11 * $pitch + 4.85}] $row_a_gate_top
+mim core_decap_vcas_c $vcas_decap_l $vcas_c_x [decap_y $vcas_decap_l] [expr {$vcas_c_x + 10.0}] $vcas_y
 
 # outn padding under the row's right end, on row B's outn track. It hangs 1.5 um
 # under the vss bar and keeps 1.34 um of MIM spacing to the via on the track, so
@@ -596,8 +698,8 @@ set padding_y [expr {$mim_tail - 1.6 - $pad_l / 2.0}]
 mim core_pad $pad_l $pad_x $padding_y [expr {$pad_x - 1.0}] [track b outn]
 
 # vss bar and its drops to row B's vss bus
-set bar_right [expr {$lg_x + 3.0}]
-rect m3 [expr {$hg_x - 0.3}] [expr {$mim_tail - 0.1}] $bar_right [expr {$mim_tail + 0.5}]
+set bar_right [expr {$vcas_c_x + 3.0}]
+rect m3 [expr {$vcas_a_x - 0.3}] [expr {$mim_tail - 0.1}] $bar_right [expr {$mim_tail + 0.5}]
 foreach x [list $vss_drop $bar_right] {
     via2 $x $cascode_vss
     rect m3 [expr {$x - 0.3}] $cascode_vss [expr {$x + 0.3}] [expr {$mim_tail + 0.3}]
