@@ -15,17 +15,19 @@ ddw1d rfin vdd pw2dn_junction area=30.4 pj=22.3
 ddw1e rfin vdd pw2dn_junction area=30.4 pj=22.3
 ddw2 vss vdd pw2dn_junction area=364.4 pj=267.1
 
-* wells of the beta-multiplier pair, estimated until lna_bias is redrawn
-* mn4 takes four wells like the drawn one (four fingers and two dummies), and
-* each mn1 finger one well of about half its width, 7.5 by 7.5 um.
-ddw4a xbias.src4 vdd pw2dn_junction area=97.3 pj=40.9
-ddw4b xbias.src4 vdd pw2dn_junction area=97.3 pj=40.9
-ddw4c xbias.src4 vdd pw2dn_junction area=97.3 pj=40.9
-ddw4d xbias.src4 vdd pw2dn_junction area=97.3 pj=40.9
-ddwn1a vss vdd pw2dn_junction area=56.2 pj=30.0
-ddwn1b vss vdd pw2dn_junction area=56.2 pj=30.0
-ddwn1c vss vdd pw2dn_junction area=56.2 pj=30.0
-ddwn1d vss vdd pw2dn_junction area=56.2 pj=30.0
+* wells of the beta-multiplier pair, as drawn in lna_bias
+* Every unit has an island of its own, four mn4 fingers on src4 or one mn1
+* finger on vss. The two dummy wells at the ends of the pair are on vss too.
+ddw4a xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4b xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4c xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4d xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddwn1a vss vdd pw2dn_junction area=20.88 pj=20.58
+ddwn1b vss vdd pw2dn_junction area=20.88 pj=20.58
+ddwn1c vss vdd pw2dn_junction area=20.88 pj=20.58
+ddwn1d vss vdd pw2dn_junction area=20.88 pj=20.58
+ddwda vss vdd pw2dn_junction area=23.66 pj=21.32
+ddwdb vss vdd pw2dn_junction area=23.66 pj=21.32
 
 * p-well to deep n-well junction, with the capacitance and leakage of the
 * kit's parasitic__diode_pw2dn card and no series resistance

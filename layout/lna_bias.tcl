@@ -5,15 +5,11 @@ array set size {
     xmen_n {1 0.15 1}      xmen_p {2 0.15 1}
     xmbuf_n {1 0.15 1}     xmbuf_p {2 0.15 1}
     xmn1 {4 0.15 1}        xmn4 {16 0.15 4}
-    xmp1 {64 0.35 8}       xmp4 {64 0.35 8}
-    xmp4s {64 0.35 8}      xmp1s {64 0.35 8}
-    xmnm {16 1 4}          xmns {16 1 4}
+    xmnm {32 2 8}          xmns {32 2 8}
     xmsu_pull {0.42 8 1}   xmsu_sense {1 0.15 1}
     xmsu_off {0.42 0.15 1} xmsu_kick {1 0.15 1}
-    xmpr_a {64 0.35 8}     xmpr_b {64 0.35 8}
     xmrc {8 0.15 2}        xmr {8 0.15 2}
-    xmpv {64 0.35 8}       xmvc {4 0.15 1}
-    xmvd {32 0.15 8}
+    xmvc {64 0.15 16}      xmvd {192 0.15 48}
     xmoff_p1 {1 0.15 1}    xmoff_p4 {1 0.15 1}
     xmoff_ng {1 0.15 1}    xmoff_nm {1 0.15 1}
     xmoff_vg {4 0.15 1}    xmoff_vcas {2 0.15 1}
@@ -22,8 +18,13 @@ array set size {
     xmti2_n {0.42 0.15 1}  xmti2_p {0.84 0.15 1}
     xmti3_n {1 0.15 1}     xmti3_p {2 0.15 1}
 }
+set mirror_unit {8 0.35 8}
 set rb_l 8.8
-set rx_l 7
+set rb_fingers 4
+set rp_l 14
+set rx_l 8
+set rtc_l 130
+set rtc_pieces 5
 set cng_side 32
 set ct_side 28
 
@@ -31,6 +32,7 @@ set grid 0.005
 set track_pitch 0.9
 set track_height 0.6
 set channel_top -3.0
+set local_y -1.5
 
 proc on_grid {x} {
     global grid
@@ -268,22 +270,34 @@ mos nfet xmsu_sense start ng vss vss
 mos nfet xmsu_off start en_b vss vss
 mos nfet xmsu_kick p4 start vss vss
 
-# PMOS row: halves in mirror order about the centre, dummies at both ends
-set pmos_order {xmpv xmpr_b xmpr_a xmp1s xmp4s xmp4 xmp1}
-array set pmos_drain {xmp1 p1 xmp4 p4 xmp4s ng xmp1s nm xmpr_a vg xmpr_b vg xmpv vcas}
-array set pmos_gate {xmp1 p1 xmp4 p4 xmp4s p4 xmp1s p1 xmpr_a p1 xmpr_b p1 xmpv p1}
-set unit_finger [expr {double([lindex $size(xmp1) 0]) / [lindex $size(xmp1) 2]}]
+# PMOS row
+# Every mirror unit has its source resistor on its right. The p1 and p4 diodes
+# and the two replica copies are placed symmetrically about the vcas copy, with
+# the two comparison copies beside it.
+set pmos_order {xmp1_a xmp4_a xmpr_a xmp1_b xmp4_b xmp1s xmpv xmp4s xmp4_c xmp1_c xmpr_b xmp4_d xmp1_d}
+array set pmos_drain {xmp4s ng xmp1s nm xmpr_a vg xmpr_b vg xmpv vcas}
+lassign $mirror_unit unit_finger unit_l unit_nf
 set cursor [expr {$cursor + 1.0}]
-mos_drawn pfet $unit_finger [lindex $size(xmp1) 1] 2 vdd vdd vdd vdd
-foreach instance [concat $pmos_order [lreverse $pmos_order]] {
-    mos pfet $instance $pmos_drain($instance) $pmos_gate($instance) vdd vdd 2
+mos_drawn pfet $unit_finger $unit_l 2 vdd vdd vdd vdd
+foreach instance $pmos_order {
+    set gate [expr {[string match xmp4* $instance] ? "p4" : "p1"}]
+    if {[info exists pmos_drain($instance)]} {
+        set drain $pmos_drain($instance)
+    } else {
+        set drain $gate
+    }
+    set source [string replace $instance 0 1 s]
+    mos_drawn pfet $unit_finger $unit_l $unit_nf $drain $gate $source vdd
+    resistor res_high_po_2p85 $rp_l $source vdd vss
 }
-mos_drawn pfet $unit_finger [lindex $size(xmp1) 1] 2 vdd vdd vdd vdd
+mos_drawn pfet $unit_finger $unit_l 2 vdd vdd vdd vdd
 set cursor [expr {$cursor + 1.0}]
 
-# current comparison mirror and vg replica
-mos nfet xmnm nm nm vss vss
-mos nfet xmns ng nm vss vss
+# current comparison mirror, halves interleaved, and vg replica
+foreach instance {xmnm xmns xmns xmnm} {
+    set drain [expr {$instance eq "xmnm" ? "nm" : "ng"}]
+    mos nfet $instance $drain nm vss vss 2
+}
 mos nfet xmr replica_drain vg vss vss
 mos nfet xmrc vg vcas replica_drain vss
 
@@ -292,21 +306,26 @@ mos nfet xmvc vcas vcas vcas_foot vss
 mos nfet xmvd vcas_foot vcas_foot vss vss
 resistor res_high_po_0p35 $rx_l vcas_foot vss vss
 
-# beta multiplier pair, unit dummies on both sides of each
-lassign $size(xmn1) unit_w unit_l
-mos_drawn nfet $unit_w $unit_l 1 vss vss vss vss
-mos nfet xmn1 p1 ng vss vss
-mos_drawn nfet $unit_w $unit_l 1 vss vss vss vss
-
-# The four-unit device sits in an isolated p-well: deep n-well on vdd, 2 um
-# around the guard rings, with the dummies inside it on src4.
+# beta multiplier pair
+# Every unit has an isolated p-well of its own under one deep n-well, because
+# fingers in one well share a body: mn1 (A) must sit on vss and mn4 (B) on src4.
+# The dummy wells (D) are on vss.
+lassign $size(xmn1) pair_w pair_l
+set pair_order {D B A B A A B A B D}
+array set pair_unit {
+    A {1 p1 ng vss vss}
+    B {4 p4 ng src4 src4}
+    D {1 vss vss vss vss}
+}
 set cursor [expr {$cursor + 1.6}]
 set well_left [expr {$cursor - 2.0}]
-mos_drawn nfet $unit_w $unit_l 1 src4 src4 src4 src4
-set pair [mos nfet xmn4 p4 ng src4 src4]
-mos_drawn nfet $unit_w $unit_l 1 src4 src4 src4 src4
+set islands {}
+foreach kind $pair_order {
+    lappend islands [mos_drawn nfet $pair_w $pair_l {*}$pair_unit($kind)]
+}
+set pair_height [lindex $islands 0 2]
 set well_right [expr {$cursor - 2.4 + 2.0}]
-set well_top [expr {[lindex $pair 2] + 2.0}]
+set well_top [expr {$pair_height + 2.0}]
 box values [on_grid $well_left]um -2.0um [on_grid $well_right]um [on_grid $well_top]um
 sky130::deep_nwell_draw
 set tap_x [expr {$well_left + 0.2}]
@@ -314,19 +333,41 @@ mcon $tap_x -2.03
 via1 $tap_x -2.03
 riser vdd $tap_x -2.03
 
-# The p-well is the deep n-well less its n-well ring, which reaches 1.03 um inside.
-set well_width [expr {$well_right - $well_left - 2.06}]
-set well_height [expr {$well_top + 2.0 - 2.06}]
-puts [format "isolated p-well: %.2f um2, perimeter %.2f um (%.2f by %.2f um)" \
-    [expr {$well_width * $well_height}] [expr {2 * ($well_width + $well_height)}] \
-    $well_width $well_height]
+# n-well strips between the islands, joined to the ring
+foreach left [lrange $islands 0 end-1] right [lrange $islands 1 end] {
+    set x [expr {([lindex $left 1] + [lindex $right 0]) / 2.0}]
+    rect nwell [expr {$x - 0.6}] -1.0 [expr {$x + 0.6}] [expr {$pair_height + 1.0}]
+}
+
+# Each island is bounded by its strips and by the ring, which reaches 1.03 um
+# inside the deep n-well.
+set index 0
+foreach kind $pair_order unit $islands {
+    lassign $unit left right
+    set x1 [expr {$index == 0 ? $well_left + 1.03 : $left - 0.6}]
+    set x2 [expr {$index == [llength $islands] - 1 ? $well_right - 1.03 : $right + 0.6}]
+    set width [expr {$x2 - $x1}]
+    set height [expr {$pair_height + 4.0 - 2.06}]
+    puts [format "isolated p-well %d (%s): %.2f um2, perimeter %.2f um (%.2f by %.2f um)" \
+        $index $kind [expr {$width * $height}] [expr {2 * ($width + $height)}] $width $height]
+    incr index
+}
 set cursor [expr {$cursor + 1.6}]
 
-# RB
-resistor res_high_po_2p85 $rb_l src4 vss vss
+# RB, fingers in parallel
+for {set finger 0} {$finger < $rb_fingers} {incr finger} {
+    resistor res_high_po_2p85 $rb_l src4 vss vss
+}
 
 # fast-charge timer and fc driver
-mos pfet xmtc timer p1 vdd vdd
+# The timer copy's source resistor is drawn as equal pieces in series.
+mos pfet xmtc timer p1 stc vdd
+set top stc
+for {set piece 1} {$piece <= $rtc_pieces} {incr piece} {
+    set bottom [expr {$piece < $rtc_pieces ? "stc_$piece" : "vdd"}]
+    resistor res_high_po_0p35 [expr {double($rtc_l) / $rtc_pieces}] $top $bottom vss
+    set top $bottom
+}
 mos nfet xmtr timer en_b vss vss
 mos nfet xmti1_n timer_inv timer vss vss
 mos pfet xmti1_p timer_inv timer vdd vdd
@@ -350,12 +391,34 @@ proc track_reach {net x} {
     set track_x1($net) [expr {min($track_x1($net), $x)}]
     set track_x2($net) [expr {max($track_x2($net), $x)}]
 }
+
+# Nets with no track are local: a source or a node between resistor pieces,
+# joined in met2 between its two neighbouring risers under the row. A riser of
+# another net between them would short, so the script stops there.
 foreach r $risers {
     lassign $r net x y
-    set yt $track_y($net)
-    rect m2 [expr {$x - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] $y
-    via2 $x $yt
-    track_reach $net $x
+    if {[info exists track_y($net)]} {
+        set yt $track_y($net)
+        rect m2 [expr {$x - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] $y
+        via2 $x $yt
+        track_reach $net $x
+    } else {
+        rect m2 [expr {$x - 0.14}] [expr {$local_y - 0.15}] [expr {$x + 0.14}] $y
+        lappend local($net) $x
+    }
+}
+foreach net [array names local] {
+    set reach [lsort -real $local($net)]
+    set x1 [lindex $reach 0]
+    set x2 [lindex $reach end]
+    if {[llength $reach] < 2} {error "local net $net has one terminal"}
+    foreach r $risers {
+        lassign $r other x
+        if {$other ne $net && $x > $x1 - 0.5 && $x < $x2 + 0.5} {
+            error "riser of $other crosses local net $net"
+        }
+    }
+    rect m2 [expr {$x1 - 0.14}] [expr {$local_y - 0.15}] [expr {$x2 + 0.14}] [expr {$local_y + 0.15}]
 }
 
 # MIMs over the left end of the row, bottom plates down to the vss track in met3
