@@ -16,12 +16,25 @@ ddw1e rfin vdd pw2dn_junction area=30.4 pj=22.3
 ddw2 vss vdd pw2dn_junction area=364.4 pj=267.1
 
 * wells of the beta-multiplier pair, as drawn in lna_bias
-* Every unit has an island of its own, four mn4 fingers on src4 or one mn1
-* finger on vss. The two dummy wells at the ends of the pair are on vss too.
+* Every unit has an island of its own, four mn4 fingers on src4 (sixteen
+* wells) or one mn1 finger on vss (four). The two dummy wells at the ends of
+* the pair are on vss too.
 ddw4a xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
 ddw4b xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
 ddw4c xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
 ddw4d xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4e xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4f xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4g xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4h xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4i xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4j xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4k xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4l xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4m xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4n xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4o xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
+ddw4p xbias.src4 vdd pw2dn_junction area=31.99 pj=23.54
 ddwn1a vss vdd pw2dn_junction area=20.88 pj=20.58
 ddwn1b vss vdd pw2dn_junction area=20.88 pj=20.58
 ddwn1c vss vdd pw2dn_junction area=20.88 pj=20.58

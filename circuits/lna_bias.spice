@@ -22,42 +22,93 @@ xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmbuf_n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbuf_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* beta multiplier, K = 4 in the core's 4 um finger
+* beta multiplier, K = 16 in the core's 4 um finger
 * Both drains sit on matched PMOS diodes rather than one on its own gate, so the
 * pair sees the same VDS and its DIBL cancels. A plain diode-connected pair moved
 * gm1 from 12 to 18 mS between 1.62 and 1.98 V at tt.
-* Four units of mn1 and sixteen of mn4 at the old current density, so the pair's
-* offset is halved and gm1 still tracks RB. Every mn1 finger is drawn in an
-* isolated p-well of its own on vss and every four mn4 fingers in one on src4,
-* alternating, because a finger of mn1 in a well on src4 would be forward biased.
+* mn1 is four units of one finger at the old unit current. mn4 is sixteen units
+* of four fingers, so K = 16 and about 1.5 times the old voltage sits across RB
+* at the same current, which shrinks the pair's share of the offset without more
+* power. With K = 4 the pair and the replica each held about 45 % of the spread
+* of I1, and gm1 read 3.6 to 4.3 % at one sigma over 30 samples at tt.
+* Every unit is drawn in an isolated p-well of its own (mn1's on vss, mn4's on
+* src4), because a finger of mn1 in a well on src4 would be forward biased.
 xmn1_a p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1_b p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1_c p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1_d p1 ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn4_a p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
-xmn4_b p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn4_c p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn4_d p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
-xmn4_e p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
-xmn4_f p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn4_g p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn4_h p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
-xmn4_i p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
-xmn4_j p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn4_k p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn4_l p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
-xmn4_m p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
-xmn4_n p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn4_o p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmn4_p p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_a1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_a2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_a3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_a4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_b1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_b2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_b3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_b4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_c1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_c2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_c3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_c4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_d1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_d2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_d3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_d4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_e1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_e2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_e3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_e4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_f1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_f2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_f3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_f4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_g1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_g2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_g3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_g4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_h1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_h2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_h3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_h4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_i1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_i2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_i3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_i4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_j1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_j2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_j3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_j4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_k1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_k2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_k3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_k4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_l1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_l2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_l3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_l4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_m1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_m2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_m3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_m4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_n1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_n2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_n3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_n4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_o1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_o2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_o3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_o4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_p1 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmn4_p2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_p3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmn4_p4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 
-* RB as four fingers of the old 2.85/8.8, in parallel, for gm1 near 20.5 mS at
-* ss_hot at four times the pair current. The same finger keeps the head and body
-* shares of the old RB, so gm1 follows the resistor corners as before.
-xrb_a src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
-xrb_b src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
-xrb_c src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
-xrb_d src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=8.8
+* RB, four 2.85/16 fingers in parallel, for gm1 near 20.8 mS at ss_hot, where
+* the noise figure binds. One finger of the old RB's width keeps the head and
+* body shares of the old resistor, so gm1 follows the resistor corners as before.
+xrb_a src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=16
+xrb_b src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=16
+xrb_c src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=16
+xrb_d src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=16
 
 * PMOS diodes, four 64/0.35 units each for the pair's four unit currents
 * The gate length stays short because the PMOS threshold rises with length, and

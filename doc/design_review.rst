@@ -293,3 +293,112 @@ repaired yet.
        digits at the four corners (design notes).
      - operating-point comparison of schematic and extracted cells at the
        four corners (design notes); every row runs on the extracted cells
+
+The mode as built was then rerun over local mismatch at the slow corner and
+at the crossings of the ranges, which gave R25 to R28. The plan for matching
+the bias and sharing the headroom was reviewed on its own, with the kit's
+mismatch slopes and threshold bins worked by hand, which gave R29 to R33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - Thirty mismatch samples of the extracted cells at ss_hot read a noise
+       figure of 3.70 to 4.54 dB at 2.4 GHz, two samples over the 4.5 dB
+       limit, and one sample with a gain step of 9.8 dB because M4 enters
+       triode. Local mismatch spread I1 by about 16 % at one sigma and gm1
+       by 6.1 %, more than the corners do.
+     - serious
+     - The spread was attributed by device group (R29) and the bias sized
+       from that budget: the pair at four times its area in isolated wells,
+       the PMOS mirrors degenerated, the nm mirror longer (design notes).
+     - noise_figure_mismatch and gain_step_mismatch rows (every one of 30
+       samples at ss_hot), gm1_spread row (30 samples at tt)
+   * - R26
+     - d1 and d2 sat at 0.50 to 0.56 V, so M1 and M2 kept 340 to 400 mV
+       above VDSAT while M4 had 161 mV at ss_hot and 0.2 mV at ss, 1.62 V,
+       70 C with low resistors. Two tones on the extracted cells at ss_hot
+       read about 3 dB less IIP3 than before RB was shortened.
+     - serious
+     - vcas is set lower by a wider cascode replica in the vcas generator,
+       so d1 and d2 sit near 0.36 V at ss_hot, and the foot is a resistor in
+       parallel with diodes, which holds it within 30 mV over the resistor
+       corners.
+     - cascode_headroom and input_headroom rows at every locked corner;
+       ``make crossings`` (headroom at every crossing, recorded);
+       ``make two-tone``, before and after (design notes)
+   * - R27
+     - Each lg edge dipped vcas by 230 to 470 mV as the switched node's MIM
+       shared its charge with vcas, and the mode change took up to 0.45 us
+       at one crossing. With d1 and d2 lowered the dip would take them near
+       zero.
+     - moderate
+     - The switched nodes carry no MIM, and vcas carries the area of four
+       30 x 30 um units, so the dip is set by the cascode gates alone.
+     - the mode bench prints the dip at both edges (vcas_dip row, printed);
+       mode_change row; ``make crossings``
+   * - R28
+     - At tt, one of 200 mismatch samples read 1.95 dB of imbalance, with M4
+       in triode at the high tail of R25's current spread.
+     - moderate
+     - Covered by R25 and R26.
+     - ``make balance-200``, recorded
+   * - R29
+     - The PMOS diode-to-copy mirrors that carry p1 and p4 to ng move the
+       unit current by about 2.4 times their ratio error and hold about
+       42 % of the variance, so growing only the pair and the replica would
+       leave gm1 near 4.1 % at one sigma against the 3.5 % target.
+     - serious
+     - ``make bias-sensitivity`` reads the shift of I1 for 1 mV in series
+       with each group's gate and weighs it by the kit's sigma for that
+       group. Every PMOS unit that hangs from p1 or p4 has its source on a
+       res_high_po of about 150 mV, the nm mirror is 32/2, and the loop's
+       phase margin was rerun with the ng capacitor unchanged.
+     - gm1_spread row; bias_loop_stability row; the budget in the design
+       notes
+   * - R30
+     - With vcas near 1.2 V, the 4/0.15 PMOS drivers on vcas have 0.05 to
+       0.2 V of overdrive, so the switched node charges in 80 to 500 ns
+       while the other is already down, and d1 and d2 fall by about 0.2 V.
+     - serious
+     - Each switched node is driven by a transmission gate from vcas, its
+       NMOS half with the gate at vdd and its PMOS half in an n-well on
+       vcas, with a slow 0.42/1 pull-down, so the falling node stays up
+       until the rising one has charged.
+     - mode_change, wakeup and lowgain_wakeup rows at every locked corner;
+       ``make crossings``
+   * - R31
+     - With the foot at 0.35 V, d2 would land near 0.31 V at ss_hot and M2
+       would keep only 165 to 185 mV. d2 must stay within about 0.34 to
+       0.39 V for M2 at ss_hot and M4 at the low-resistor crossing, and a
+       foot of a resistor alone rises about 40 mV between the two.
+     - moderate
+     - d1 and d2 aimed at about 0.36 V, the foot held within 30 mV between
+       ss_hot and the low-resistor crossing (design notes).
+     - cascode_headroom (200 mV) and input_headroom (150 mV) rows;
+       ``make crossings`` (100 mV)
+   * - R32
+     - The pair and the replica at four times their current would add
+       1.8 mW, taking the power at tt past the plan's 16 mW budget.
+     - moderate
+     - The replica stays at its current. The pair runs at four times its
+       area and current, and the mirror copies take degeneration, not
+       current.
+     - the power row at tt, printed against the budget in the README
+   * - R33
+     - mn1's body is on vss and mn4's on src4, so their fingers cannot share
+       one well. Both on src4 would forward-bias mn1 by about 97 mV and cut
+       the current by about 40 %, both on vss would repeat R4.
+     - moderate
+     - Each unit of the pair is drawn in an isolated p-well of its own under
+       one deep n-well, mn1's on vss and mn4's on src4, in common-centroid
+       order with dummies. The wells' junctions are carried in the top
+       level, sized from the drawn wells.
+     - LVS of lna_bias; bias_loop_stability row; the fault
+       pair_in_one_well

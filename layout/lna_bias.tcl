@@ -4,7 +4,7 @@
 array set size {
     xmen_n {1 0.15 1}      xmen_p {2 0.15 1}
     xmbuf_n {1 0.15 1}     xmbuf_p {2 0.15 1}
-    xmn1 {4 0.15 1}        xmn4 {16 0.15 4}
+    xmn1 {4 0.15 1}        xmn4 {64 0.15 16}
     xmnm {32 2 8}          xmns {32 2 8}
     xmsu_pull {0.42 8 1}   xmsu_sense {1 0.15 1}
     xmsu_off {0.42 0.15 1} xmsu_kick {1 0.15 1}
@@ -19,7 +19,7 @@ array set size {
     xmti3_n {1 0.15 1}     xmti3_p {2 0.15 1}
 }
 set mirror_unit {8 0.35 8}
-set rb_l 8.8
+set rb_l 16
 set rb_fingers 4
 set rp_l 14
 set rx_l 8
@@ -311,7 +311,7 @@ resistor res_high_po_0p35 $rx_l vcas_foot vss vss
 # fingers in one well share a body: mn1 (A) must sit on vss and mn4 (B) on src4.
 # The dummy wells (D) are on vss.
 lassign $size(xmn1) pair_w pair_l
-set pair_order {D B A B A A B A B D}
+set pair_order {D B B A B B B B A B B B B A B B B B A B B D}
 array set pair_unit {
     A {1 p1 ng vss vss}
     B {4 p4 ng src4 src4}
