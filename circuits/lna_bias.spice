@@ -102,13 +102,13 @@ xmn4_p2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.
 xmn4_p3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmn4_p4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 
-* RB, four 2.85/16 fingers in parallel, for gm1 near 20.8 mS at ss_hot, where
+* RB, four 2.85/15.7 fingers in parallel, for gm1 near 21 mS at ss_hot, where
 * the noise figure binds. One finger of the old RB's width keeps the head and
 * body shares of the old resistor, so gm1 follows the resistor corners as before.
-xrb_a src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=16
-xrb_b src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=16
-xrb_c src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=16
-xrb_d src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=16
+xrb_a src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_b src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_c src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_d src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
 
 * PMOS diodes, four 64/0.35 units each for the pair's four unit currents
 * The gate length stays short because the PMOS threshold rises with length, and

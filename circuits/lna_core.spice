@@ -83,9 +83,9 @@ xmlgf_p lg_buf lg_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 
 * vcas_hg, on vcas while lg is low
 * NMOS 2 x 4/0.15: bus up within a threshold of vcas in about 2 ns
-* PMOS 12 x 4/0.15: its on-resistance is the bus's RF ground. With 4 fingers
-* S11 at ff_hot rose 0.4 dB over a bus with its own 1.8 pF, with 12 it rises
-* 0.27 dB.
+* PMOS 36 x 4/0.15: its on-resistance is the bus's RF ground. With 12 fingers
+* the outputs' balance moved apart by 1.2 dB between the modes (0.4 dB with the
+* old 1.8 pF on each bus), and with 4 S11 at ff_hot rose 0.4 dB.
 * pull-down 0.42/1: slow, so that the bus that falls stays up until the
 * other has charged. At 1/0.15 both buses crossed near 0.9 V and d1 fell to
 * 0.13 V for a nanosecond (ss_cold, d1 at 0.31 V).
@@ -102,7 +102,31 @@ xmhg_tp08 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as
 xmhg_tp09 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmhg_tp10 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmhg_tp11 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmhg_tp12 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmhg_tp12 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp13 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp14 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp15 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp16 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp17 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp18 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp19 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp20 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp21 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp22 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp23 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp24 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp25 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp26 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp27 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp28 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp29 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp30 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp31 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp32 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp33 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp34 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp35 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmhg_tp36 vcas_hg lg_buf vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmhg_pd vcas_hg lg_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vcas_lg, the same on the complement
@@ -119,7 +143,31 @@ xmlg_tp08 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0
 xmlg_tp09 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmlg_tp10 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmlg_tp11 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
-xmlg_tp12 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmlg_tp12 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp13 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp14 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp15 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp16 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp17 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp18 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp19 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp20 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp21 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp22 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp23 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp24 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp25 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp26 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp27 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp28 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp29 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp30 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp31 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp32 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp33 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp34 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp35 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmlg_tp36 vcas_lg lg_b vcas vcas sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmlg_pd vcas_lg lg_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pull-downs of the switched nodes while en is low

@@ -538,7 +538,7 @@ against +0.39 dB on the extracted cells, where the padding on outn was
 trimmed. The new bias adds 0.10 dB to the nominal figure (0.87 dB,
 ``signoff sim signoff/dholna.toml balance --schematic --corner tt --samples
 0``), which the padding has to take back once lna_bias is redrawn.
-=======
+
 Steering drivers at the lower vcas
 ----------------------------------
 

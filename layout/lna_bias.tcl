@@ -19,7 +19,7 @@ array set size {
     xmti3_n {1 0.15 1}     xmti3_p {2 0.15 1}
 }
 set mirror_unit {8 0.35 8}
-set rb_l 16
+set rb_l 15.7
 set rb_fingers 4
 set rp_l 14
 set rx_l 8

@@ -22,7 +22,7 @@ set inverter_n_w 0.42
 set inverter_p_w 0.84
 set gate_finger_w 4.0
 set gate_n_fingers 2
-set gate_p_fingers 12
+set gate_p_fingers 36
 set slow_w 0.42
 set slow_l 1.0
 set pulldown_w 1.0
@@ -46,7 +46,7 @@ set row_b_nets {{d1 vss} d2 outp vdd outn}
 set bus_w 0.5
 set island_gap 0.3
 set ring_w 1.5
-set driver_x -42.4
+set driver_x -66.4
 set driver_y 19.7
 set mim_tail 25.8
 set mim_base [expr {$mim_tail + 3.2}]
@@ -630,12 +630,12 @@ driver core_inverter_p $inverter_p_w $unit_l lg_buf lg_b vdd vdd
 driver_fingers core_gate_n $gate_finger_w vcas_hg lg_b vcas vss
 driver_fingers core_gate_p $gate_finger_w vcas_hg lg_buf vcas vcas
 
-# room for vdd's drop to row B
-set vdd_drop [expr {$cursor - 0.3}]
-set cursor [expr {$cursor + 2.0}]
-
 driver core_slow_pd $slow_w $slow_l vcas_hg lg_buf vss vss
 driver core_slow_pd $slow_w $slow_l vcas_lg lg_b vss vss
+
+# room for vdd's drop to row B, which must land over the steering units
+set vdd_drop [expr {$cursor + 1.4}]
+set cursor [expr {$cursor + 3.7}]
 driver_fingers core_gate_p $gate_finger_w vcas_lg lg_b vcas vcas
 driver_fingers core_gate_n $gate_finger_w vcas_lg lg_buf vcas vss
 
