@@ -12,10 +12,13 @@ xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
 xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
 
 * step marker, on a node of its own
-* Its edges are breakpoints every 20 ps from 10 ns before the window, so the
+* Its edges are breakpoints every 40 ps from 10 ns before the window, so the
 * wake-up and the tone's first 90 ns run on steps up to 1 ns and only the
-* measured tone gets the fine ones.
-vmark mark 0 pulse(0 1 2.19u 20p 20p 20p 80p)
+* measured tone gets the fine ones. ngspice cuts its step after every
+* breakpoint, so this gives steps of about 10 ps. Breakpoints every 20 ps gave
+* 4.5 ps steps and 0.04 dB more gain at tt for 1.6 times the CPU time, and
+* every 80 ps 0.17 dB less.
+vmark mark 0 pulse(0 1 2.19u 40p 40p 40p 160p)
 rmark mark 0 1k
 
 .control

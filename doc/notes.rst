@@ -608,3 +608,74 @@ The drivers add about 100 um of gate width and an n-well on vcas, and the MIM gr
 by one 30 x 30 um unit, since the two units taken off the switched nodes go
 to vcas. The n-well's junction to the substrate adds capacitance and leakage
 on vcas that the schematic does not carry.
+
+Gate width of the transmission gates and the balance of the two modes
+---------------------------------------------------------------------
+
+Drawn and extracted with twelve PMOS fingers in each transmission gate, the
+balance bench read 0.55 to 0.98 dB in high gain and -1.38 to -0.18 dB in low
+gain (mean and 3 sigma of 30 samples at tt, ``make signoff`` on a scratch
+build), so the low-gain row failed. The two modes sat 1.56 dB apart at their
+means, against about 0.6 dB before the drivers changed. With the steering
+buses held to vcas only through the gate's on-resistance, the units that
+carry the signal see a gate impedance of their own at 2.4 GHz, and the split
+of current between steering and dump units differs between the M3 and M4
+paths. On the schematic of lna_core with the extracted bias, the nominal
+split was 1.20 dB with twelve fingers, 1.19 dB with a 10 x 10 um MIM on each
+bus, 0.81 dB with 20 x 20 um (vcas dip 152 mV), 1.05 dB with a strong
+pull-down on the bus that is off, and 0.40 dB with 36 fingers, which is
+where the old drivers with 1.8 pF on each bus were (0.43 dB). We kept 36
+fingers. The extra junction capacitance on the buses did not raise the dip
+(57 to 67 mV). Extracted, the balance now reads 0.33 to 0.68 dB in high gain
+and -0.58 to +0.55 dB in low gain (``signoff sim signoff/dholna.toml balance
+--corner tt``), without a new trim of the outn padding.
+
+The driver row grew to the left by 24 um, and two layout slips came with it.
+With lg_buf added to the channel above row B, the topmost track (en_b) ran
+over the body contacts of the driver row, and LVS reported vdd, vss and en_b
+shorted. The driver row now sits 0.7 um higher. The vdd drop from the channel
+to row B then fell left of row B's vdd bus, which spans only the steering
+units, and LVS found the left drivers' n-well on a net of its own. The drop
+now has a gap of its own in the driver row at the old place.
+
+Beta multiplier ratio for the gm1 spread
+----------------------------------------
+
+With the pair at K = 4 (four single fingers of mn1, sixteen of mn4), the
+replica at its current and the extracted lna_core, the gm1 spread row read
+4.28 % at tt (``signoff sim`` of ac with 30 samples, lna_bias on the
+schematic), and 3.18 %, 3.87 % and 3.95 % in three other draws of the same
+circuit, where the numbering of devices or the seed differed. Thirty samples
+know a sigma to about 13 %, so a circuit whose spread is about 4 % passes or
+fails the 3.5 % row by chance, and the budget above (4.1 % of gm1) says it is
+about 4 %. The pair and the replica each held about 45 % of the variance.
+
+These are the attempts, read with ``signoff sim`` of the ac bench over 30
+samples at tt, lna_core extracted and lna_bias on the schematic, in the draws
+given (default seed, then seeds 7 and 11):
+
+======================================  ======================  ===========
+Attempt                                 gm1 sigma over mean     Power at tt
+======================================  ======================  ===========
+K = 4, replica of 2 fingers             4.28 %                  15.1 mW
+K = 4, replica of 4 fingers             2.72 %                  not run
+K = 8 (mn4 32 fingers), RB 2.85/12.2    2.78, 3.53, 2.78 %      not run
+K = 8, replica of 4 fingers             2.13 %                  not run
+K = 16 (mn4 64 fingers), RB 2.85/14.2   1.78, 2.54, 2.17 %      not run
+K = 16, RB 2.85/15.2                    not run                 16.45 mW
+K = 16, RB 2.85/16                      2.63 % at ss_cold       15.52 mW
+======================================  ======================  ===========
+
+A larger replica would cut its share as well, but it needs current, which
+the plan keeps for the budget, so we left it at two fingers.
+
+The voltage across RB at a given unit current grows as 1 - 1/sqrt(K), so
+K = 16 puts 1.5 times the old voltage across RB. The pair's offset then
+moves the current 1.5 times less for the same current and mn1 area, which
+keeps the replica at its current (the plan's power budget). mn4 is sixteen
+units of four fingers, each unit in its own well. RB went to four 2.85/15.7
+fingers to bring gm1 back near 21 mS at ss_hot, where the noise figure
+binds. At 2.85/16 the nominal noise figure at ss_hot read 4.348 dB against
+the 4.35 dB row, at 2.85/15.7 it reads 4.328 dB, with 15.86 mW at tt against
+the 16 mW budget. Extracted, gm1 reads 2.32 % at tt over 30 samples, and the
+noise figure at ss_hot 4.25 to 4.44 dB over 30 samples.

@@ -50,7 +50,7 @@ falls by about 14 dB while the input stays matched and the outputs balanced.
 
 The table gives each row on the extracted cells, at the typical corner (tt,
 1.8 V, 27 C) and at the worst of the four locked corners, from `make signoff`
-on commit f445429. Both cells are drawn by their Magic scripts, pass DRC and
+on commit cace7d9. Both cells are drawn by their Magic scripts, pass DRC and
 LVS, and are extracted with capacitance. Every bench simulates the extracted
 netlists, and the model is fitted from them at each corner. The margin is the
 distance from the limit to the worst figure. Rows marked "own" are the
@@ -59,43 +59,54 @@ specification's.
 
 | Row | Limit | tt | Worst | Margin |
 |---|---|---|---|---|
-| Gain, least from 0.4 to 2.5 GHz | at least 11 dB | 17.90 dB | 16.50 dB (ss_hot) | 5.50 dB |
-| Noise figure at 2.4 GHz | at most 4.5 dB | 3.65 dB | 4.30 dB (ss_hot) | 0.20 dB |
-| S11, greatest from 0.4 to 2.5 GHz | at most -8 dB | -10.73 dB | -10.10 dB (ff_hot) | 2.10 dB |
-| Input reflection, 10 MHz to 20 GHz | at most 0 dB | -0.34 dB | -0.33 dB (ss_cold) | 0.33 dB |
-| Phase margin of the bias loop | at least 45 deg | 74.9 deg | 72.2 deg (ff_hot) | 27.2 deg |
-| Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples | within 1 dB | 0.03 to 0.87 dB | tt only | 0.13 dB |
-| Phase error at 2.4 GHz, same samples | reported | 2.3 to 4.1 deg | tt only | |
-| Power | at most 23 mW | 14.25 mW | tt only | 8.75 mW |
-| Power-down current | at most 2 uA | ff_hot only | 0.079 uA (ff_hot) | 1.92 uA |
-| Wake-up to 2 % of both drain currents | at most 2 us | 0.16 us | 0.69 us (ss_cold) | 1.31 us |
-| Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 18.25 dB | 16.86 dB (ss_hot) | 5.86 dB |
-| M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.34 mA | 1.77 mA (ss_cold) | 0.77 mA |
-| Model gain less transistor gain at 2.4 GHz | within 0.5 dB | 0.098 dB | 0.137 dB (ff_hot) | 0.363 dB |
-| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | 7.27 dBm | 1.38 dBm (ss_hot) | 13.4 dB |
-| Model S11, greatest from 0.4 to 2.5 GHz (own) | at most -8 dB | -10.68 dB | -10.12 dB (ff_hot) | 2.12 dB |
-| Model bias time constant (own) | at most 0.511 us | 0.042 us | 0.177 us (ss_cold) | 0.334 us |
-| Gain step at 2.4 GHz, high gain less low gain (own) | 12 to 16 dB | 14.02 dB | 13.81 dB (ff_hot), 14.06 dB (ss_cold) | 1.81 dB |
-| Gain at 2.4 GHz in low gain (reported) | | 4.24 dB | 3.06 dB (ss_hot) | |
-| S11 in low gain, greatest from 0.4 to 2.5 GHz (own) | at most -8 dB | -10.93 dB | -10.50 dB (ff_hot) | 2.50 dB |
-| Noise figure at 2.4 GHz in low gain (own) | at most 15 dB | 12.79 dB | 13.67 dB (ss_hot) | 1.33 dB |
-| Gain imbalance in low gain, mean and 3 sigma of 30 samples (own) | within 1 dB | -0.78 to 0.53 dB | tt only | 0.22 dB |
-| Phase error in low gain, same samples (reported) | | 0.7 to 2.4 deg | tt only | |
-| Mode change, lg edge until both drain currents are within 2 %, either edge (own) | at most 0.5 us | 0.28 us | 0.37 us (ss_cold) | 0.13 us |
-| Power-down current with lg high (own) | at most 2 uA | ff_hot only | 0.100 uA (ff_hot) | 1.90 uA |
-| Noise figure at 2.4 GHz in high gain with the dump units (own) | at most 4.35 dB | ss_hot only | 4.30 dB (ss_hot) | 0.05 dB |
-| Recovery from a 3 ns low pulse on en (own) | at most 2 us | 0.13 us | 0.51 us (ss_cold) | 1.49 us |
-| Drain currents, schematic against extracted cells at the operating point (own) | within 1 % | 0.000 % | 0.000 % | 1 % |
+| Gain, least from 0.4 to 2.5 GHz | at least 11 dB | 17.93 dB | 16.64 dB (ss_hot) | 5.64 dB |
+| Noise figure at 2.4 GHz | at most 4.5 dB | 3.70 dB | 4.33 dB (ss_hot) | 0.17 dB |
+| S11, greatest from 0.4 to 2.5 GHz | at most -8 dB | -10.56 dB | -9.98 dB (ff_hot) | 1.98 dB |
+| Input reflection, 10 MHz to 20 GHz | at most 0 dB | -0.34 dB | -0.33 dB (ss_hot) | 0.33 dB |
+| Phase margin of the bias loop | at least 45 deg | 66.9 deg | 65.3 deg (ff_hot) | 20.3 deg |
+| Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples | within 1 dB | 0.33 to 0.68 dB | tt only | 0.32 dB |
+| Phase error at 2.4 GHz, same samples | reported | 3.9 to 4.9 deg | tt only | |
+| Power | at most 23 mW | 15.86 mW | tt only | 7.14 mW (0.14 mW to the plan's 16 mW budget) |
+| Power-down current | at most 2 uA | ff_hot only | 0.112 uA (ff_hot) | 1.89 uA |
+| Wake-up to 2 % of both drain currents | at most 2 us | 0.25 us | 0.67 us (ss_cold) | 1.33 us |
+| Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 18.28 dB | 17.00 dB (ss_hot) | 6.00 dB |
+| M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.44 mA | 1.93 mA (ss_cold) | 0.93 mA |
+| Model gain less transistor gain at 2.4 GHz | within 0.5 dB | 0.105 dB | 0.152 dB (ff_hot) | 0.348 dB |
+| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | 7.23 dBm | 3.94 dBm (ss_hot) | 15.9 dB |
+| Model S11, greatest from 0.4 to 2.5 GHz (own) | at most -8 dB | -10.51 dB | -9.98 dB (ff_hot) | 1.98 dB |
+| Model bias time constant (own) | at most 0.511 us | 0.063 us | 0.172 us (ss_cold) | 0.339 us |
+| Gain step at 2.4 GHz, high gain less low gain (own) | 12 to 16 dB | 14.00 dB | 13.79 dB (ff_hot), 14.01 dB (ss_cold) | 1.79 dB |
+| Gain at 2.4 GHz in low gain (reported) | | 4.31 dB | 3.17 dB (ss_hot) | |
+| S11 in low gain, greatest from 0.4 to 2.5 GHz (own) | at most -8 dB | -10.83 dB | -10.49 dB (ff_hot) | 2.49 dB |
+| Noise figure at 2.4 GHz in low gain (own) | at most 15 dB | 12.87 dB | 13.72 dB (ss_hot) | 1.28 dB |
+| Gain imbalance in low gain, mean and 3 sigma of 30 samples (own) | within 1 dB | -0.56 to 0.54 dB | tt only | 0.44 dB |
+| Phase error in low gain, same samples (reported) | | -3.0 to -1.9 deg | tt only | |
+| Mode change, lg edge until both drain currents are within 2 %, either edge (own) | at most 0.5 us | 0.028 us | 0.045 us (ss_cold) | 0.455 us |
+| Wake-up in low gain, en edge with lg high (own) | at most 2 us | 0.24 us | 0.67 us (ss_cold) | 1.33 us |
+| Power-down current with lg high (own) | at most 2 uA | ff_hot only | 0.112 uA (ff_hot) | 1.89 uA |
+| Noise figure at 2.4 GHz in high gain with the dump units (own) | at most 4.35 dB | ss_hot only | 4.33 dB (ss_hot) | 0.02 dB |
+| Recovery from a 3 ns low pulse on en (own) | at most 2 us | 0.14 us | 0.50 us (ss_cold) | 1.50 us |
+| Drain currents, schematic against extracted cells at the operating point (own) | within 1 % | 0.000 % | 0.010 % (ss_cold) | 0.99 % |
 | Move of either drain current in 200 ns of transient from the operating point (own) | at most 0.2 % | 0.000 % | 0.000 % (ss_hot) | 0.2 % |
+| Noise figure at 2.4 GHz, every one of 30 mismatch samples (own) | at most 4.5 dB | ss_hot only | 4.25 to 4.44 dB (ss_hot) | 0.06 dB |
+| Gain step at 2.4 GHz, every one of 30 mismatch samples (own) | 12 to 16 dB | ss_hot only | 13.61 to 14.15 dB (ss_hot) | 1.61 dB |
+| gm1, sigma over mean of 30 mismatch samples (own) | at most 3.5 % | 2.32 % | tt only | 1.18 % |
+| VDS less VDSAT of M3 and M4, high gain (own) | at least 200 mV | 446 mV | 245 mV (ss_hot) | 45 mV |
+| VDS less VDSAT of M1 and M2, high gain (own) | at least 150 mV | 251 mV | 159 mV (ff_hot) | 9 mV |
+| vcas dip at an lg edge (printed, the plan aims at 100 mV) | | 66 mV | 68 mV (ff_hot) | |
 
 The corners are those of the specification: tt; ss_cold (ss, 1.62 V, 0 C,
 high resistors and capacitors); ss_hot (the same at 70 C); ff_hot (ff,
 1.98 V, 70 C, low resistors and capacitors). The two model rows carry limits
 of the specification over to the fitted model: the input match limit to its
 S11, and the wake-up limit to its bias time constant (2 us over ln 50). The
-high-gain noise figure at ss_hot has 0.20 dB of margin to the specification
-and 0.05 dB to the 4.35 dB that the plan keeps with the dump units in place.
-Every row is met, and `signoff/pending`, which CI prints, holds no row.
+high-gain noise figure at ss_hot has 0.17 dB of margin to the specification
+and 0.02 dB to the 4.35 dB that the plan keeps with the dump units in place.
+Over 30 local-mismatch samples at ss_hot it stays within 4.25 to 4.44 dB. The
+headroom rows read VDSAT from the schematic's device probes and VDS both from
+the extracted cells' node voltages and from the schematic, and keep the
+lesser. The power at tt is 15.86 mW against the plan's 16 mW budget. Every
+row is met, and `signoff/pending`, which CI prints, holds no row.
 
 The schematic is written finger by finger as the layout extracts it, so its
 drain currents equal the extracted cells' (the schematic_match row). The
@@ -111,19 +122,19 @@ notes say why.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS,
 extraction and one row on that cell alone at tt, ss_hot or ss_cold, and
-ff_hot (`make signoff` on commit f445429):
+ff_hot (`make signoff` on commit cace7d9):
 
 | Configuration | Row | Limit | Extracted |
 |---|---|---|---|
-| `signoff/lna_core.toml` | Gain of the gain stage alone at 2.4 GHz, bias held by the bench | at least 11 dB | 18.21 dB at tt, 16.72 dB at ss_hot |
-| `signoff/lna_bias.toml` | en edge until vg stays within 2 % of its final value | at most 1 us | 0.052 us at tt, 0.083 us at ss_cold |
+| `signoff/lna_core.toml` | Gain of the gain stage alone at 2.4 GHz, bias held by the bench | at least 11 dB | 18.20 dB at tt, 16.71 dB at ss_hot |
+| `signoff/lna_bias.toml` | en edge until vg stays within 2 % of its final value | at most 1 us | 0.075 us at tt, 0.120 us at ss_cold |
 
 ## Layout
 
 | Cell | Drawn area (bounding box) |
 |---|---|
-| lna_core | 21,768 um2 |
-| lna_bias | 13,604 um2 |
+| lna_core | 31,217 um2 |
+| lna_bias | 28,863 um2 |
 
 ![lna_core](doc/figures/lna_core_layout.png)
 
