@@ -27,6 +27,13 @@ dholna has no clocked logic (the enable buffer, the fast-charge timer and the
 lg drivers are static CMOS), so there is no synthesis, timing view or logic
 fault.
 
+The figures of this datasheet come from ``make signoff`` on commit f445429,
+before the bias was matched over mismatch and the cascode headroom shared.
+The present cells (larger beta-multiplier pair at K = 16, lower vcas,
+transmission-gate drivers) read the figures of the README's results table,
+from ``make signoff`` on commit e197b55. The datasheet is to be rewritten on
+those cells together with the model of both modes.
+
 Block diagram
 -------------
 

@@ -316,8 +316,9 @@ mismatch slopes and threshold bins worked by hand, which gave R29 to R33.
        by 6.1 %, more than the corners do.
      - serious
      - The spread was attributed by device group (R29) and the bias sized
-       from that budget: the pair at four times its area in isolated wells,
-       the PMOS mirrors degenerated, the nm mirror longer (design notes).
+       from that budget: mn1 at four times its area and mn4 at sixteen
+       (K = 16), every unit in an isolated well of its own, the PMOS mirrors
+       degenerated, the nm mirror longer (design notes).
      - noise_figure_mismatch and gain_step_mismatch rows (every one of 30
        samples at ss_hot), gm1_spread row (30 samples at tt)
    * - R26
@@ -359,7 +360,10 @@ mismatch slopes and threshold bins worked by hand, which gave R29 to R33.
        with each group's gate and weighs it by the kit's sigma for that
        group. Every PMOS unit that hangs from p1 or p4 has its source on a
        res_high_po of about 150 mV, the nm mirror is 32/2, and the loop's
-       phase margin was rerun with the ng capacitor unchanged.
+       phase margin was rerun with the ng capacitor unchanged. At K = 4 the
+       pair and the replica still held about 45 % of the variance each and
+       gm1 read 3.9 to 4.3 % over 30 samples, so K went to 16, which puts
+       1.5 times the voltage across RB at the same current.
      - gm1_spread row; bias_loop_stability row; the budget in the design
        notes
    * - R30
@@ -387,9 +391,9 @@ mismatch slopes and threshold bins worked by hand, which gave R29 to R33.
      - The pair and the replica at four times their current would add
        1.8 mW, taking the power at tt past the plan's 16 mW budget.
      - moderate
-     - The replica stays at its current. The pair runs at four times its
-       area and current, and the mirror copies take degeneration, not
-       current.
+     - The replica stays at its current. mn1 runs at four times its area
+       and current, mn4 at sixteen times its area, and the mirror copies take
+       degeneration, not current. Power at tt reads 15.86 mW.
      - the power row at tt, printed against the budget in the README
    * - R33
      - mn1's body is on vss and mn4's on src4, so their fingers cannot share

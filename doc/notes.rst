@@ -496,15 +496,18 @@ At ss_hot the same budget reads 11.99 % before and 6.94 % after. The budget
 agrees with the samples before the change and reads high after it, where the
 largest terms are the pair and the replica.
 
-The pair now has four units of mn1 and sixteen of mn4 at the old current
-density, with RB as four of the old fingers in parallel, so gm1 is unchanged
+The first cut of the change had four units of mn1 and sixteen of mn4 at the
+old current density (K = 4), with RB as four of the old fingers in parallel,
+so gm1 was unchanged
 (26.0 mS at tt on the operating-point probe). Every unit that hangs from p1 or
 p4 has about 150 mV of res_high_po in its source, which cut the two mirrors'
 share by three. The nm mirror went from 16/1 to 32/2 at the same current.
-The replica is left at its current, so it now holds nearly half the variance.
-Over 30 samples at tt the ac bench's ``cg_gm_ms`` reads 3.18 % of sigma over
-mean (``signoff sim signoff/dholna.toml ac --schematic --corner tt --samples
-30``).
+The replica is left at its current, so it then held nearly half the
+variance. Over 30 samples at tt the ac bench's ``cg_gm_ms`` read 3.18 % of
+sigma over mean (``signoff sim signoff/dholna.toml ac --schematic --corner tt
+--samples 30``), which later draws did not repeat (see "Beta multiplier
+ratio for the gm1 spread" below), and mn4 went to sixteen units of four
+fingers (K = 16).
 
 Cascode headroom with the lower foot
 ------------------------------------

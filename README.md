@@ -33,8 +33,8 @@ falls by about 14 dB while the input stays matched and the outputs balanced.
     |
    vss                    en --> lna_bias --> vg, vcas, fc
 
-   lg --> drivers supplied from vcas --> vcas_hg (vcas in high gain, vss in low gain)
-                                     --> vcas_lg (vss in high gain, vcas in low gain)
+   lg --> transmission gates from vcas --> vcas_hg (vcas in high gain, vss in low gain)
+                                        --> vcas_lg (vss in high gain, vcas in low gain)
 ```
 
 | Pin | Direction | Function |
@@ -50,7 +50,7 @@ falls by about 14 dB while the input stays matched and the outputs balanced.
 
 The table gives each row on the extracted cells, at the typical corner (tt,
 1.8 V, 27 C) and at the worst of the four locked corners, from `make signoff`
-on commit cace7d9. Both cells are drawn by their Magic scripts, pass DRC and
+on commit e197b55. Both cells are drawn by their Magic scripts, pass DRC and
 LVS, and are extracted with capacitance. Every bench simulates the extracted
 netlists, and the model is fitted from them at each corner. The margin is the
 distance from the limit to the worst figure. Rows marked "own" are the
@@ -69,7 +69,7 @@ specification's.
 | Power | at most 23 mW | 15.86 mW | tt only | 7.14 mW (0.14 mW to the plan's 16 mW budget) |
 | Power-down current | at most 2 uA | ff_hot only | 0.112 uA (ff_hot) | 1.89 uA |
 | Wake-up to 2 % of both drain currents | at most 2 us | 0.25 us | 0.67 us (ss_cold) | 1.33 us |
-| Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 18.28 dB | 17.00 dB (ss_hot) | 6.00 dB |
+| Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 18.25 dB | 16.96 dB (ss_hot) | 5.96 dB |
 | M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.44 mA | 1.93 mA (ss_cold) | 0.93 mA |
 | Model gain less transistor gain at 2.4 GHz | within 0.5 dB | 0.105 dB | 0.152 dB (ff_hot) | 0.348 dB |
 | IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | 7.23 dBm | 3.94 dBm (ss_hot) | 15.9 dB |
@@ -115,14 +115,16 @@ describe the circuit and are left to the history of the design notes.
 
 The datasheet (`doc/datasheet.rst`) gives every row with its minimum,
 typical and maximum, the pins and operating conditions, the main curves, the
-Verilog-A model with its fitted parameters, and the linearity record. The
-model does not carry the low-gain mode yet, and its IIP3 is optimistic
-against two-tone runs on the extracted cells. The datasheet and the design
-notes say why.
+Verilog-A model with its fitted parameters, and the linearity record, all
+from `make signoff` on commit f445429, before the bias was matched and the
+headroom shared. Its figures describe those cells, not the present ones,
+whose rows are in the table above. The model does not carry the low-gain
+mode yet, and its IIP3 is optimistic against two-tone runs on the extracted
+cells. The datasheet and the design notes say why.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS,
 extraction and one row on that cell alone at tt, ss_hot or ss_cold, and
-ff_hot (`make signoff` on commit cace7d9):
+ff_hot (`make signoff` on commit e197b55):
 
 | Configuration | Row | Limit | Extracted |
 |---|---|---|---|
@@ -145,9 +147,10 @@ the dummies' to vss. Row B holds the cascodes in the same common-centroid
 order. Each steering unit is drawn with its dump unit as one device of twelve
 fingers, so the two share the source strip between them, with the dump
 fingers on the outer side; the unit of M3 and the two of M4 that stay on vcas
-sit in the middle. The lg and en inverters, the vcas-supplied drivers and the
-pull-downs sit left of the loads, and the decoupling of vcas_hg, vcas, vg and
-vcas_lg is a row of four MIMs above. The
+sit in the middle. The lg and en inverters, the transmission gates that drive
+vcas_hg and vcas_lg (each PMOS half of 36 fingers in an n-well of its own on
+vcas) and the pull-downs sit left of the loads, and the decoupling is a row of
+four MIMs above, three 30 x 40 um units on vcas and one 30 x 30 um unit on vg. The
 loads RL1 and RL2 are one interdigitated array of res_high_po units with
 dummies above the rows, with the padding capacitor on outn beside them. Cc is an array of sixteen 1 pF MIM units below
 the rows, with its bottom plate on rfin.
@@ -156,6 +159,11 @@ the rows, with its bottom plate on rfin.
 
 lna_bias is one row of kit devices over a channel of met3 tracks, with the
 MIMs of the bias loop and of the timer over the left end of the row. The
+beta multiplier's pair is a row of isolated p-wells under one deep n-well, one
+unit to a well in common-centroid order (D B B A B B B B A B B B B A B B B B
+A B B D), where A is one finger of mn1 on vss, B four fingers of mn4 on src4
+and D a dummy on vss. The PMOS diodes and their copies alternate in one row
+with dummies at both ends, each unit with its source resistor beside it. The
 PNGs are drawn from the GDS by `make figures`.
 
 The p-well to deep n-well junctions of the isolated wells are not extracted as
@@ -226,7 +234,10 @@ the typical corner while designing, for example `make sim-noise` or
 gain stage at the four corners (gm1, and gm, gmbs and gds of one unit of M1 to
 M4). Its device probes need the schematic's instance names, and no row uses
 it, so the sign-off does not run it. CI (`.ci/run`) installs what is missing,
-then runs `make test` and `make signoff`.
+then runs `make test` and `make signoff`. `make bias-sensitivity` prints the
+mismatch budget of the bias current by device group on the schematic (about
+2 minutes), and `make two-tone` the two-tone IIP3 on the extracted cells at tt
+and ss_hot (about 5 minutes on 8 cores). Neither is part of the sign-off.
 
 dholna has no clocked logic (the enable buffer, the fast-charge timer and the
 lg drivers are static CMOS), so there is no synthesis, no timing view and no
