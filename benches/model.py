@@ -115,8 +115,8 @@ def wake_deck(cells=None, card=None):
     return deck("enable edge", sources, control, cells, card)
 
 
-def two_tone_deck(card):
-    amplitude = emf_amplitude(TWO_TONE_DBM)
+def two_tone_deck(card=None, cells=None, level=TWO_TONE_DBM, name="two_tone", control=()):
+    amplitude = emf_amplitude(level)
     first, second = TWO_TONES
 
     # The tones start at zero. From a peak, the operating point would hold the peak
@@ -125,8 +125,9 @@ def two_tone_deck(card):
                f"vs2 mid 0 sin(0 {amplitude:.6g} {second:.6g})",
                f"ven endrive 0 {run_supply()}"]
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
-    control = [f"tran 2p {stop:.6g} 0 2p", "write two_tone.raw v(rfin) v(outp) v(outn)"]
-    return deck("two tones", sources, control, card=card)
+    control = [*control, f"tran 2p {stop:.6g} 0 2p",
+               f"write {name}.raw v(rfin) v(outp) v(outn)"]
+    return deck(f"two tones of {level:g} dBm each", sources, control, cells, card)
 
 
 # runs
