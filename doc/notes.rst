@@ -682,3 +682,43 @@ binds. At 2.85/16 the nominal noise figure at ss_hot read 4.348 dB against
 the 4.35 dB row, at 2.85/15.7 it reads 4.328 dB, with 15.86 mW at tt against
 the 16 mW budget. Extracted, gm1 reads 2.32 % at tt over 30 samples, and the
 noise figure at ss_hot 4.25 to 4.44 dB over 30 samples.
+
+The bias as built
+-----------------
+
+``make bias-sensitivity`` on commit e197b55 (schematic, K = 16) gives this
+budget, in % at one sigma:
+
+================  =====  =======  =====
+Group at tt       I1     Share    gm1
+================  =====  =======  =====
+pair              2.25   18.0     1.30
+p1 mirror         0.77   2.1      0.44
+p4 mirror         0.84   2.5      0.49
+nm mirror         0.97   3.3      0.56
+replica           4.58   74.0     2.55
+vcas generator    0.07   0.0      0.06
+RB                0.22   0.2      0.13
+root sum square   5.32            3.00
+30 samples        3.75
+================  =====  =======  =====
+
+At ss_hot the sum reads 5.20 % of I1 and 2.89 % of gm1. The replica now
+holds three quarters of the variance, so it is the next lever if the spread
+must shrink again, at the cost of current. Extracted, the gm1 spread row
+reads 2.32 % (``make signoff`` on commit e197b55), and gm1 (the ac bench's
+``cg_gm_ms``) reads 23.84 mS at tt, 21.58 mS at ss_cold, 20.95 mS at ss_hot
+and 25.32 mS at ff_hot, so it still follows RB over the corners.
+
+Two tones of -30 and -25 dBm at 2.4 GHz on the extracted cells, high gain
+(``make two-tone``), read IIP3 of 5.56 and 5.42 dBm at tt and 0.60 and
+-0.12 dBm at ss_hot before the change (commit 2b66762), and 5.87 and
+5.81 dBm at tt and 2.98 and 2.70 dBm at ss_hot after it (commit e197b55).
+With M3 and M4 at 245 mV or more above VDSAT at ss_hot instead of 161 mV, the
+slow corner gains 2.4 to 2.8 dB of the 3 dB it lost with the shorter RB.
+
+The fault ``pair_in_one_well`` draws the pair in one p-well on src4. mn1 is
+then forward biased by the voltage across RB, and the noise figure at ss_hot
+reads 4.53 dB against the 4.5 dB limit (``make signoff`` on commit e197b55),
+so the catch is narrow. The gm1 spread row would not see it, since it is a
+shift of every sample, not a spread.

@@ -183,28 +183,30 @@ made once on the extracted cells, on the commit that its entry names.
   name (slow and cold with low resistors, fast and hot at low supply, fast
   devices with high resistors and capacitors, and others), ten corners in all,
   by `make crossings` from `signoff/crossings/crossings.toml` on commit
-  f445429 (about 1 minute on 8 cores). Every row was met, those of the
-  low-gain mode too: gain at least 16.27 dB (ff_hot_low_supply_high_rc),
-  noise figure at most 4.07 dB (sf_hot_low_supply), S11 at most -10.09 dB
-  (ff_hot_low_supply), power-down current at most 0.041 uA, wake-up at most
-  0.48 us (ss_cold_low_rc), start-up current at least 1.76 mA
-  (ff_cold_low_supply_high_rc), phase margin at least 71.9 deg
-  (ff_cold_high_supply), recovery from an en glitch at most 0.37 us
-  (ss_cold_low_rc, printed, no row there), gain step 12.08 to 14.14 dB
-  (least at ss_hot_low_rc, 0.08 dB inside its bound), low-gain S11 at most
-  -10.33 dB (fs_cold_high_supply), low-gain noise figure at most 13.61 dB
-  (ff_hot_low_supply_high_rc), mode change at most 0.45 us
-  (ff_cold_low_supply_high_rc), power-down current with lg high at most
-  0.051 uA.
+  e197b55 (about 2.5 minutes on 8 cores). Every row was met, those of the
+  low-gain mode and the headroom too: gain at least 16.35 dB
+  (ff_hot_low_supply_high_rc), noise figure at most 4.15 dB (ss_hot_low_rc),
+  S11 at most -9.94 dB (ff_hot_low_supply), power-down current at most
+  0.060 uA, wake-up at most 0.47 us (ss_cold_low_rc), start-up current at
+  least 1.89 mA (ff_cold_low_supply_high_rc), phase margin at least 63.8 deg
+  (fs_cold_high_supply), gain step 13.37 to 14.11 dB (least at
+  ss_hot_low_rc, where it read 12.08 dB before the headroom was shared),
+  low-gain S11 at most -10.28 dB, low-gain noise figure at most 13.69 dB
+  (ff_hot_low_supply), mode change at most 0.041 us
+  (ff_cold_low_supply_high_rc), vcas dip at most 81 mV (printed),
+  power-down current with lg high at most 0.060 uA. VDS less VDSAT, against
+  the plan's 100 mV at the crossings, is at least 113.7 mV for M3 and M4
+  (ss_hot_low_rc, 0.2 mV before) and 135.8 mV for M1 and M2
+  (ff_hot_low_supply). d1 moves by 2 mV and d2 by 6 mV between ss_hot and
+  ss_hot_low_rc.
 - Gain imbalance with 200 fixed-seed mismatch samples at tt, by
-  `make balance-200` on commit f445429 (about 2 minutes). In high gain the
-  samples spanned 0.14 to 1.95 dB at 2.4 GHz (mean 0.42 dB, sigma 0.15 dB,
-  so -0.03 to 0.87 dB at 3 sigma). One sample failed the 1 dB limit at
-  1.95 dB, with the next at 0.98 dB: it runs among the highest bias currents
-  of the set, and M4 is at the edge of triode there. In low gain the samples
-  spanned -0.82 to 0.34 dB (mean -0.12 dB, sigma 0.21 dB) and none failed.
-  The phase error spanned 2.1 to 4.1 deg in high gain and 1.0 to 2.4 deg in
-  low gain, and the sensitivity to 10 fF more on outn 0.087 to 0.121 dB.
+  `make balance-200` on commit e197b55 (about 2 minutes). No sample fell
+  outside 1 dB. In high gain the samples spanned 0.32 to 0.67 dB at 2.4 GHz
+  (mean 0.50 dB, sigma 0.066 dB, so 0.30 to 0.69 dB at 3 sigma), against 0.14
+  to 1.95 dB before the bias was matched. In low gain they spanned -0.66 to
+  0.49 dB (mean -0.04 dB, sigma 0.20 dB). The phase error spanned 3.9 to
+  4.8 deg in high gain and -3.1 to -2.0 deg in low gain, and the sensitivity
+  to 10 fF more on outn 0.116 to 0.121 dB.
 - Linearity of the model at tt, by `make linearity` on commit a044603,
   before the low-gain mode, the per-finger schematic, the junction card and
   the shorter RB, and not rerun since. The model then read IIP3 8.50 dBm and
