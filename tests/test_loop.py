@@ -256,12 +256,14 @@ C1 ng p1 0.4f
 def test_schematic_breaks_the_pair(cases):
     schematic = (cases.parent.parent / "circuits" / "lna_bias.spice").read_text()
     broken = break_gates(schematic, "lna_bias", "ng", ("p1", "p4"), "ng_loop")
-    fingers = [f"xmn4{index}" for index in range(1, 5)]
-    assert broken.devices == [("xmn1", "p1")] + [(name, "p4") for name in fingers]
+    mn1 = [f"xmn1_{unit}" for unit in "abcd"]
+    mn4 = [f"xmn4_{unit}{finger}" for unit in "abcdefghijklmnop" for finger in range(1, 5)]
+    assert broken.devices == [(name, "p1") for name in mn1] + [(name, "p4") for name in mn4]
     assert device_count(broken.netlist, "lna_bias") == device_count(schematic, "lna_bias")
     edited = [line for line in broken.netlist.splitlines() if " ng_loop " in line]
-    assert [line.split()[:5] for line in edited] == [["xmn1", "p1", "ng_loop", "vss", "vss"]] + [
-        [name, "p4", "ng_loop", "src4", "src4"] for name in fingers]
+    assert [line.split()[:5] for line in edited] == [
+        [name, "p1", "ng_loop", "vss", "vss"] for name in mn1] + [
+        [name, "p4", "ng_loop", "src4", "src4"] for name in mn4]
 
 
 def test_extracted_fingers_are_all_broken():
