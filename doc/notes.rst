@@ -617,8 +617,8 @@ Gate width of the transmission gates and the balance of the two modes
 
 Drawn and extracted with twelve PMOS fingers in each transmission gate, the
 balance bench read 0.55 to 0.98 dB in high gain and -1.38 to -0.18 dB in low
-gain (mean and 3 sigma of 30 samples at tt, ``make signoff`` on a scratch
-build), so the low-gain row failed. The two modes sat 1.56 dB apart at their
+gain (mean and 3 sigma of 30 samples at tt, ``make signoff`` on commit
+8c68eb1), so the low-gain row failed. The two modes sat 1.56 dB apart at their
 means, against about 0.6 dB before the drivers changed. With the steering
 buses held to vcas only through the gate's on-resistance, the units that
 carry the signal see a gate impedance of their own at 2.4 GHz, and the split
