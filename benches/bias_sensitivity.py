@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.post import enabled_deck, environment_file, report, run_deck, run_folder
-from measure import RawFileError, find_plot, read_raw
+from measure import RawFileError, find_plot, positional, read_raw, statements
 
 OFFSET = 1e-3
 COIL = "i(v.xenv.xcoils.vid1)"
@@ -39,17 +39,6 @@ GROUPS = ["pair", "p1 mirror", "p4 mirror", "nm mirror", "replica", "vcas genera
 
 # netlist reading
 
-def statements(text):
-    """Logical SPICE lines, continuations joined, with = glued to its key."""
-    joined = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line)
-    return [re.sub(r"\s*=\s*", "=", line).split() for line in joined]
-
-
 def subcircuits(text):
     cells = {}
     name = None
@@ -65,10 +54,6 @@ def subcircuits(text):
         elif name and tokens[0][0].isalpha():
             cells[name].append(tokens)
     return cells
-
-
-def positional(tokens):
-    return [token for token in tokens if "=" not in token]
 
 
 def parameters(tokens):

@@ -503,16 +503,32 @@ proc riser {net x y} {
     lappend reach($net) $x
 }
 
-# one transistor with its ring's lower contact row on driver_y: gate strapped to
-# the left, drain to the left and source to the right in met2
-proc driver {cell w l drain gate source body} {
+# the next device of the driver row, its ring's lower contact row on driver_y;
+# returns its origin and its ring's left and right edges
+proc driver_place {cell} {
     global cursor driver_y ring
     lassign $ring($cell) x1 y1 x2 y2
     set cx [expr {$cursor - $x1}]
     set cy [expr {$driver_y - $y1 + 0.085}]
-    set left [expr {$cx + $x1}]
-    set right [expr {$cx + $x2}]
     place $cell $cx $cy
+    return [list $cx $cy [expr {$cx + $x1}] [expr {$cx + $x2}]]
+}
+
+# body tie on the ring's lower contact row, then room to the next device
+proc driver_body {cx right body} {
+    global cursor driver_y
+    mcon $cx $driver_y
+    via1 $cx $driver_y
+    riser $body $cx $driver_y
+    set cursor [expr {$right + 2.6}]
+}
+
+# one transistor with its ring's lower contact row on driver_y: gate strapped to
+# the left, drain to the left and source to the right in met2
+proc driver {cell w l drain gate source body} {
+    global ring
+    lassign $ring($cell) x1 y1
+    lassign [driver_place $cell] cx cy left right
 
     # With no lower gate contact the generator draws the channel low in its ring.
     set mid [expr {$cy + $y1 + $w / 2.0 + 0.475}]
@@ -532,10 +548,7 @@ proc driver {cell w l drain gate source body} {
     riser $drain $xd $mid
     riser $source $xs $mid
 
-    mcon $cx $driver_y
-    via1 $cx $driver_y
-    riser $body $cx $driver_y
-    set cursor [expr {$right + 2.6}]
+    driver_body $cx $right $body
 }
 
 # rectangles of one layer in a saved device cell, in um about its origin
@@ -561,13 +574,7 @@ proc mag_rects {cell layer} {
 # left. Drains take the odd strips to a met2 bar on the left, sources the even
 # ones to a bar on the right.
 proc driver_fingers {cell w drain gate source body} {
-    global cursor driver_y ring
-    lassign $ring($cell) x1 y1 x2 y2
-    set cx [expr {$cursor - $x1}]
-    set cy [expr {$driver_y - $y1 + 0.085}]
-    set left [expr {$cx + $x1}]
-    set right [expr {$cx + $x2}]
-    place $cell $cx $cy
+    lassign [driver_place $cell] cx cy left right
 
     set columns {}
     set gates {}
@@ -613,10 +620,7 @@ proc driver_fingers {cell w drain gate source body} {
     riser $drain $xd $yd
     riser $source $xs $ys
 
-    mcon $cx $driver_y
-    via1 $cx $driver_y
-    riser $body $cx $driver_y
-    set cursor [expr {$right + 2.6}]
+    driver_body $cx $right $body
 }
 
 # lg inverter and its complement

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from .rf import _array, _scalar, _time_record, settling_time
+from .rf import _array, _scalar, _time_record, mean_after, settling_time
 
 
 def level_crossings(t, y, level):
@@ -48,13 +48,6 @@ def recovery_time(t, records, t_edge, tol=0.02, final_window=1e-6):
     return max(settling_time(t, y, t_edge, tol, final_window) for y in records)
 
 
-def _window_mean(t, y, start, stop):
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
-    return float(np.trapezoid(samples, times) / (stop - start))
-
-
 def edge_dips(t, y, edges, reference_window=0.2e-6):
     """How far y falls at each edge, below its mean over reference_window before it.
 
@@ -78,7 +71,10 @@ def edge_dips(t, y, edges, reference_window=0.2e-6):
     dips = []
     stops = np.append(edges[1:], t[-1])
     for edge, stop in zip(edges, stops):
-        reference = _window_mean(t, y, edge - reference_window, edge)
+        before = t < edge
+        times = np.append(t[before], edge)
+        samples = np.append(y[before], np.interp(edge, t, y))
+        reference = mean_after(times, samples, edge - reference_window)
         inside = (t >= edge) & (t <= stop)
         lowest = min(float(np.min(y[inside], initial=np.inf)), float(np.interp(edge, t, y)))
         dips.append(max(reference - lowest, 0.0))

@@ -71,11 +71,18 @@ def _is_element(tokens):
     return tokens[0][0].isalpha()
 
 
-def _positional(tokens):
+def positional(tokens):
+    """The tokens of a statement before its first key=value."""
     for index, token in enumerate(tokens):
         if "=" in token:
             return tokens[:index]
     return tokens
+
+
+def statements(netlist: str) -> list[list[str]]:
+    """Every statement of a netlist as tokens, continuations joined and = glued to its key."""
+    lines = netlist.splitlines()
+    return [_statement(lines, start, stop) for start, stop in _logical_lines(lines)]
 
 
 def device_count(netlist: str, subckt: str) -> int:
@@ -100,10 +107,10 @@ def break_gates(netlist: str, subckt: str, gate: str, drains, node: str) -> Brok
 
     devices = []
     for start, stop, tokens in reversed(body):
-        positional = _positional(tokens)
-        if tokens[0][0].lower() not in "xm" or len(positional) != 6:
+        terminals = positional(tokens)
+        if tokens[0][0].lower() not in "xm" or len(terminals) != 6:
             continue
-        name, drain, gate_net, source, _, model = positional
+        name, drain, gate_net, source, _, model = terminals
         if "nfet" not in model.lower() or gate_net.lower() != gate.lower():
             continue
         ends = [net for net in (drain, source) if net.lower() in drains]

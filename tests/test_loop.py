@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from measure import (LoopEditError, RawFileError, break_gates, dc_loop_gain_db, device_count,
-                     find_plot, insert_probe, phase_margin, probe_lines, read_raw, read_tian_runs,
-                     tian_control, tian_loop_gain, unity_crossings)
+                     find_plot, insert_probe, phase_margin, positional, probe_lines, read_raw,
+                     read_tian_runs, statements, tian_control, tian_loop_gain, unity_crossings)
 
 DC_GAIN = 1000.0
 FIRST_POLE = 1 / (2 * math.pi * 10e3 * 15.9155e-9)
@@ -313,3 +313,10 @@ def test_probe_goes_inside_the_cell():
     assert device_count(edited, "lna_bias") == device_count(EXTRACTED, "lna_bias") + 2
     with pytest.raises(LoopEditError, match="already holds"):
         insert_probe(edited, "lna_bias", "ng", "ng_loop")
+
+
+def test_statements_join_continuations_and_glue_keys():
+    netlist = "* title\nxa d g s b nfet w = 4\n+ l=0.15\n\n.ends\n"
+    assert statements(netlist) == [
+        ["*", "title"], ["xa", "d", "g", "s", "b", "nfet", "w=4", "l=0.15"], [], [".ends"]]
+    assert positional(statements(netlist)[1]) == ["xa", "d", "g", "s", "b", "nfet"]
