@@ -79,7 +79,7 @@ balance-200: all
 	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
 
 # two tones of -30 and -25 dBm at 2.4 GHz on the extracted cells, tt and ss_hot
-# (about 5 minutes on 2 cores)
+# (about 10 minutes on 8 cores)
 two-tone: all
 	signoff sim signoff/records/records.toml two_tone --corner tt,ss_hot | tee build/two-tone.log
 

@@ -476,7 +476,7 @@ finger has 3.5 mV. RB's body and head draws are counted as well. The 30
 samples run the same operating point with the kit's own draws.
 
 The share of sigma(I1)/I1 at tt, in %, before (commit 2b66762) and after the
-change below:
+first cut of the change below (K = 4):
 
 ================  ========  =========  ========  ==
 Group             Before    Share      After     Share
@@ -515,8 +515,8 @@ Cascode headroom with the lower foot
 The vcas generator's cascode replica mvc now runs sixteen 4/0.15 fingers on
 the unit current instead of one, so vcas sits lower and d1 lands about 0.17 V
 under the foot. The foot is 0.35/8 in parallel with 48 diode fingers. Read at
-the operating point on a scratch copy of the oppoint bench (schematic), in mV
-above VDSAT:
+the operating point on a scratch copy of the oppoint bench (schematic, first
+cut with K = 4 and RB of 2.85/8.8), in mV above VDSAT:
 
 ==============  =====  =====  =====  =====  =====  =====  =====
 Corner          M1     M2     M3     M4     d1 V   d2 V   foot V
@@ -528,7 +528,12 @@ ff_hot          170    163    626    566    0.323  0.312  0.494
 ss_hot_low_rc   195    188    178    118    0.358  0.347  0.556
 ==============  =====  =====  =====  =====  =====  =====  =====
 
-The foot moves by 28 mV between ss_hot and ss_hot_low_rc. With the foot
+The foot moves by 28 mV between ss_hot and ss_hot_low_rc. As built (K = 16,
+RB of 2.85/15.7, more bias current), the headroom bench on the extracted
+cells reads at least 245 mV for M3 and M4 at ss_hot and 159 mV for M1 and M2
+at ff_hot (``make signoff`` on commit e197b55), and ``make crossings`` 113.7 mV
+for M3 and M4 at ss_hot_low_rc, where d1 and d2 sit within 2 and 6 mV of
+their ss_hot values. We did not read the foot itself again. With the foot
 resistor alone at 0.35/5.5 and eight mvc fingers, d2 sat at 0.36 V at both
 corners but the foot moved by 44 mV. A foot of diodes only sat at 0.62 to
 0.65 V, too high for any width we tried.

@@ -239,7 +239,7 @@ it, so the sign-off does not run it. CI (`.ci/run`) installs what is missing,
 then runs `make test` and `make signoff`. `make bias-sensitivity` prints the
 mismatch budget of the bias current by device group on the schematic (about
 2 minutes), and `make two-tone` the two-tone IIP3 on the extracted cells at tt
-and ss_hot (about 5 minutes on 8 cores). Neither is part of the sign-off.
+and ss_hot (about 10 minutes on 8 cores). Neither is part of the sign-off.
 
 dholna has no clocked logic (the enable buffer, the fast-charge timer and the
 lg drivers are static CMOS), so there is no synthesis, no timing view and no
