@@ -2,7 +2,7 @@
 
 CONFIG := signoff/dholna.toml
 CONFIGS := signoff/dholna.toml signoff/lna_core.toml signoff/lna_bias.toml
-BENCHES := ac noise balance stability loop wake sleep startup function mode rest model headroom oppoint
+BENCHES := ac noise balance stability loop wake sleep startup function mode rest model headroom schematic_match
 CELLS := lna_core lna_bias
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -13,7 +13,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
-	two-tone bias-sensitivity \
+	two-tone bias-sensitivity ageing touchstone \
 	figures curves \
 	$(addprefix sim-,$(BENCHES)) clean
 
@@ -46,6 +46,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; the target fails unless each ends in PASS or OPEN.
+# About 7 minutes on 8 cores.
 signoff: all
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
@@ -63,7 +64,7 @@ lock:
 pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo none
 
-# one bench at the typical corner, while designing
+# one bench at the typical corner on the extracted cells, while designing
 $(addprefix sim-,$(BENCHES)): sim-%: all
 	signoff sim $(CONFIG) $* --corner tt
 
@@ -73,33 +74,42 @@ oppoint: all
 
 # records too long for CI, written up in the README and the datasheet
 crossings: all
+	@echo "ten crossings of the specification's ranges, about 3 minutes on 8 cores"
 	signoff run signoff/crossings/crossings.toml | tee build/crossings.signoff.log
 
 balance-200: all
+	@echo "200 mismatch samples of the balance bench at tt, about 2 minutes on 8 cores"
 	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
 
 # two tones of -30 and -25 dBm at 2.4 GHz on the extracted cells, tt and ss_hot
-# (about 10 minutes on 8 cores)
 two-tone: all
+	@echo "two-tone IIP3 on the extracted cells at tt and ss_hot, about 10 minutes on 8 cores"
 	signoff sim signoff/records/records.toml two_tone --corner tt,ss_hot | tee build/two-tone.log
 
 # mismatch budget of the bias current by device group, schematic, about 2 minutes
 BIAS_RUNS := build/signoff/bias_sensitivity.sim
 bias-sensitivity: all
+	@echo "bias current budget by device group, schematic, about 2 minutes on 8 cores"
 	signoff sim signoff/records/bias_sensitivity.toml bias_budget --schematic -j 3
 	signoff sim signoff/records/bias_sensitivity.toml bias_samples --schematic --samples 30 -j 3
 	$(PYTHON) -m benches.bias_sensitivity --table $(BIAS_RUNS).bias_budget/spec/bias_budget \
 	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
 
+# P1dB and two-tone IIP3 of the extracted cells and the fitted model at the four locked
+# corners in both modes
+LINEARITY_RUNS := build/signoff/linearity.sim.linearity/spec/linearity
 linearity: all
-	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) -m model.linearity
+	@echo "linearity of the cells and the model at four corners, about 35 minutes on 8 cores"
+	signoff sim signoff/records/linearity.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 4 \
+	  | tee build/linearity.log
+	$(PYTHON) -m benches.linearity --record $(LINEARITY_RUNS)
 
-# the layout PNGs of the docs, from the drawn cells (klayout's Python module)
+# the layout PNGs of the docs, from the drawn cells, with a Python that has KLayout's module
 figures: layout
-	$${PYTHON_EXE:-python3} doc/figures/layout_png.py
+	@test -n "$(PYTHON_EXE)" || { echo "make figures needs PYTHON_EXE, a Python with KLayout's module"; exit 1; }
+	$(PYTHON_EXE) doc/figures/layout_png.py
 
-# the datasheet's curves, from the sign-off run and the 200-sample balance record
+# the datasheet's curves, which read the runs of make signoff and make balance-200
 curves: venv
 	$(PYTHON) doc/figures/curves_png.py
 

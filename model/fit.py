@@ -231,11 +231,87 @@ def fit_cubic(amplitude, gain, freq=0.0, tau=0.0) -> CubicFit:
     return CubicFit(float(intercept), float(4 * slope / (3 * intercept) * pole), residual_db)
 
 
-def cubic_iip3_amplitude(c3):
-    """Peak input amplitude at which the IM3 of gm (v + c3 v^3) meets the fundamental."""
-    if c3 == 0:
-        raise FitError("a path with no cubic term has no intercept")
-    return math.sqrt(4 / (3 * abs(c3)))
+# square term
+
+MAX_SQUARE_SPREAD = 0.1
+
+
+@dataclass(frozen=True)
+class SquareFit:
+    c2: float
+    spread: float
+
+
+def fit_square(freq, fundamental, harmonic, output, gm, tau, load, sign=1) -> SquareFit:
+    """Square term of a path from the second harmonic at its output, a tone at freq.
+
+    fundamental and harmonic are the rfin phasors at freq and 2 freq at each level,
+    output the path's output phasor at 2 freq, and load the output's impedance at
+    2 freq. Behind the pole the tone is X = fundamental / (1 + j w tau), and
+    gm (x + c2 x^2) puts gm c2 X^2 / 2 at 2 freq, beside the linear response to
+    rfin's own harmonic. The model's c2 is real, so the in-phase part is kept.
+    """
+    values = [np.asarray(item, dtype=complex) for item in (fundamental, harmonic, output)]
+    if any(item.ndim != 1 or item.shape != values[0].shape for item in values):
+        raise FitError("phasors must be 1-D and of equal length")
+    if values[0].size < 2:
+        raise FitError(f"{values[0].size} levels are too few, the square term needs at least 2")
+    if not all(np.all(np.isfinite(item)) for item in values):
+        raise FitError("the phasors hold nan or inf")
+    fundamental, harmonic, output = values
+    if np.any(fundamental == 0) or gm <= 0 or load == 0:
+        raise FitError("the fundamental, gm and the load must not be zero")
+
+    omega = 2 * math.pi * freq
+    behind = fundamental / (1 + 1j * omega * tau)
+    own = harmonic / (1 + 2j * omega * tau)
+    c2 = ((sign * output / load / gm - own) / (behind ** 2 / 2)).real
+    mean = float(np.mean(c2))
+    spread = float(np.max(np.abs(c2 - mean)) / abs(mean)) if mean else math.inf
+    if spread > MAX_SQUARE_SPREAD:
+        raise FitError(f"the levels give square terms of {', '.join(f'{v:.3g}' for v in c2)} "
+                       "1/V, which do not agree")
+    return SquareFit(mean, spread)
+
+
+# output swing
+
+MAX_SWING_RESIDUAL_DB = 0.25
+
+
+@dataclass(frozen=True)
+class SwingFit:
+    vfloor: float
+    vknee: float
+    residual_db: float
+
+
+def fit_swing(simulate, target_db, vout0, start_headroom=0.5, start_knee=0.1) -> SwingFit:
+    """Floor and knee of one output's swing from its gains at a few large levels.
+
+    simulate(vfloor, vknee) returns the path's gains (dB) at the levels of
+    target_db. The floor is sought between vout0 - 2 V and vout0, the knee
+    between 5 mV and 1 V.
+    """
+    target_db = np.asarray(target_db, dtype=float)
+    if target_db.ndim != 1 or target_db.size < 2 or not np.all(np.isfinite(target_db)):
+        raise FitError("the swing fit needs at least two finite gains")
+
+    def residual(x):
+        headroom, knee = x
+        gains = np.asarray(simulate(vout0 - headroom, knee), dtype=float)
+        if gains.shape != target_db.shape or not np.all(np.isfinite(gains)):
+            raise FitError("the simulated gains do not match the levels")
+        return gains - target_db
+
+    result = least_squares(residual, [start_headroom, start_knee],
+                           bounds=([0.0, 0.005], [2.0, 1.0]), diff_step=1e-2,
+                           xtol=1e-4, ftol=1e-6, max_nfev=60)
+    error = float(np.max(np.abs(result.fun)))
+    if error > MAX_SWING_RESIDUAL_DB:
+        raise FitError(f"the output swing does not follow the model: error {error:.3f} dB")
+    headroom, knee = result.x
+    return SwingFit(float(vout0 - headroom), float(knee), error)
 
 
 # bias time constant
@@ -269,6 +345,22 @@ class ModelParameters:
     ibias: float
     isleep: float
     tau_bias: float
+    c2_p: float = 0.0
+    c2_n: float = 0.0
+    share_p: float = 1.0
+    tau_p_lg: float = 0.0
+    cout_p_lg: float = 0.0
+    c3_p_lg: float = 0.0
+    share_n: float = 1.0
+    tau_n_lg: float = 0.0
+    cout_n_lg: float = 0.0
+    c3_n_lg: float = 0.0
+    vout0_p: float = 1.0
+    vfloor_p: float = -1e3
+    vknee_p: float = 0.1
+    vout0_n: float = 1.0
+    vfloor_n: float = -1e3
+    vknee_n: float = 0.1
 
     def card(self, name="dholna_model", module="dholna") -> str:
         values = " ".join(f"{item.name}={getattr(self, item.name):.9g}" for item in fields(self))

@@ -197,7 +197,7 @@ vs emf 0 dc 0 ac 1
 ven endrive 0 1.8
 vlg lgdrive 0 0
 xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
-ndut rfin outp outn lp1 lp2 en vdd 0 dholna_model
+ndut rfin outp outn lp1 lp2 en lg vdd 0 dholna_model
 {card}
 .control
 pre_osdi {osdi}
@@ -234,7 +234,7 @@ vdd vdd 0 1.8
 vs1 emf mid sin(0 {amplitude:.6g} 2.39e9 0 0 90)
 vs2 mid 0 sin(0 {amplitude:.6g} 2.41e9 0 0 90)
 rsource emf rfin 50
-ndut rfin outp outn vdd vdd vdd vdd 0 dholna_model
+ndut rfin outp outn vdd vdd vdd 0 vdd 0 dholna_model
 {card}
 .control
 pre_osdi {osdi}

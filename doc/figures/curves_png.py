@@ -24,10 +24,13 @@ from measure import (RawFileError, crossing, find_plot, gain_db, imbalance_db, m
                      noise_figure_db, read_raw, s11_db, value_at)
 
 LIMITS = ROOT / "signoff/dholna.limits.toml"
+OWN_ROWS = ROOT / "signoff/dholna.toml"
 OUT = ROOT / "doc/figures"
 RUN = "build/signoff/dholna/spec"
 DEFAULT_SPEC = {"ac": RUN, "noise": RUN, "wake": RUN,
                 "balance": "build/signoff/dholna.sim.balance/spec"}
+MAKERS = {"ac": "make signoff", "noise": "make signoff", "wake": "make signoff",
+          "balance": "make balance-200"}
 
 VS = 1.0
 RS = 50.0
@@ -49,7 +52,9 @@ def load_limits():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
     corners = {corner["name"]: corner for corner in table["corner"]}
-    rows = {row["name"]: row for row in table["spec"]}
+    with open(OWN_ROWS, "rb") as handle:
+        own = tomllib.load(handle)
+    rows = {row["name"]: row for row in table["spec"] + own["spec"]}
     for corner, color in zip(corners.values(), PALETTE * len(corners)):
         corner["color"] = color
     return corners, rows
@@ -58,7 +63,8 @@ def load_limits():
 def run_folder(spec: Path, bench: str, corner: str) -> Path:
     folder = spec / bench / corner
     if not folder.is_dir():
-        raise MissingRun(f"{shown(folder)} is missing: no {bench} run at {corner} in {shown(spec)}")
+        raise MissingRun(f"{shown(folder)} is missing: no {bench} run at {corner} in "
+                         f"{shown(spec)} ({MAKERS.get(bench, 'make signoff')} writes it)")
     return folder
 
 
@@ -115,18 +121,25 @@ def corner_folders(spec, bench, corners):
 
 def gain_and_s11(spec, corners, rows):
     folders, sources = corner_folders(spec, "ac", corners)
-    gain_figure, gain_axes = new_axes("Differential gain", "Frequency (GHz)", "Gain (dB)")
-    s11_figure, s11_axes = new_axes("Input match (S11)", "Frequency (GHz)", "S11 (dB)")
+    gain_figure, gain_axes = new_axes("Differential gain, high gain (solid) and low gain (dashed)",
+                                      "Frequency (GHz)", "Gain (dB)")
+    s11_figure, s11_axes = new_axes("Input match (S11), high gain (solid) and low gain (dashed)",
+                                    "Frequency (GHz)", "S11 (dB)")
 
     for corner, folder in folders.items():
-        sweep = raw_plot(folder, "ac.raw", "AC Analysis", 0)
-        gain = gain_db(sweep["v(outp)"] - sweep["v(outn)"], VS)
-        s11 = s11_db(sweep["v(board)"], VS)
-        freq, gain, s11 = in_band(folder, sweep.scale, gain, s11)
-        gain_axes.plot(freq, gain, color=corners[corner]["color"], label=corner)
-        s11_axes.plot(freq, s11, color=corners[corner]["color"], label=corner)
+        for index, style in ((0, "-"), (1, "--")):
+            sweep = raw_plot(folder, "ac.raw", "AC Analysis", index)
+            gain = gain_db(sweep["v(outp)"] - sweep["v(outn)"], VS)
+            s11 = s11_db(sweep["v(board)"], VS)
+            freq, gain, s11 = in_band(folder, sweep.scale, gain, s11)
+            label = corner if index == 0 else None
+            gain_axes.plot(freq, gain, color=corners[corner]["color"], linestyle=style,
+                           label=label)
+            s11_axes.plot(freq, s11, color=corners[corner]["color"], linestyle=style,
+                          label=label)
 
-    limit_line(gain_axes, rows["gain"]["min"], f"limit, {rows['gain']['min']:g} dB min")
+    limit_line(gain_axes, rows["gain"]["min"],
+               f"limit in high gain, {rows['gain']['min']:g} dB min")
     limit_line(s11_axes, rows["input_match"]["max"],
                f"limit, {rows['input_match']['max']:g} dB max")
     for axes in (gain_axes, s11_axes):
@@ -137,27 +150,37 @@ def gain_and_s11(spec, corners, rows):
 
 def noise_figure(spec, corners, rows):
     folders, sources = corner_folders(spec, "noise", corners)
-    figure, axes = new_axes("Noise figure", "Frequency (GHz)", "Noise figure (dB)")
+    figure, (high, low) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]), dpi=DPI)
+    for axes, title in ((high, "Noise figure, high gain"), (low, "Noise figure, low gain")):
+        axes.set_title(title, fontsize=10)
+        axes.set_xlabel("Frequency (GHz)")
+        axes.set_ylabel("Noise figure (dB)")
+        axes.grid(True, color="0.9")
+        axes.set_axisbelow(True)
 
     for corner, folder in folders.items():
-        gain = raw_plot(folder, "noise.raw", "AC Analysis", 0)
-        spectrum = raw_plot(folder, "noise.raw", "Noise Spectral Density", 0)
-        if gain.points != spectrum.points or np.abs(gain.scale - spectrum.scale).max() > 1.0:
-            raise MissingRun(f"{shown(folder)}: the ac and noise sweeps of noise.raw differ")
-        v_diff = gain["v(outp)"] - gain["v(outn)"]
-        total = spectrum["onoise_spectrum"] ** 2
-        nf = noise_figure_db(total, v_diff / VS, RS, corners[corner]["temp"])
-        freq, nf = in_band(folder, gain.scale, nf)
-        axes.plot(freq, nf, color=corners[corner]["color"], marker=".", markersize=4, label=corner)
+        for index, axes in ((0, high), (1, low)):
+            gain = raw_plot(folder, "noise.raw", "AC Analysis", index)
+            spectrum = raw_plot(folder, "noise.raw", "Noise Spectral Density", index)
+            if gain.points != spectrum.points or np.abs(gain.scale - spectrum.scale).max() > 1.0:
+                raise MissingRun(f"{shown(folder)}: the ac and noise sweeps of noise.raw differ")
+            v_diff = gain["v(outp)"] - gain["v(outn)"]
+            total = spectrum["onoise_spectrum"] ** 2
+            nf = noise_figure_db(total, v_diff / VS, RS, corners[corner]["temp"])
+            freq, nf = in_band(folder, gain.scale, nf)
+            axes.plot(freq, nf, color=corners[corner]["color"], marker=".", markersize=4,
+                      label=corner)
 
-    limit_line(axes, rows["noise_figure"]["max"],
+    limit_line(high, rows["noise_figure"]["max"],
                f"limit at 2.4 GHz, {rows['noise_figure']['max']:g} dB max")
-    axes.axvline(F_JUDGED / 1e9, color="0.6", linestyle=":", linewidth=1.2)
-    axes.text(F_JUDGED / 1e9 - 0.02, rows["noise_figure"]["max"] - 0.05, "2.4 GHz",
-              fontsize=8, ha="right", va="top", color="0.35")
-    axes.set_xlim(BAND[0] / 1e9, BAND[1] / 1e9)
-    axes.set_ylim(bottom=axes.get_ylim()[0] - 0.4)
-    axes.legend(fontsize=8, ncol=3, loc="lower left")
+    own_limit = rows["lowgain_noise_figure"]["max"]
+    limit_line(low, own_limit, f"own row at 2.4 GHz, {own_limit:g} dB max")
+    for axes in (high, low):
+        axes.axvline(F_JUDGED / 1e9, color="0.6", linestyle=":", linewidth=1.2)
+        axes.set_xlim(BAND[0] / 1e9, BAND[1] / 1e9)
+    high.set_ylim(bottom=high.get_ylim()[0] - 0.4)
+    high.legend(fontsize=8, ncol=3, loc="lower left")
+    low.legend(fontsize=8, loc="upper right")
     return [(figure, "noise_figure.png", sources)]
 
 
@@ -170,7 +193,7 @@ def wake(spec, corners, rows):
                             "Drain current (mA)")
 
     for corner, folder in folders.items():
-        run = raw_plot(folder, "wake.raw", "Transient Analysis")
+        run = raw_plot(folder, "wake.raw", "Transient Analysis", 0)
         t = run.scale
         edge = crossing(t, run["v(en)"], corners[corner]["vdd"] / 2)
         shown_part = (t >= edge - 0.1e-6) & (t <= edge + 1.1 * limit * 1e-6)
