@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.post import enabled_deck, environment_file, report, run_deck, run_folder
-from measure import RawFileError, find_plot, least_headroom, read_raw
+from measure import RawFileError, find_plot, greatest, least, least_headroom, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = [ROOT / "circuits" / "lna_core.spice", ROOT / "circuits" / "lna_bias.spice"]
@@ -65,7 +65,7 @@ def main():
     try:
         simulated = operating_point(folder, "simulated", [header, netlist], NODES)
         schematic = operating_point(folder, "schematic", [header, *SCHEMATICS], NODES + probes)
-        least = {}
+        headroom = {}
         for device in DEVICES:
             names = fingers(device)
             vdsat = {name: schematic[probe(unit, finger, "vdsat")] for name, unit, finger in names}
@@ -75,20 +75,22 @@ def main():
             own, own_where = least_headroom(own_vds, vdsat)
             report(f"{device}_node_headroom_mv", 1e3 * from_nodes)
             report(f"{device}_schematic_headroom_mv", 1e3 * own)
-            least[device] = min(from_nodes, own)
+            headroom[device] = least({"nodes": from_nodes, "schematic": own})[0]
             print(f"{device}: least headroom at {where} (nodes), {own_where} (schematic)",
                   file=sys.stderr)
     except (RawFileError, KeyError, ValueError) as error:
         sys.exit(f"headroom: {error}")
 
-    for device, headroom in least.items():
-        report(f"{device}_headroom_mv", 1e3 * headroom)
-    report("input_headroom_mv", 1e3 * min(least["m1"], least["m2"]))
-    report("cascode_headroom_mv", 1e3 * min(least["m3"], least["m4"]))
+    for device, value in headroom.items():
+        report(f"{device}_headroom_mv", 1e3 * value)
+    for row, devices in (("input", ("m1", "m2")), ("cascode", ("m3", "m4"))):
+        pair = {device: headroom[device] for device in devices}
+        report(f"{row}_headroom_mv", 1e3 * least(pair)[0])
     for vector in NODES[1:]:
         name = vector[2:-1].split(".")[-1]
         report(f"{name}_v", simulated[vector])
-    report("node_difference_mv", 1e3 * max(abs(simulated[v] - schematic[v]) for v in NODES))
+    differences = {vector: abs(simulated[vector] - schematic[vector]) for vector in NODES}
+    report("node_difference_mv", 1e3 * greatest(differences)[0])
 
 
 if __name__ == "__main__":

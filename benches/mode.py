@@ -3,7 +3,7 @@
 import numpy as np
 
 from benches.post import plot, report, run_supply
-from measure import crossing
+from measure import crossing, greatest
 from measure.glitch import edge_dips, lowest_after, recovery_time
 
 COILS = ("i(v.xenv.xcoils.vid1)", "i(v.xenv.xcoils.vid2)")
@@ -21,7 +21,7 @@ fall = crossing(t[after_rise], -lg[after_rise], -vdd / 2)
 low_gain = t < fall
 to_low = recovery_time(t[low_gain], [run[coil][low_gain] for coil in COILS], rise)
 to_high = recovery_time(t, [run[coil] for coil in COILS], fall)
-report("mode_change_us", 1e6 * max(to_low, to_high))
+report("mode_change_us", 1e6 * greatest({"to_low_gain": to_low, "to_high_gain": to_high})[0])
 report("to_low_gain_us", 1e6 * to_low)
 report("to_high_gain_us", 1e6 * to_high)
 
@@ -33,7 +33,7 @@ for name, coil in zip(("i1", "i2"), COILS):
 
 # dips of vcas at both edges, and the lowest cascode drains over the changes
 dip_rise, dip_fall = edge_dips(t, run["v(xdut.vcas)"], [rise, fall])
-report("vcas_dip_mv", 1e3 * max(dip_rise, dip_fall))
+report("vcas_dip_mv", 1e3 * greatest({"rise": dip_rise, "fall": dip_fall})[0])
 report("vcas_dip_rise_mv", 1e3 * dip_rise)
 report("vcas_dip_fall_mv", 1e3 * dip_fall)
 for name in ("d1", "d2"):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.post import enabled_deck, environment_file, report, run_deck, run_folder
-from measure import RawFileError, find_plot, read_raw
+from measure import RawFileError, find_plot, greatest, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATICS = [ROOT / "circuits" / "lna_core.spice", ROOT / "circuits" / "lna_bias.spice"]
@@ -36,14 +36,14 @@ def main():
         schematic = drain_currents(folder / "schematic", "schematic", header, SCHEMATICS)
     except (RawFileError, KeyError) as error:
         sys.exit(f"schematic match: {error}")
-    differences = []
+    differences = {}
     for name in COILS:
         difference = 100 * (schematic[name] / simulated[name] - 1)
-        differences.append(abs(difference))
+        differences[name] = abs(difference)
         report(f"{name}_ma", 1e3 * simulated[name])
         report(f"{name}_schematic_ma", 1e3 * schematic[name])
         report(f"{name}_difference_pct", difference)
-    report("difference_pct", max(differences))
+    report("difference_pct", greatest(differences)[0])
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 from benches.model import TWO_TONE_SETTLE, TWO_TONE_WINDOW, TWO_TONES, two_tone_deck
 from benches.post import environment_file, plot, report, run_deck, run_folder
-from measure import RawFileError, two_tone_iip3_dbm
+from measure import RawFileError, least, two_tone_iip3_dbm
 
 LEVELS_DBM = (-30.0, -25.0)
 
@@ -13,7 +13,7 @@ def main():
     folder = run_folder()
     cells = (environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST"))
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
-    intercepts = []
+    intercepts = {}
     for level in LEVELS_DBM:
         name = f"two_tone_{-level:.0f}"
         # damped as in the model bench's tone runs on the transistors
@@ -28,8 +28,8 @@ def main():
         except (RawFileError, KeyError, ValueError) as error:
             sys.exit(f"two tones of {level:g} dBm: {error}")
         report(f"iip3_{-level:.0f}dbm_dbm", iip3)
-        intercepts.append(iip3)
-    report("iip3_dbm", min(intercepts))
+        intercepts[level] = iip3
+    report("iip3_dbm", least(intercepts)[0])
 
 
 if __name__ == "__main__":

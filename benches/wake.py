@@ -3,8 +3,8 @@
 import numpy as np
 
 from benches.post import plot, report, run_supply
-from measure import crossing, settling_time
-from measure.glitch import low_pulse, recovery_time
+from measure import crossing, greatest, settling_time
+from measure.glitch import low_pulse, lowest_between, recovery_time
 
 run = plot("wake.raw", "Transient Analysis", 0)
 t = run.scale
@@ -21,7 +21,7 @@ wake = t < glitch_start
 t_wake = t[wake]
 settle_1 = settling_time(t_wake, i1[wake], edge)
 settle_2 = settling_time(t_wake, i2[wake], edge)
-report("wakeup_us", 1e6 * max(settle_1, settle_2))
+report("wakeup_us", 1e6 * greatest({"i1": settle_1, "i2": settle_2})[0])
 report("wakeup_i1_us", 1e6 * settle_1)
 report("wakeup_i2_us", 1e6 * settle_2)
 
@@ -42,9 +42,9 @@ report("gate_gap_at_release_mv", 1e3 * gap)
 report("vg_settle_us", 1e6 * settling_time(t_wake, run["v(xdut.vg)"][wake], edge))
 
 # en glitch: the timer must clear, and both currents must recover from the end of the pulse
-during = (t >= glitch_start) & (t <= glitch_end + 5e-9)
 report("glitch_width_ns", 1e9 * (glitch_end - glitch_start))
-report("glitch_timer_min_v", float(np.min(run["v(xdut.xbias.timer)"][during])))
+report("glitch_timer_min_v",
+       lowest_between(t, run["v(xdut.xbias.timer)"], glitch_start, glitch_end + 5e-9))
 report("glitch_recovery_i1_us", 1e6 * settling_time(t, i1, glitch_end))
 report("glitch_recovery_i2_us", 1e6 * settling_time(t, i2, glitch_end))
 report("glitch_recovery_us", 1e6 * recovery_time(t, [i1, i2], glitch_end))
@@ -57,6 +57,6 @@ glitch_start, _ = low_pulse(t, low_gain["v(en)"], vdd / 2, edge)
 wake = t < glitch_start
 settle_1 = settling_time(t[wake], low_gain["i(v.xenv.xcoils.vid1)"][wake], edge)
 settle_2 = settling_time(t[wake], low_gain["i(v.xenv.xcoils.vid2)"][wake], edge)
-report("wakeup_lg_us", 1e6 * max(settle_1, settle_2))
+report("wakeup_lg_us", 1e6 * greatest({"i1": settle_1, "i2": settle_2})[0])
 report("wakeup_lg_i1_us", 1e6 * settle_1)
 report("wakeup_lg_i2_us", 1e6 * settle_2)

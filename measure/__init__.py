@@ -22,6 +22,7 @@ from .rf import (
     two_tone_iip3_dbm,
     value_at,
 )
+from .worst import greatest, greatest_drift, least
 from .loop import (
     BrokenLoop,
     LoopEditError,

@@ -88,3 +88,19 @@ def lowest_after(t, y, t_from):
     if not t[0] <= t_from < t[-1]:
         raise ValueError(f"t_from {t_from:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
     return min(float(np.min(y[t >= t_from])), float(np.interp(t_from, t, y)))
+
+
+def lowest_between(t, y, t_from, t_to):
+    """Least sample of y from t_from to t_to, both ends included.
+
+    Only the samples count, with no value interpolated at either end.
+    """
+    t, y = _time_record(t, y)
+    t_from = _scalar("t_from", t_from)
+    t_to = _scalar("t_to", t_to)
+    if t_to < t_from:
+        raise ValueError(f"the window {t_from:g} to {t_to:g} s is reversed")
+    inside = (t >= t_from) & (t <= t_to)
+    if not np.any(inside):
+        raise ValueError(f"no sample from {t_from:g} to {t_to:g} s")
+    return float(np.min(y[inside]))

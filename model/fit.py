@@ -231,13 +231,6 @@ def fit_cubic(amplitude, gain, freq=0.0, tau=0.0) -> CubicFit:
     return CubicFit(float(intercept), float(4 * slope / (3 * intercept) * pole), residual_db)
 
 
-def cubic_iip3_amplitude(c3):
-    """Peak input amplitude at which the IM3 of gm (v + c3 v^3) meets the fundamental."""
-    if c3 == 0:
-        raise FitError("a path with no cubic term has no intercept")
-    return math.sqrt(4 / (3 * abs(c3)))
-
-
 # bias time constant
 
 def bias_time_constant(settling_time, band=SETTLING_BAND):

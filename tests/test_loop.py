@@ -175,6 +175,37 @@ def test_worst_of_several_crossings():
     assert margin < 45
 
 
+# |T| falls through unity at 10^5.4 Hz, rises through it at 10^6.5 Hz and falls
+# again at 10^7.33 Hz. The phase is held at -160 deg around one crossing and
+# at -90 deg around the others, so one crossing has 20 deg of margin and the
+# rest 90 deg.
+SHAPED_LEVEL_DB = [(3, 40), (6, -10), (7, 10), (8, -20), (9, -40)]
+SHAPED_CROSSINGS = [10 ** 5.4, 10 ** 6.5, 10 ** (7 + 1 / 3)]
+SHAPED_PHASE_DEG = {
+    0: [(3, -10), (5, -160), (5.8, -160), (6.2, -90), (9, -90)],
+    1: [(3, -10), (5, -90), (6.2, -90), (6.4, -160), (6.6, -160), (6.8, -90), (9, -90)],
+    2: [(3, -10), (5, -90), (7.1, -90), (7.2, -160), (9, -160)],
+}
+
+
+def shaped_loop(phase_deg):
+    frequency = np.logspace(3, 9, 1201)
+    decade = np.log10(frequency)
+    level = np.interp(decade, *zip(*SHAPED_LEVEL_DB))
+    phase = np.interp(decade, *zip(*phase_deg))
+    return frequency, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("worst", SHAPED_PHASE_DEG)
+def test_margin_is_the_least_of_every_crossing(worst):
+    frequency, gain = shaped_loop(SHAPED_PHASE_DEG[worst])
+    crossings = unity_crossings(frequency, gain)
+    assert [at for at, _ in crossings] == pytest.approx(SHAPED_CROSSINGS, rel=1e-3)
+    margin, at = phase_margin(frequency, gain)
+    assert margin == pytest.approx(20.0, abs=0.01)
+    assert at == pytest.approx(SHAPED_CROSSINGS[worst], rel=1e-3)
+
+
 # raw files of a failed or garbled run
 
 def test_truncated_run_fails(loop_run):

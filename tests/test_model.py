@@ -106,6 +106,45 @@ def test_path_fit_refuses_garbled_points(garble):
         cg_fit(freq, response)
 
 
+# The limits are written out here, not read from model.fit, so that a limit
+# changed there shows up as a failing case.
+PATH_LIMIT_DB = 0.25
+PATH_LIMIT_DEG = 3.0
+INPUT_LIMIT = 0.05
+CUBIC_SHARE = 0.1
+CUBIC_FLOOR_DB = 0.002
+
+
+def alternating(size):
+    return (-1.0) ** np.arange(size)
+
+
+@pytest.mark.parametrize("share, passes", [(0.95, True), (1.5, False)])
+def test_path_fit_magnitude_residual_limit(share, passes):
+    # An error of alternating sign from one point to the next is one the model cannot take up.
+    ripple_db = share * PATH_LIMIT_DB * alternating(FIT_FREQ.size)
+    response = cg_response(FIT_FREQ) * 10 ** (ripple_db / 20)
+    if passes:
+        fit = cg_fit(FIT_FREQ, response)
+        assert PATH_LIMIT_DB * 0.9 < fit.residual_db < PATH_LIMIT_DB
+    else:
+        with pytest.raises(FitError, match="does not follow the model"):
+            cg_fit(FIT_FREQ, response)
+
+
+@pytest.mark.parametrize("share, passes", [(0.95, True), (1.5, False)])
+def test_path_fit_phase_residual_limit(share, passes):
+    ripple_deg = share * PATH_LIMIT_DEG * alternating(FIT_FREQ.size)
+    response = cg_response(FIT_FREQ) * np.exp(1j * np.radians(ripple_deg))
+    if passes:
+        fit = cg_fit(FIT_FREQ, response)
+        assert PATH_LIMIT_DEG * 0.9 < fit.residual_deg < PATH_LIMIT_DEG
+        assert fit.residual_db < PATH_LIMIT_DB / 10
+    else:
+        with pytest.raises(FitError, match="does not follow the model"):
+            cg_fit(FIT_FREQ, response)
+
+
 # input admittance
 
 def test_input_fit_recovers_conductance_and_capacitance():
@@ -119,6 +158,18 @@ def test_input_fit_refuses_an_inductive_input():
     admittance = 22e-3 - 1j / (2 * np.pi * FIT_FREQ * 5e-9)
     with pytest.raises(FitError):
         fit_input(FIT_FREQ, admittance, 22e-3, 0.0)
+
+
+@pytest.mark.parametrize("share, passes", [(0.95, True), (1.5, False)])
+def test_input_fit_residual_limit(share, passes):
+    admittance = input_admittance(FIT_FREQ, 22e-3, 9e-12, 0.9e-3, 1.05e-12)
+    admittance = admittance * (1 + share * INPUT_LIMIT * alternating(FIT_FREQ.size))
+    if passes:
+        fit = fit_input(FIT_FREQ, admittance, 22e-3, 9e-12)
+        assert INPUT_LIMIT * 0.9 < fit.residual < INPUT_LIMIT
+    else:
+        with pytest.raises(FitError, match="does not follow gx and cin"):
+            fit_input(FIT_FREQ, admittance, 22e-3, 9e-12)
 
 
 # cubic term
@@ -151,6 +202,38 @@ def test_cubic_moves_behind_the_pole():
 def test_cubic_fit_refuses_bad_levels(amplitude, gain, message):
     with pytest.raises(FitError, match=message):
         fit_cubic(amplitude, gain)
+
+
+def cubic_miss(amplitude, gain):
+    """Worst miss of the fitted line in dB, and the limit it is held to."""
+    slope, intercept = np.polyfit(amplitude ** 2, gain, 1)
+    miss = np.max(np.abs(20 * np.log10(gain / (intercept + slope * amplitude ** 2))))
+    return miss, CUBIC_SHARE * np.ptp(20 * np.log10(gain)) + CUBIC_FLOOR_DB
+
+
+# One level is moved off the cubic. With 1 dB of compression the share of the
+# spread sets the limit, and with flat gains the floor does.
+@pytest.mark.parametrize("case, bump_db, passes", [
+    ("compressed", 0.15, True),
+    ("compressed", 0.25, False),
+    ("flat", 0.0032, True),
+    ("flat", 0.005, False),
+])
+def test_cubic_fit_residual_limit(case, bump_db, passes):
+    if case == "compressed":
+        amplitude = np.array([0.01, 0.02, 0.03, 0.04])
+        gain = compressed(amplitude, 5.0, -100.0) * 10 ** (np.array([0, bump_db, 0, 0]) / 20)
+    else:
+        amplitude = 0.01 * np.sqrt([1.0, 2.0, 3.0])
+        gain = 5.0 * 10 ** (np.array([0, bump_db, 0]) / 20)
+    miss, limit = cubic_miss(amplitude, gain)
+    if passes:
+        assert 0.9 * limit < miss < limit
+        assert fit_cubic(amplitude, gain).residual_db == pytest.approx(miss)
+    else:
+        assert limit < miss < 1.5 * limit
+        with pytest.raises(FitError, match="do not follow a cubic"):
+            fit_cubic(amplitude, gain)
 
 
 # bias time constant

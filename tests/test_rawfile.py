@@ -214,6 +214,22 @@ def test_header_without_data_section(tmp_path):
         read_raw(path)
 
 
+EMPTY_ASCII = HEADER[:HEADER.index("Values:")].replace("No. Points: 2\n", "No. Points: 0\n") \
+    + "Values:\n"
+EMPTY_BINARY = EMPTY_ASCII.replace("Values:\n", "Binary:\n")
+
+
+@pytest.mark.parametrize("empty", [EMPTY_ASCII, EMPTY_BINARY])
+@pytest.mark.parametrize("place", ["alone", "first", "last"])
+def test_plot_without_points_is_refused(tmp_path, empty, place):
+    # A run that stopped before its first point still writes the header.
+    content = {"alone": empty, "first": empty + HEADER, "last": HEADER + empty}[place]
+    path = tmp_path / "pointless.raw"
+    path.write_text(content)
+    with pytest.raises(RawFileError, match="pointless.raw.*No. Points is 0"):
+        read_raw(path)
+
+
 def test_raw_file_error_is_value_error():
     assert issubclass(RawFileError, ValueError)
 

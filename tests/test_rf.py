@@ -19,6 +19,7 @@ from measure import (
     settled_mean,
     settling_time,
     tone_amplitude,
+    two_tone_iip3_dbm,
     value_at,
 )
 
@@ -230,6 +231,38 @@ def test_iip3_of_cubic_stage():
     measured = iip3_dbm(dbm_from_peak(amplitude), fundamental, intermod)
     expected = dbm_from_peak(math.sqrt(4 / 3 * abs(linear / cubic)))
     assert measured == pytest.approx(expected, abs=0.01)
+
+
+# Tones at 100 and 110 MHz with their products at 90 and 120 MHz, each of a
+# peak amplitude of its own. The lower side reads 20 dB above the input in
+# both cases, and the upper side 27 dB. Pairing each tone with the far product
+# would read 17 dB.
+TWO_TONE_CASES = {
+    "lower side worse": {100e6: 1.0, 110e6: 0.5, 90e6: 0.01, 120e6: 0.001},
+    "upper side worse": {100e6: 0.5, 110e6: 1.0, 90e6: 0.001, 120e6: 0.01},
+}
+
+
+def tone_record(levels, seed):
+    t = jittered_time(0, 1.2e-6, 1 / 120e6 / 40, seed=seed)
+    return t, sum(peak * np.cos(2 * np.pi * freq * t) for freq, peak in levels.items())
+
+
+@pytest.mark.parametrize("case", TWO_TONE_CASES)
+@pytest.mark.parametrize("tones", [(100e6, 110e6), (110e6, 100e6)])
+def test_two_tone_iip3_takes_the_worse_side(case, tones):
+    t, y = tone_record(TWO_TONE_CASES[case], seed=5)
+    iip3 = two_tone_iip3_dbm(t, y, tones, -30.0, 0.1e-6, 1.1e-6)
+    assert iip3 == pytest.approx(-30.0 + 20.0, abs=0.01)
+
+
+def test_two_tone_iip3_follows_the_upper_side_once_it_is_worse():
+    levels = dict(TWO_TONE_CASES["lower side worse"])
+    levels[90e6] = 0.0001
+    t, y = tone_record(levels, seed=6)
+    upper = -30.0 + 10 * math.log10(0.5 / 0.001)
+    iip3 = two_tone_iip3_dbm(t, y, (100e6, 110e6), -30.0, 0.1e-6, 1.1e-6)
+    assert iip3 == pytest.approx(upper, abs=0.01)
 
 
 def test_dbm_from_peak():
