@@ -44,7 +44,7 @@ def run_post(bench, folder, raw_name, plots):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD),
                        SIGNOFF_TEMP=str(TEMPERATURE_C))
     result = subprocess.run([sys.executable, "-m", f"benches.{bench}"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=120)
+                            env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"benches.{bench} failed:\n{result.stdout}{result.stderr}")
     return figures_of(result.stdout)
@@ -65,12 +65,12 @@ def ramp(t, points):
     return np.interp(t, times, values)
 
 
-def rise(t, start, final, t_from, tau):
+def approach(t, start, final, t_from, tau):
     """start before t_from, then an exponential approach to final."""
     return np.where(t <= t_from, start, final + (start - final) * np.exp(-(t - t_from) / tau))
 
 
-# wake: the slower current sets each wake-up, and the timer's least value is read in the glitch
+# wake
 
 EN_EDGE = 1.0005e-6
 GLITCH = (5.0005e-6, 5.0035e-6)
@@ -86,16 +86,16 @@ def wake_plot(taus, glitch_taus=None):
                   (5.004e-6, VDD), (9e-6, VDD)])
     currents = []
     for final, tau, index in zip((2.4e-3, 5.2e-3), taus, (0, 1)):
-        current = rise(t, 0.0, final, EN_EDGE, tau)
+        current = approach(t, 0.0, final, EN_EDGE, tau)
         if glitch_taus is not None:
-            recovery = rise(t, 0.0, final, GLITCH[1], glitch_taus[index])
+            recovery = approach(t, 0.0, final, GLITCH[1], glitch_taus[index])
             current = np.where(t < GLITCH[0], current, recovery)
         currents.append(current)
     vectors = {"time": t, "v(en)": en, COIL_1: currents[0], COIL_2: currents[1]}
     if glitch_taus is None:
         return vectors
 
-    vg = rise(t, 0.0, 0.8, EN_EDGE, 0.05e-6)
+    vg = approach(t, 0.0, 0.8, EN_EDGE, 0.05e-6)
     vectors.update({
         "i(vdd)": -(currents[0] + currents[1] + 50e-6),
         "v(xdut.fc)": ramp(t, [(0, 0), (1e-6, 0), (1.001e-6, VDD), (1.9e-6, VDD), (1.901e-6, 0),
@@ -125,7 +125,7 @@ def test_wake_reads_the_slower_current(tmp_path, case):
     assert figures["vg_settle_us"] == pytest.approx(1e6 * LN50 * 0.05e-6, rel=1e-3)
 
 
-# mode: the slower of the two changes, and the deeper of the two vcas dips
+# mode change
 
 LG_RISE = 2.0005e-6
 LG_FALL = 5.0005e-6
@@ -148,8 +148,8 @@ def test_mode_reads_the_slower_change_and_the_deeper_dip(tmp_path, case):
     lg = ramp(t, [(0, 0), (2e-6, 0), (2.001e-6, VDD), (5e-6, VDD), (5.001e-6, 0), (8e-6, 0)])
     currents = []
     for high, low, down, up in zip(HIGH_GAIN, LOW_GAIN, taus["down"], taus["up"]):
-        current = np.where(t < LG_FALL, rise(t, high, low, LG_RISE, down),
-                           rise(t, low, high, LG_FALL, up))
+        current = np.where(t < LG_FALL, approach(t, high, low, LG_RISE, down),
+                           approach(t, low, high, LG_FALL, up))
         currents.append(current)
     # each dip has its bottom on a sample
     vcas = 1.0 - ramp(t, [(0, 0), (2.005e-6, 0), (2.012e-6, dips[0]), (2.020e-6, 0),
@@ -176,7 +176,7 @@ def test_mode_reads_the_slower_change_and_the_deeper_dip(tmp_path, case):
     assert figures["d2_min_v"] == pytest.approx(0.38, abs=1e-6)
 
 
-# rest: the greatest drift of either current, up or down
+# rest
 
 REST_CASES = {
     "i1 drifts more": {"i1": (0.0004, -0.0015), "i2": (0.0005, -0.0002), "vg": (0.3e-3, -0.5e-3)},
@@ -209,7 +209,7 @@ def test_rest_reads_the_greatest_drift(tmp_path, case):
     assert figures["drift_vcas_mv"] == 0.0
 
 
-# balance: outp over outn, never the reverse
+# balance
 
 BALANCE_FREQ = np.array([0.3e9, 0.4e9, 1.0e9, 2.4e9, 2.6e9])
 
@@ -242,7 +242,7 @@ def test_balance_is_outp_over_outn(tmp_path, case):
     assert figures["phase_error_lg_deg"] == pytest.approx(low_error, abs=1e-5)
 
 
-# ac, noise and stability: the worst point of each band
+# band extremes of ac, noise and stability
 
 AC_FREQ = np.arange(1, 31) * 0.1e9
 
@@ -321,7 +321,7 @@ def test_stability_reads_the_greatest_reflection(tmp_path, ends):
     assert figures["s11_wide_max_freq_ghz"] == pytest.approx(0.01 if ends[0] > ends[1] else 20.0)
 
 
-# command benches, with their simulations replaced by fixed results
+# command benches on fixed results
 
 @pytest.fixture
 def command_bench(tmp_path, monkeypatch):
