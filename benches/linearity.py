@@ -12,7 +12,8 @@ import numpy as np
 from benches.model import (MODES, OSDI, TWO_TONE_SETTLE, TWO_TONE_WINDOW, TWO_TONES, deck,
                            emf_amplitude, fit_model, plot, simulate)
 from benches.post import environment_file, report, run_folder, run_supply
-from measure import RawFileError, crossing, dbm_from_peak, gain_db, tone_amplitude
+from measure import (RawFileError, crossing, dbm_from_peak, gain_db, greatest, iip3_dbm, least,
+                     tone_amplitude)
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build" / "linearity" / "linearity.txt"
@@ -97,23 +98,22 @@ def intermodulation(folder, mode, level):
     powers = {name: float(dbm_from_peak(abs(tone_amplitude(t, v_diff, freq, TWO_TONE_SETTLE,
                                                              stop))))
               for name, freq in freqs.items()}
-    powers["floor"] = max(float(dbm_from_peak(abs(tone_amplitude(t, v_diff, freq,
-                                                                    TWO_TONE_SETTLE, stop))))
-                          for freq in EMPTY_BINS)
+    powers["floor"] = greatest({freq: float(dbm_from_peak(abs(tone_amplitude(
+        t, v_diff, freq, TWO_TONE_SETTLE, stop)))) for freq in EMPTY_BINS})[0]
     return powers
 
 
 def intercept(level, powers):
     """IIP3 of the worse side, and how far its product stands above the empty bins."""
-    sides = ((powers["first"], powers["lower"]), (powers["second"], powers["upper"]))
-    iip3 = min(level + (fundamental - product) / 2 for fundamental, product in sides)
-    margin = min(powers["lower"], powers["upper"]) - powers["floor"]
+    iip3 = least({"lower": iip3_dbm(level, powers["first"], powers["lower"]),
+                  "upper": iip3_dbm(level, powers["second"], powers["upper"])})[0]
+    margin = least({side: powers[side] for side in ("lower", "upper")})[0] - powers["floor"]
     return iip3, margin
 
 
 def slope(levels, powers):
     """IM3 slope in dB/dB of the weaker product between two levels."""
-    weaker = [min(item["lower"], item["upper"]) for item in powers]
+    weaker = [least({side: item[side] for side in ("lower", "upper")})[0] for item in powers]
     return (weaker[1] - weaker[0]) / (levels[1] - levels[0])
 
 

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from benches.post import environment_file, report, run_deck, run_folder, run_supply
-from measure import (RawFileError, band_max, crossing, find_plot, gain_db, read_raw, s11_db,
-                     settling_time, tone_amplitude, two_tone_iip3_dbm, value_at)
+from measure import (RawFileError, band_max, crossing, find_plot, gain_db, greatest, read_raw,
+                     s11_db, settling_time, tone_amplitude, two_tone_iip3_dbm, value_at)
 from model.fit import (FitError, ModelParameters, bias_time_constant, fit_cubic, fit_input,
                        fit_path, fit_square, fit_swing, load_impedance, read_environment)
 
@@ -293,7 +293,7 @@ def fit_small_signal(op, sleep, runs, settling):
         idrain_n=op[COILS[1]], gm_n=values["gm_n"], tau_n=values["tau_n"], c3_n=0.0,
         rload_n=path_n.rload, cout_n=values["cout_n"],
         ibias=-op["i(vdd)"] - drains, isleep=sleep,
-        tau_bias=bias_time_constant(max(settling)),
+        tau_bias=bias_time_constant(greatest(dict(zip(COILS, settling)))[0]),
         share_p=values["share_p"], tau_p_lg=values["tau_p_lg"], cout_p_lg=values["cout_p_lg"],
         share_n=values["share_n"], tau_n_lg=values["tau_n_lg"], cout_n_lg=values["cout_n_lg"],
         vout0_p=op["v(outp)"], vout0_n=op["v(outn)"])
@@ -502,7 +502,7 @@ def main():
     report("s11_lg_max_transistors_db", s11_transistors)
     report("s11_lg_max_db", s11_model)
 
-    report("model_wakeup_us", 1e6 * max(model_settling))
+    report("model_wakeup_us", 1e6 * greatest(dict(zip(COILS, model_settling)))[0])
     report("iip3_dbm", iip3)
     report("iip3_lg_dbm", iip3_lg)
 
