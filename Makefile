@@ -13,7 +13,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
-	two-tone bias-sensitivity \
+	two-tone bias-sensitivity ageing \
 	figures curves \
 	$(addprefix sim-,$(BENCHES)) clean
 
@@ -90,6 +90,19 @@ bias-sensitivity: all
 	signoff sim signoff/records/bias_sensitivity.toml bias_samples --schematic --samples 30 -j 3
 	$(PYTHON) -m benches.bias_sensitivity --table $(BIAS_RUNS).bias_budget/spec/bias_budget \
 	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
+
+# hot-carrier, soft-breakdown and electromigration cases on the extracted cells,
+# tt and ss_hot in parallel (about 12 minutes on 2 cores)
+AGEING_RUNS := build/ageing/runs
+ageing: all
+	@echo "ageing: 14 cases at tt and ss_hot on 2 cores, about 12 minutes"
+	@rm -rf $(AGEING_RUNS) && mkdir -p build/ageing
+	@signoff sim signoff/records/ageing.toml ageing --corner tt,ss_hot -j 2 --out $(AGEING_RUNS) \
+	  > build/ageing/sim.log 2>&1 & pid=$$!; \
+	$(PYTHON) -m benches.ageing --follow $(AGEING_RUNS) $$pid; \
+	wait $$pid || { cat build/ageing/sim.log; exit 1; }
+	@cat build/ageing/sim.log
+	$(PYTHON) -m benches.ageing --table $(AGEING_RUNS) build/ageing/ageing.txt
 
 linearity: all
 	signoff sim $(CONFIG) model --corner tt
