@@ -92,10 +92,10 @@ bias-sensitivity: all
 	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
 
 # hot-carrier, soft-breakdown and electromigration cases on the extracted cells,
-# tt and ss_hot in parallel (about 12 minutes on 2 cores)
+# tt and ss_hot in parallel (11 to 14 minutes on 2 cores)
 AGEING_RUNS := build/ageing/runs
 ageing: all
-	@echo "ageing: 14 cases at tt and ss_hot on 2 cores, about 12 minutes"
+	@echo "ageing: 14 cases at tt and ss_hot on 2 cores, 11 to 14 minutes"
 	@rm -rf $(AGEING_RUNS) && mkdir -p build/ageing
 	@signoff sim signoff/records/ageing.toml ageing --corner tt,ss_hot -j 2 --out $(AGEING_RUNS) \
 	  > build/ageing/sim.log 2>&1 & pid=$$!; \
