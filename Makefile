@@ -95,6 +95,19 @@ bias-sensitivity: all
 	$(PYTHON) -m benches.bias_sensitivity --table $(BIAS_RUNS).bias_budget/spec/bias_budget \
 	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
 
+# hot-carrier, soft-breakdown and electromigration cases on the extracted cells,
+# tt and ss_hot in parallel (11 to 14 minutes on 2 cores)
+AGEING_RUNS := build/ageing/runs
+ageing: all
+	@echo "ageing: 14 cases at tt and ss_hot on 2 cores, 11 to 14 minutes"
+	@rm -rf $(AGEING_RUNS) && mkdir -p build/ageing
+	@signoff sim signoff/records/ageing.toml ageing --corner tt,ss_hot -j 2 --out $(AGEING_RUNS) \
+	  > build/ageing/sim.log 2>&1 & pid=$$!; \
+	$(PYTHON) -m benches.ageing --follow $(AGEING_RUNS) $$pid; \
+	wait $$pid || { cat build/ageing/sim.log; exit 1; }
+	@cat build/ageing/sim.log
+	$(PYTHON) -m benches.ageing --table $(AGEING_RUNS) build/ageing/ageing.txt
+
 # P1dB and two-tone IIP3 of the extracted cells and the fitted model at the four locked
 # corners in both modes
 LINEARITY_RUNS := build/signoff/linearity.sim.linearity/spec/linearity
