@@ -112,7 +112,7 @@ ageing: all
 # corners in both modes
 LINEARITY_RUNS := build/signoff/linearity.sim.linearity/spec/linearity
 linearity: all
-	@echo "linearity of the cells and the model at four corners, about 35 minutes on 8 cores"
+	@echo "linearity of the cells and the model at four corners, about 45 minutes on 8 cores"
 	signoff sim signoff/records/linearity.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 4 \
 	  | tee build/linearity.log
 	$(PYTHON) -m benches.linearity --record $(LINEARITY_RUNS)

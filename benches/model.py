@@ -301,8 +301,8 @@ def fit_small_signal(op, sleep, runs, settling):
 
 
 def fit_nonlinear(parameters, loads, tones):
-    """Cubic terms of each path in each mode, and its square term in high gain,
-    from the small levels."""
+    """Cubic terms of each path in each mode, and its square term and square-law
+    charge from the high-gain runs, at the small levels."""
     residuals = {}
     for mode, modal in tones.items():
         lg = "_lg" if mode == "lg" else ""
@@ -321,6 +321,7 @@ def fit_nonlinear(parameters, loads, tones):
                                     modal.harmonic["v(rfin)"], modal.harmonic[path.output], gm,
                                     tau, path.impedance(2 * TONE, cout), sign=path.sign)
                 setattr(parameters, f"c2_{suffix}", square.c2)
+                setattr(parameters, f"q2_{suffix}", square.q2)
                 residuals[f"fit_square_{suffix}_spread_pct"] = 100 * square.spread
     return residuals
 
@@ -389,10 +390,12 @@ def report_parameters(parameters):
     scales = {
         "vin0": ("vin0_mv", 1e3), "gx": ("gx_ms", 1e3), "cin": ("cin_ff", 1e15),
         "idrain_p": ("idrain_p_ma", 1e3), "gm_p": ("gm_p_ms", 1e3), "tau_p": ("tau_p_ps", 1e12),
-        "c2_p": ("c2_p_per_v", 1.0), "c3_p": ("c3_p_per_v2", 1.0),
+        "c2_p": ("c2_p_per_v", 1.0), "q2_p": ("q2_p_fc_per_v2", 1e15),
+        "c3_p": ("c3_p_per_v2", 1.0),
         "rload_p": ("rload_p_ohm", 1.0), "cout_p": ("cout_p_ff", 1e15),
         "idrain_n": ("idrain_n_ma", 1e3), "gm_n": ("gm_n_ms", 1e3), "tau_n": ("tau_n_ps", 1e12),
-        "c2_n": ("c2_n_per_v", 1.0), "c3_n": ("c3_n_per_v2", 1.0),
+        "c2_n": ("c2_n_per_v", 1.0), "q2_n": ("q2_n_fc_per_v2", 1e15),
+        "c3_n": ("c3_n_per_v2", 1.0),
         "rload_n": ("rload_n_ohm", 1.0), "cout_n": ("cout_n_ff", 1e15),
         "share_p": ("share_p", 1.0), "tau_p_lg": ("tau_p_lg_ps", 1e12),
         "cout_p_lg": ("cout_p_lg_ff", 1e15), "c3_p_lg": ("c3_p_lg_per_v2", 1.0),

@@ -18,6 +18,7 @@ module dholna(rfin, outp, outn, lp1, lp2, en, lg, vdd, vss);
     parameter real gm_p = 20e-3 from [0:inf);
     parameter real tau_p = 0.0 from [0:inf);
     parameter real c2_p = 0.0;                  // square term (1/V)
+    parameter real q2_p = 0.0;                  // square-law charge (C/V^2)
     parameter real c3_p = 0.0;                  // cubic term (1/V^2)
     parameter real rload_p = 300.0 from (0:inf);
     parameter real cout_p = 0.0 from [0:inf);
@@ -27,6 +28,7 @@ module dholna(rfin, outp, outn, lp1, lp2, en, lg, vdd, vss);
     parameter real gm_n = 40e-3 from [0:inf);
     parameter real tau_n = 0.0 from [0:inf);
     parameter real c2_n = 0.0;
+    parameter real q2_n = 0.0;
     parameter real c3_n = 0.0;
     parameter real rload_n = 150.0 from (0:inf);
     parameter real cout_n = 0.0 from [0:inf);
@@ -57,21 +59,20 @@ module dholna(rfin, outp, outn, lp1, lp2, en, lg, vdd, vss);
     parameter real tau_bias = 0.1e-6 from (0:inf);  // en to both drain currents (s)
     parameter real en_width = 0.02 from (0:inf);    // width of the en and lg thresholds (V)
 
-    real enable, low, vin, tau, c3, cout, share, icg, ics, branch_p, branch_n, swing_p, swing_n;
+    real enable, low, vin, tau, u, cout, share, icg, ics, branch_p, branch_n, swing_p, swing_n;
 
-    analog function real transfer;
-        // gm (u + c2 u^2), where u carries the cubic; a compressive cubic is a tanh,
-        // whose series has the same cubic term, so that the curve saturates instead
-        // of folding back at large inputs
-        input x, gm, c2, c3;
-        real x, gm, c2, c3, vsat, u;
+    analog function real limited;
+        // the input as the cubic term bends it; a compressive cubic is a tanh, whose
+        // series has the same cubic term, so that the curve saturates instead of
+        // folding back at large inputs
+        input x, c3;
+        real x, c3, vsat;
         begin
             if (c3 < 0) begin
                 vsat = 1 / sqrt(-3 * c3);
-                u = vsat * tanh(x / vsat);
+                limited = vsat * tanh(x / vsat);
             end else
-                u = x + c3 * x * x * x;
-            transfer = gm * (u + c2 * u * u);
+                limited = x + c3 * x * x * x;
         end
     endfunction
 
@@ -97,15 +98,15 @@ module dholna(rfin, outp, outn, lp1, lp2, en, lg, vdd, vss);
         tau = tau_p + low * (tau_p_lg - tau_p);
         I(xp) <+ V(xp) - vin;
         I(xp) <+ tau * ddt(V(xp));
-        c3 = c3_p + low * (c3_p_lg - c3_p);
-        icg = transfer(V(xp), gm_p, c2_p, c3);
+        u = limited(V(xp), c3_p + low * (c3_p_lg - c3_p));
+        icg = gm_p * (u + c2_p * u * u) + ddt(q2_p * u * u);
 
         // common-source path
         tau = tau_n + low * (tau_n_lg - tau_n);
         I(xn) <+ V(xn) - vin;
         I(xn) <+ tau * ddt(V(xn));
-        c3 = c3_n + low * (c3_n_lg - c3_n);
-        ics = transfer(V(xn), gm_n, c2_n, c3);
+        u = limited(V(xn), c3_n + low * (c3_n_lg - c3_n));
+        ics = gm_n * (u + c2_n * u * u) + ddt(q2_n * u * u);
 
         // CG: drain current out of rfin, falling as rfin rises; in low gain all but
         // its share is dumped to vdd

@@ -239,17 +239,19 @@ MAX_SQUARE_SPREAD = 0.1
 @dataclass(frozen=True)
 class SquareFit:
     c2: float
+    q2: float
     spread: float
 
 
 def fit_square(freq, fundamental, harmonic, output, gm, tau, load, sign=1) -> SquareFit:
-    """Square term of a path from the second harmonic at its output, a tone at freq.
+    """Square term and square-law charge of a path from the second harmonic at its
+    output, a tone at freq.
 
     fundamental and harmonic are the rfin phasors at freq and 2 freq at each level,
     output the path's output phasor at 2 freq, and load the output's impedance at
     2 freq. Behind the pole the tone is X = fundamental / (1 + j w tau), and
-    gm (x + c2 x^2) puts gm c2 X^2 / 2 at 2 freq, beside the linear response to
-    rfin's own harmonic. The model's c2 is real, so the in-phase part is kept.
+    gm (x + c2 x^2) + d(q2 x^2)/dt puts (gm c2 + j 2 w q2) X^2 / 2 at 2 freq, beside
+    the linear response to rfin's own harmonic.
     """
     values = [np.asarray(item, dtype=complex) for item in (fundamental, harmonic, output)]
     if any(item.ndim != 1 or item.shape != values[0].shape for item in values):
@@ -265,13 +267,13 @@ def fit_square(freq, fundamental, harmonic, output, gm, tau, load, sign=1) -> Sq
     omega = 2 * math.pi * freq
     behind = fundamental / (1 + 1j * omega * tau)
     own = harmonic / (1 + 2j * omega * tau)
-    c2 = ((sign * output / load / gm - own) / (behind ** 2 / 2)).real
-    mean = float(np.mean(c2))
+    c2 = (sign * output / load / gm - own) / (behind ** 2 / 2)
+    mean = complex(np.mean(c2))
     spread = float(np.max(np.abs(c2 - mean)) / abs(mean)) if mean else math.inf
     if spread > MAX_SQUARE_SPREAD:
         raise FitError(f"the levels give square terms of {', '.join(f'{v:.3g}' for v in c2)} "
                        "1/V, which do not agree")
-    return SquareFit(mean, spread)
+    return SquareFit(mean.real, gm * mean.imag / (2 * omega), spread)
 
 
 # output swing
@@ -347,6 +349,8 @@ class ModelParameters:
     tau_bias: float
     c2_p: float = 0.0
     c2_n: float = 0.0
+    q2_p: float = 0.0
+    q2_n: float = 0.0
     share_p: float = 1.0
     tau_p_lg: float = 0.0
     cout_p_lg: float = 0.0

@@ -36,11 +36,14 @@ def test_square_fit_recovers_known_coefficient(c2, sign):
     assert fit.spread < 1e-9
 
 
-def test_square_fit_keeps_the_in_phase_part():
+def test_square_fit_gives_the_quadrature_part_to_the_charge():
+    # gm c2 x^2 + d(q2 x^2)/dt is gm (c2 + j 2 w q2 / gm) at the harmonic
+    gm, q2 = 20e-3, 1.5e-12
     fundamental = np.array([0.01, 0.02, 0.04])
-    output = second_harmonic(fundamental, 20e-3, 0.0, 2.0 + 1.0j, 100.0)
-    fit = fit_square(TONE, fundamental, np.zeros(3), output, 20e-3, 0.0, 100.0)
+    output = second_harmonic(fundamental, gm, 0.0, 2.0 + 4j * math.pi * TONE * q2 / gm, 100.0)
+    fit = fit_square(TONE, fundamental, np.zeros(3), output, gm, 0.0, 100.0)
     assert fit.c2 == pytest.approx(2.0, rel=1e-9)
+    assert fit.q2 == pytest.approx(q2, rel=1e-9)
 
 
 @pytest.mark.parametrize("disagreement, fails", [(0.5 * MAX_SQUARE_SPREAD, False),
