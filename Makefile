@@ -14,7 +14,7 @@ SHELL := /bin/bash
 
 .PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
 	two-tone bias-sensitivity ageing touchstone \
-	figures curves \
+	figures curves tables \
 	$(addprefix sim-,$(BENCHES)) clean
 
 all: venv layout model
@@ -125,6 +125,10 @@ figures: layout
 # the datasheet's curves, which read the runs of make signoff and make balance-200
 curves: venv
 	$(PYTHON) doc/figures/curves_png.py
+
+# the datasheet's tables of characteristics and model parameters, from the runs of make signoff
+tables: venv
+	$(PYTHON) doc/tables.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -186,8 +186,7 @@ waveforms, with slips planted one at a time in copies of the measurement code
 and a new user's set-up tried from an empty HOME. R15 to R20 are its
 findings. The plan for the low-gain mode was then reviewed on its own, with
 the mode worked on the extracted cells, which gave R21 to R24. R15 and R18 to
-R20 concern the model, the measurement tests and the records, and are not
-repaired yet.
+R20 concern the model, the measurement tests and the records.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +203,14 @@ repaired yet.
        (both sidebands averaged), because the model compresses only on its
        input side and M3 and M4 also go into triode at high level.
      - moderate
-     - Not repaired yet. Each path of the model is to gain its output swing
-       limit, fitted from transistor tone runs.
-     - not covered yet
+     - Each path gained its output swing (a fall of its current as the output
+       nears a floor, fitted from tones of -12 and -6 dBm), a square term and
+       a square-law charge from the second harmonic, and cubic terms of its
+       own in each mode, fitted through the model. The square terms were the
+       missing part: M1's even-order products on rfin, mixed back by M2,
+       made the transistors' IM3 sidebands unequal (design notes).
+     - ``make linearity``, recorded in the datasheet: IIP3 and P1dB of the
+       model against the cells at the four corners in both modes
    * - R16
      - At tt and ss_hot no transient rested at the operating point. From it,
        the extracted cells moved by about +0.8 % of supply current within
@@ -239,21 +243,32 @@ repaired yet.
        limits, and worst-picks in the post scripts). ``cubic_iip3_amplitude``
        is called by nothing.
      - moderate
-     - Not repaired yet.
-     - not covered yet
+     - A test for each slip, with values that differ in both orders. The
+       worst-picks of the post scripts are ``measure.greatest``, ``least``
+       and ``greatest_drift``, and ``cubic_iip3_amplitude`` is gone. Each new
+       test was seen to fail with its slip applied to the working copy.
+     - pytest (``tests/test_worst.py``, ``test_post.py`` and cases in
+       ``test_rf.py``, ``test_loop.py``, ``test_rawfile.py``,
+       ``test_model.py``)
    * - R19
      - A new user with an empty HOME met targets that fail on their own
        (``make curves`` after ``make signoff``, ``make sim-oppoint`` on the
        extracted netlists), README claims that differ from what the
        commands do, and long targets that say nothing of their duration.
      - moderate
-     - Not repaired yet.
-     - not covered yet
+     - ``make curves`` names the target that writes each missing run,
+       ``make sim-oppoint`` is gone (``make oppoint`` runs the schematic),
+       ``make figures`` uses ``PYTHON_EXE``, the README's figures and claims
+       follow the commands, and every long target prints what it runs and
+       how long it takes.
+     - the README's commands, each tried from an empty HOME
    * - R20
      - ``model/linearity.py``, a record run, imports ``benches/``.
      - minor
-     - Not repaired yet.
-     - not covered yet
+     - The linearity record is ``benches/linearity.py``, beside the other
+       record runs (two-tone, bias sensitivity, ageing, Touchstone, IIP2);
+       ``model/`` holds the model and its fit.
+     - reading the tree
    * - R21
      - In low gain the noise figure at 2.4 GHz reads 12.5 to 13.6 dB over
        the corners, against a first estimate of 9 to 10.5 dB, because with

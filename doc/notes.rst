@@ -727,3 +727,63 @@ then forward biased by the voltage across RB, and the noise figure at ss_hot
 reads 4.53 dB against the 4.5 dB limit (``make signoff`` on commit e197b55),
 so the catch is narrow. The gm1 spread row would not see it, since it is a
 shift of every sample, not a spread.
+
+
+Model IIP3 and the even-order products
+--------------------------------------
+
+The model with one cubic per path read IIP3 7.23 dBm at tt, against 5.81 dBm
+from two tones of -25 dBm on the extracted cells (``make two-tone``, commit
+e197b55). Reading each output on its own showed where the rest came from. The
+CS output's lower IM3 sideband (2.37 GHz) stood 15 dB above its upper one,
+and both outputs carried 4 to 5 mV at the 20 MHz tone spacing, about 25 dB
+below the tones, while the model made no even-order product at all. M1's
+square-law current leaves products at the spacing and at twice the tone on
+rfin, where the choke is 12.6 ohm at 20 MHz but 2 ohm at DC, and M2 mixes
+them with the tones back into the band. A single tone sees only the DC shift
+and the harmonic, so a cubic fitted from its compression cannot carry this.
+
+Each path now has a square term, read from the second harmonic of its output
+in the high-gain tone runs. The second harmonic is not in phase with the
+square of the tone (the CS path reads 2.32 + 1.54j per volt at tt), so the
+quadrature part goes into a square-law charge beside the square term, which
+acts like the voltage-dependent capacitances of M1 and M2. Both come out the
+same within 0.5 % at the three levels. The square terms also compress the
+model, through the harmonic and the DC shift they leave on rfin, so the cubic
+terms are fitted through the model: it is run at the same levels, its
+compression is read as a cubic, and c3 is moved by what is missing, twice.
+The bench's own choke and pad supply the memory at the spacing.
+
+Attempts at tt, model against two tones on the extracted cells:
+
+=====================================  =========  =========  =========  =========
+Model                                  IIP3 high  IIP3 low   P1dB high  P1dB low
+=====================================  =========  =========  =========  =========
+cubic only (the first model)           +1.42 dB   -          -          -
+square terms, cubic fitted directly    +0.34 dB   -1.58 dB   -          -
+square terms, cubic through the model  -0.07 dB   -1.06 dB   +0.68 dB   -1.21 dB
+same, with the square-law charge       +0.77 dB   -0.19 dB   +0.79 dB   -1.54 dB
+=====================================  =========  =========  =========  =========
+
+The transistors read 5.81 dBm in high gain (two tones of -25 dBm) and
+8.10 dBm in low gain (-15 dBm), with P1dB -6.81 and +0.32 dBm (the
+linearity bench at tt, ``signoff sim signoff/records/linearity.toml
+linearity --corner tt``, on the code of commit f3f5b70). The model rows come
+from fits of the same transistor runs with each attempt's code, of which only
+the last two were committed (f3f5b70 and d4b6b7b). The square terms in low gain were
+first read from the low-gain harmonic (2.72 per volt on the CS path against
+2.32 in high gain), which left the model 1.4 dB low there. M1 and M2 and the
+input node do not change with the mode, so the high-gain square terms now
+serve both modes. The low-gain cubic terms are about half the high-gain ones
+on the CS path, because in high gain the cascodes and the loads add their
+own compression. With the charge the model stays within 1 dB of the cells'
+IIP3 in both modes at tt, at the cost of the high-gain figure, which moved
+from 0.07 dB low to 0.77 dB high. The low-gain P1dB stays 1.5 dB low, because
+the cubic fitted at -30 to -18 dBm overstates the compression at 0 dBm there.
+The linearity record gives every corner.
+
+The output swing is a logistic fall of each path's current as its output
+nears vfloor (about 0.19 to 0.26 V over the corners), fitted by running the
+model at -12 and -6 dBm in high gain. Two parameters meet two levels exactly,
+so the fit itself proves nothing about the form. The linearity record
+compares the whole compression curve with the cells at seven levels a mode.
