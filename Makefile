@@ -13,7 +13,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
-	two-tone bias-sensitivity \
+	two-tone bias-sensitivity touchstone iip2 \
 	figures curves \
 	$(addprefix sim-,$(BENCHES)) clean
 
@@ -90,6 +90,24 @@ bias-sensitivity: all
 	signoff sim signoff/records/bias_sensitivity.toml bias_samples --schematic --samples 30 -j 3
 	$(PYTHON) -m benches.bias_sensitivity --table $(BIAS_RUNS).bias_budget/spec/bias_budget \
 	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
+
+# three-port S-parameters at the pins, four locked corners and both modes, into
+# build/touchstone (about 15 s on 2 cores)
+TOUCHSTONE_RUNS := build/signoff/touchstone.sim
+touchstone: all
+	@start=$$(date +%s); \
+	signoff sim signoff/records/touchstone.toml touchstone --corner tt,ss_cold,ss_hot,ff_hot \
+	  -j 2 --out $(TOUCHSTONE_RUNS) | tee build/touchstone.log; \
+	rm -rf build/touchstone; mkdir -p build/touchstone; \
+	cp $(TOUCHSTONE_RUNS)/spec/touchstone/*/dholna_*.s3p build/touchstone/; \
+	ls build/touchstone/*.s3p; \
+	echo "Touchstone files in build/touchstone, $$(( $$(date +%s) - start )) s"
+
+# IIP2 from tones at 1.0 and 1.4 GHz on the extracted cells, high gain
+# (about N minutes on 2 cores), to be folded into linearity
+iip2: all
+	signoff sim signoff/records/linearity.toml iip2 --corner tt -j 2 --out build/signoff/iip2.sim \
+	  | tee build/iip2.log
 
 linearity: all
 	signoff sim $(CONFIG) model --corner tt
