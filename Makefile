@@ -13,7 +13,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
-	two-tone bias-sensitivity touchstone iip2 \
+	two-tone bias-sensitivity touchstone iip2 iip2-samples \
 	figures curves \
 	$(addprefix sim-,$(BENCHES)) clean
 
@@ -103,11 +103,16 @@ touchstone: all
 	ls build/touchstone/*.s3p; \
 	echo "Touchstone files in build/touchstone, $$(( $$(date +%s) - start )) s"
 
-# IIP2 from tones at 1.0 and 1.4 GHz on the extracted cells, high gain
-# (about N minutes on 2 cores), to be folded into linearity
+# IIP2 from tones at 1.0 and 1.4 GHz on the extracted cells, high gain, at tt and
+# ss_hot (about 3 minutes on 2 cores), and over 30 mismatch samples at tt (about
+# 40 minutes on 2 cores); both to be folded into linearity
 iip2: all
-	signoff sim signoff/records/linearity.toml iip2 --corner tt -j 2 --out build/signoff/iip2.sim \
-	  | tee build/iip2.log
+	signoff sim signoff/records/linearity.toml iip2 --corner tt,ss_hot -j 2 \
+	  --out build/signoff/iip2.sim | tee build/iip2.log
+
+iip2-samples: all
+	signoff sim signoff/records/linearity.toml iip2 --corner tt --samples 30 -j 2 \
+	  --out build/signoff/iip2_samples.sim | tee build/iip2-samples.log
 
 linearity: all
 	signoff sim $(CONFIG) model --corner tt

@@ -8,7 +8,9 @@ from .rf import (
     crossing,
     dbm_from_peak,
     gain_db,
+    iip2_dbm,
     iip3_dbm,
+    im2_frequencies,
     imbalance_db,
     mean_after,
     noise_factor,
@@ -19,6 +21,7 @@ from .rf import (
     settled_mean,
     settling_time,
     tone_amplitude,
+    two_tone_iip2_dbm,
     two_tone_iip3_dbm,
     value_at,
 )

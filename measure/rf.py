@@ -395,3 +395,43 @@ def two_tone_iip3_dbm(t, y, tones, input_dbm, t_start, t_stop):
     upper = iip3_dbm(input_dbm, level(second), level(second + spacing))
     return float(min(lower, upper))
 
+
+
+def iip2_dbm(input_dbm, intermod_dbm, gain_db):
+    """Input-referred second-order intercept, 2 Pin - (P_IM2 - G).
+
+    input_dbm is the available power of each input tone, intermod_dbm the output
+    IM2 product and gain_db the small-signal gain at the product's frequency, in
+    the same output units (P_out = Pin + G for one small tone).
+    """
+    input_dbm = _array("input_dbm", input_dbm, allow_complex=False)
+    intermod_dbm = _array("intermod_dbm", intermod_dbm, allow_complex=False)
+    gain_db = _array("gain_db", gain_db, allow_complex=False)
+    return 2 * input_dbm - (intermod_dbm - gain_db)
+
+
+def im2_frequencies(tones):
+    """Sum and difference products of two tones, refused where one lands on a tone or DC."""
+    first, second = sorted(float(tone) for tone in tones)
+    total, difference = first + second, second - first
+    if first <= 0 or difference <= 0:
+        raise ValueError(f"tones {first:g} and {second:g} Hz must be positive and distinct")
+    for product in (total, difference):
+        if any(abs(product - tone) < RELATIVE_SLACK * total for tone in (first, second)):
+            raise ValueError(f"the product at {product:g} Hz lands on a tone")
+    return total, difference
+
+
+def two_tone_iip2_dbm(t, y, tones, input_dbm, gain_sum_db, gain_difference_db, t_start,
+                      t_stop):
+    """IIP2 of a two-tone record at the sum and at the difference product.
+
+    y is the output in volts, and each gain is the small-signal gain at that
+    product's frequency with its output read as dbm_from_peak (50 ohm).
+    """
+    total, difference = im2_frequencies(tones)
+    result = []
+    for product, gain in ((total, gain_sum_db), (difference, gain_difference_db)):
+        level = float(dbm_from_peak(abs(tone_amplitude(t, y, product, t_start, t_stop))))
+        result.append(float(iip2_dbm(input_dbm, level, gain)))
+    return tuple(result)
