@@ -92,7 +92,7 @@ bias-sensitivity: all
 	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
 
 # three-port S-parameters at the pins, four locked corners and both modes, into
-# build/touchstone (about 15 s on 2 cores)
+# build/touchstone (15 to 25 s on 2 cores)
 TOUCHSTONE_RUNS := build/signoff/touchstone.sim
 touchstone: all
 	@start=$$(date +%s); \
