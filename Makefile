@@ -13,7 +13,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 linearity \
-	two-tone bias-sensitivity ageing touchstone \
+	two-tone bias-sensitivity ageing touchstone iip2 iip2-samples \
 	figures curves tables \
 	$(addprefix sim-,$(BENCHES)) clean
 
@@ -95,6 +95,30 @@ bias-sensitivity: all
 	$(PYTHON) -m benches.bias_sensitivity --table $(BIAS_RUNS).bias_budget/spec/bias_budget \
 	  $(BIAS_RUNS).bias_samples/spec/bias_samples | tee build/bias-sensitivity.log
 
+# three-port S-parameters at the pins, four locked corners and both modes, into
+# build/touchstone (15 to 25 s on 2 cores)
+TOUCHSTONE_RUNS := build/signoff/touchstone.sim
+touchstone: all
+	@start=$$(date +%s); \
+	signoff sim signoff/records/touchstone.toml touchstone --corner tt,ss_cold,ss_hot,ff_hot \
+	  -j 2 --out $(TOUCHSTONE_RUNS) | tee build/touchstone.log; \
+	rm -rf build/touchstone; mkdir -p build/touchstone; \
+	cp $(TOUCHSTONE_RUNS)/spec/touchstone/*/dholna_*.s3p build/touchstone/; \
+	ls build/touchstone/*.s3p; \
+	echo "Touchstone files in build/touchstone, $$(( $$(date +%s) - start )) s"
+
+# IIP2 from tones at 1.0 and 1.4 GHz on the extracted cells, high gain, at tt and ss_hot,
+# and over 30 mismatch samples at tt; both are part of make linearity
+iip2: all
+	@echo "IIP2 at tt and ss_hot, about 3 minutes on 8 cores"
+	signoff sim signoff/records/linearity.toml iip2 --corner tt,ss_hot -j 2 \
+	  --out build/signoff/iip2.sim | tee build/iip2.log
+
+iip2-samples: all
+	@echo "IIP2 over 30 mismatch samples at tt, about 15 minutes on 8 cores"
+	signoff sim signoff/records/linearity.toml iip2 --corner tt --samples 30 -j 8 \
+	  --out build/signoff/iip2_samples.sim | tee build/iip2-samples.log
+
 # hot-carrier, soft-breakdown and electromigration cases on the extracted cells,
 # tt and ss_hot in parallel (11 to 14 minutes on 2 cores)
 AGEING_RUNS := build/ageing/runs
@@ -109,10 +133,10 @@ ageing: all
 	$(PYTHON) -m benches.ageing --table $(AGEING_RUNS) build/ageing/ageing.txt
 
 # P1dB and two-tone IIP3 of the extracted cells and the fitted model at the four locked
-# corners in both modes
+# corners in both modes, after the IIP2 runs
 LINEARITY_RUNS := build/signoff/linearity.sim.linearity/spec/linearity
-linearity: all
-	@echo "linearity of the cells and the model at four corners, about 45 minutes on 8 cores"
+linearity: all iip2 iip2-samples
+	@echo "IIP3 and P1dB of the cells and the model at four corners, about 45 minutes on 8 cores"
 	signoff sim signoff/records/linearity.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 4 \
 	  | tee build/linearity.log
 	$(PYTHON) -m benches.linearity --record $(LINEARITY_RUNS)
