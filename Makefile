@@ -139,7 +139,8 @@ linearity: all iip2 iip2-samples
 	@echo "IIP3 and P1dB of the cells and the model at four corners, about 45 minutes on 8 cores"
 	signoff sim signoff/records/linearity.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 4 \
 	  | tee build/linearity.log
-	$(PYTHON) -m benches.linearity --record $(LINEARITY_RUNS)
+	$(PYTHON) -m benches.linearity --record $(LINEARITY_RUNS) build/signoff/iip2.sim/spec/iip2 \
+	  build/signoff/iip2_samples.sim/spec/iip2
 
 # the layout PNGs of the docs, from the drawn cells, with a Python that has KLayout's module
 figures: layout

@@ -6,8 +6,8 @@ import numpy as np
 
 from benches.model import deck, emf_amplitude
 from benches.post import environment_file, plot, report, run_deck, run_folder, run_supply
-from measure import (RawFileError, dbm_from_peak, gain_db, im2_frequencies, tone_amplitude,
-                     two_tone_iip2_dbm)
+from measure import (RawFileError, dbm_from_peak, gain_db, im2_frequencies, least,
+                     tone_amplitude, two_tone_iip2_dbm)
 
 TONES = (1.0e9, 1.4e9)
 LEVELS_DBM = (-25.0, -31.0)
@@ -164,7 +164,8 @@ def main():
         report(f"im2_{label}_slope", drop / step)
     report("iip2_sum_dbm", levels[upper][0][0])
     report("iip2_difference_dbm", levels[upper][0][1])
-    report("iip2_dbm", min(levels[upper][0]))
+    report("iip2_dbm", least({"sum": levels[upper][0][0],
+                              "difference": levels[upper][0][1]})[0])
 
 
 if __name__ == "__main__":

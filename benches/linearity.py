@@ -195,7 +195,7 @@ def number(value, digits=2):
     return "-" if value is None or not math.isfinite(value) else f"{value:.{digits}f}"
 
 
-def write_record(results, command):
+def write_record(results, command, extra):
     first, second = TWO_TONES
     lines = [
         "dholna linearity at 2.4 GHz, extracted cells against the fitted model",
@@ -229,6 +229,7 @@ def write_record(results, command):
                         f"iip3_model_{level_name(high)}_dbm", "model_less_cells_db",
                         "im3_slope", "im3_above_floor_db"), rows)
         lines.append("")
+    lines += extra
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text("\n".join(lines))
 
@@ -262,14 +263,55 @@ def draw(figures, corner):
     plt.close(figure)
 
 
-def main_record(runs):
+def printed(path):
+    """The figures that a command bench printed, from its command.log."""
+    if not path.is_file():
+        sys.exit(f"{path} is missing: the bench did not run there")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def iip2_lines(nominal, samples):
+    """The IIP2 record: nominal at tt and ss_hot, and the spread of the samples at tt."""
+    lines = ["IIP2 at the differential output, high gain, two tones of -25 dBm at 1.0 and 1.4 GHz",
+             "(sum product at 2.4 GHz, difference at 0.4 GHz), IIP2 = 2 Pin - (P_IM2 - G(f_IM2))",
+             ""]
+    rows = []
+    for corner in ("tt", "ss_hot"):
+        figures = printed(nominal / corner / "command.log")
+        rows.append((f"{corner}, nominal", number(figures["iip2_sum_dbm"]),
+                     number(figures["iip2_difference_dbm"]),
+                     f"{number(figures['im2_sum_slope'])} / "
+                     f"{number(figures['im2_difference_slope'])}"))
+    folders = sorted(samples.glob("tt_sample_*"))
+    if len(folders) != 30:
+        sys.exit(f"{samples} holds {len(folders)} samples at tt, not 30")
+    spread = {}
+    for product in ("sum", "difference"):
+        values = np.array([printed(folder / "command.log")[f"iip2_{product}_dbm"]
+                           for folder in folders])
+        spread[product] = (f"{values.min():.2f} to {values.max():.2f}, mean {values.mean():.2f},"
+                           f" sigma {values.std(ddof=1):.2f}")
+    lines += table(("run", "iip2_sum_dbm", "iip2_difference_dbm", "im2_slope_sum_difference"),
+                   rows)
+    lines += ["", f"30 mismatch samples at tt, sum: {spread['sum']} dBm",
+              f"30 mismatch samples at tt, difference: {spread['difference']} dBm", ""]
+    return lines
+
+
+def main_record(runs, nominal, samples):
     results = {}
     for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
         path = runs / corner / "linearity.json"
         if not path.is_file():
             sys.exit(f"{path} is missing: the linearity bench did not run at {corner}")
         results[corner] = json.loads(path.read_text())
-    write_record(results, shlex.join([sys.executable, "-m", "benches.linearity", *sys.argv[1:]]))
+    write_record(results, shlex.join([sys.executable, "-m", "benches.linearity", *sys.argv[1:]]),
+                 iip2_lines(nominal, samples))
     draw(results["tt"], "tt")
     print(RECORD.read_text())
     print(f"{RECORD.relative_to(ROOT)}, {FIGURE.relative_to(ROOT)}")
@@ -277,10 +319,11 @@ def main_record(runs):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--record", type=Path,
-                        help="the runs folder of signoff sim, whose corners make the record")
+    parser.add_argument("--record", nargs=3, type=Path, metavar=("LINEARITY", "IIP2", "SAMPLES"),
+                        help="the folders of signoff sim whose corners make the record: the "
+                             "linearity bench's, the nominal IIP2 runs' and the samples'")
     arguments = parser.parse_args()
     if arguments.record:
-        main_record(arguments.record)
+        main_record(*arguments.record)
     else:
         main_bench()
