@@ -3,10 +3,15 @@
 dholna is a power-gated, noise-cancelling balun LNA on SKY130 for the 402 MHz to
 2.5 GHz receiver of a wearable patch chip. It takes a single-ended 50 ohm antenna
 input and gives a balanced pair to a passive I/Q mixer. A common-gate stage (M1)
-matches the input at gm1 = 1/Rs = 20 mS and drives outp. A common-source stage
-(M2, twice M1) driven from the same input node gives the antiphase output on outn
-and cancels M1's channel noise at the differential output, because
-RL1 = Rs gm2 RL2. A constant-gm bias holds gm1 over the corners, draws about
+matches the input and drives outp. A common-source stage (M2, twice M1) driven
+from the same input node gives the antiphase output on outn and cancels M1's
+channel noise at the differential output, because RL1 = Rs gm2 RL2. The CG
+path's transconductance, which sets the match, reads 23.8 mS at tt on the
+extracted cells (21.0 to 25.3 mS over the corners, the ac bench's `cg_gm_ms`),
+against 1/Rs = 20 mS. It is the coil current over v(rfin) at 100 MHz, so it
+reads less than M1's own gm on the schematic (26.7 mS at tt, 23.2 to 29.2 mS
+by `make oppoint`), of which about 6 % is lost to M1's output conductance
+against the cascode. A constant-gm bias holds gm1 over the corners, draws about
 0.1 uA with en low, and brings both drain currents back within 2 % in well
 under 2 us. A static pin lg selects a low-gain mode for strong interferers:
 the cascodes steer four fifths of each drain current to vdd, so the gain
@@ -220,32 +225,44 @@ made once on the extracted cells, on the commit that its entry names.
 The project needs the sign-off command `signoff` on PATH, with ngspice, OpenVAF, Magic,
 Netgen and KLayout, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed
-is on the pending list. Both commands below set up what they need on a fresh
-machine: a virtual environment under `build/` with the pinned packages of
-`requirements.txt`, and the GDS of both cells under `build/layout`.
+is on the pending list. The two commands below work on a fresh machine with an
+empty HOME.
 
 ```
-make signoff     # the sign-off of every configuration in signoff/, then the pending list
-make test        # the measurement code's tests (pytest)
+make signoff     # every configuration in signoff/, then the pending list (about 8 minutes on 8 cores)
+make test        # the pytest cases (about 30 s once the environment is set up)
 ```
 
-`make` builds the venv, both layouts and the compiled model
-(`build/model/dholna.osdi`, by OpenVAF). `make sim-BENCH` runs one bench at
-the typical corner while designing, for example `make sim-noise` or
-`make sim-model`. `make oppoint` prints the operating point of the
-gain stage at the four corners (gm1, and gm, gmbs and gds of one unit of M1 to
-M4). Its device probes need the schematic's instance names, and no row uses
-it, so the sign-off does not run it. CI (`.ci/run`) installs what is missing,
-then runs `make test` and `make signoff`. `make bias-sensitivity` prints the
-mismatch budget of the bias current by device group on the schematic (about
-2 minutes), and `make two-tone` the two-tone IIP3 on the extracted cells at tt
-and ss_hot (about 10 minutes on 8 cores). Neither is part of the sign-off.
+`make test` sets up a virtual environment under `build/` with the pinned
+packages of `requirements.txt` and runs the tests, which compile their own
+copy of the model. `make signoff` sets up the same environment, draws both
+cells into `build/layout` and compiles the model into
+`build/model/dholna.osdi` (that much is `make`), then runs the sign-off. CI
+(`.ci/run`) installs what is missing, then runs `make test` and
+`make signoff`.
+
+The other targets build what they need, except where the table says what to
+run first. Records are runs too long for CI, and each target prints what it
+runs and how long it takes.
+
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make sim-BENCH` | one bench at tt on the extracted cells while designing, for example `make sim-noise` or `make sim-model` | seconds to 4 minutes |
+| `make oppoint` | the operating point of the gain stage on the schematic at the four corners (gm1, and gm, gmbs and gds of one unit of M1 to M4), whose device probes need the schematic's instance names | under a minute |
+| `make crossings` | the record of ten crossings of the specification's ranges | 3 minutes |
+| `make balance-200` | the imbalance of 200 mismatch samples at tt | 2 minutes |
+| `make two-tone` | two-tone IIP3 of the extracted cells at tt and ss_hot, high gain | 10 minutes |
+| `make bias-sensitivity` | the mismatch budget of the bias current by device group, schematic | 2 minutes |
+| `make linearity` | P1dB and IIP3 of the cells and the model at four corners in both modes, and IIP2 (also alone as `make iip2` and `make iip2-samples`), into `build/linearity/linearity.txt` | about an hour |
+| `make ageing` | hot-carrier, soft-breakdown and electromigration cases at tt and ss_hot, into `build/ageing/ageing.txt` | 14 minutes (2 cores) |
+| `make touchstone` | three-port S-parameters at four corners in both modes, into `build/touchstone/` | under a minute |
+| `make curves` | the datasheet's curves; run `make signoff` and `make balance-200` first | seconds |
+| `make tables` | the datasheet's tables of characteristics and model parameters; run `make signoff` first | seconds |
+| `make figures` | the layout PNGs, with `PYTHON_EXE` set to a Python that has KLayout's module | seconds |
 
 dholna has no clocked logic (the enable buffer, the fast-charge timer and the
 lg drivers are static CMOS), so there is no synthesis, no timing view and no
-logic fault. `make curves` draws the datasheet's curves from the last
-`make signoff` run and the 200-sample record, and `make figures` the layout
-PNGs.
+logic fault.
 
 ## Files
 
@@ -253,9 +270,9 @@ PNGs.
 |---|---|
 | `circuits/` | `lna_core.spice` and `lna_bias.spice` (leaf cells), `dholna.spice` (top level with the well junctions and top-level routes) |
 | `layout/` | one Magic script per drawn cell, run by `make layout` |
-| `benches/` | one ngspice deck a bench with its post script, and `environment.spice` (source, pad and bond wire, choke, peaking coils, mixer load, en and lg drivers) |
-| `measure/` | raw-file reader and RF figures |
-| `model/` | the Verilog-A model `dholna.va`, its fit (`fit.py`) and the linearity sweep (`linearity.py`) |
+| `benches/` | one ngspice deck a bench with its post script, `environment.spice` (source, pad and bond wire, choke, peaking coils, mixer load, en and lg drivers), and the record runs (`linearity.py`, `iip2.py`, `ageing.py`, `touchstone.py`, `two_tone.py`, `bias_sensitivity.py`) |
+| `measure/` | raw-file reader, RF figures, worst-case picks and the Touchstone writer |
+| `model/` | the Verilog-A model `dholna.va` and its fit (`fit.py`) |
 | `tests/` | pytest cases; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
-| `signoff/` | the configurations (`dholna.toml`, and one per drawn cell), the unchanged copy of the locked limits, the pending list, and `crossings/` (run outside CI) |
-| `doc/` | datasheet, design review table, design notes, and `figures/` with the PNGs and their generators |
+| `signoff/` | the configurations (`dholna.toml`, and one per drawn cell), the unchanged copy of the locked limits, the pending list, `crossings/` and `records/` (run outside CI) |
+| `doc/` | datasheet, design review table, design notes, the generated tables that the datasheet includes (`doc/tables.py`), and `figures/` with the PNGs and their generators |
