@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -427,11 +428,19 @@ def fit_model(folder, cells):
     """Run the transistors in folder/transistors and fit the model's card from them."""
     transistors = folder / "transistors"
     transistors.mkdir(exist_ok=True)
-    simulate(transistors, "small_signal", small_signal_deck(cells))
-    simulate(transistors, "wake", wake_deck(cells))
-    simulate(transistors, "tones_hg",
-             tones_deck("hg", SMALL_LEVELS_DBM + LARGE_LEVELS_DBM, cells))
-    simulate(transistors, "tones_lg", tones_deck("lg", SMALL_LEVELS_DBM, cells))
+
+    # The decks are independent, so they run at once, one ngspice thread each. The
+    # bench then takes as long as its longest deck (about a minute) instead of the
+    # sum (about four), which keeps the sign-off within its time.
+    decks = {"small_signal": small_signal_deck(cells), "wake": wake_deck(cells),
+             "tones_hg_small": tones_deck("hg", SMALL_LEVELS_DBM, cells),
+             "tones_hg_large": tones_deck("hg", LARGE_LEVELS_DBM, cells),
+             "tones_lg": tones_deck("lg", SMALL_LEVELS_DBM, cells)}
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        failures = list(pool.map(lambda item: run_deck(transistors, *item), decks.items()))
+    failures = [failure for failure in failures if failure]
+    if failures:
+        sys.exit("\n".join(failures))
     return fit_from_runs(folder)
 
 

@@ -787,3 +787,33 @@ nears vfloor (about 0.19 to 0.26 V over the corners), fitted by running the
 model at -12 and -6 dBm in high gain. Two parameters meet two levels exactly,
 so the fit itself proves nothing about the form. The linearity record
 compares the whole compression curve with the cells at seven levels a mode.
+
+
+IIP2 from out-of-band tones
+---------------------------
+
+Two tones of -25 dBm at 1.0 and 1.4 GHz on the extracted cells in high gain
+give IIP2 +10.2 dBm at the sum (2.4 GHz) and +9.9 dBm at the difference
+(0.4 GHz) at tt, and +12.1 and +10.7 dBm at ss_hot (``make iip2`` on commit
+64d5195). Over 30 mismatch samples at tt the sum spans 8.6 to 11.9 dBm and
+the difference 8.3 to 11.1 dBm (``make iip2-samples``, same commit). At
+-31 dBm the products fall by 11.9 dB at tt, so they stand clear of the
+integrator's floor. At ss_hot the sum falls by only 11.2 dB, which we have
+not looked into.
+
+The IM2 on rfin times the differential gain from rfin would give +8.1 dBm on
+its own, near the +8 dBm that a first estimate gave. Most of that IM2 is M1's
+own current, which also flows into outp, so the noise-cancelling condition
+removes it from the differential output as it removes M1's noise. Unit
+currents injected at d1 and d2 were fitted to the IM2 at the three pins
+(within 2.3 %). They put M2's own second-order current in charge: -43.1 dBm
+against -41.9 dBm at the output for the sum, and -37.8 against -37.0 dBm for
+the difference. M1's share is 8 to 20 dB lower, and the common-mode IM2 that
+leaks through the paths' mismatch is near -62 dBm. Over the samples the IIP2
+at the sum follows M2's IM2 current dB for dB.
+
+IIP2 would rise with M2 at a higher overdrive for the same gm2, with fewer
+units and a gate bias of its own. At square law that gives about 3 dB for
+1.4 times M2's current, up to some 9 dB before M1's share takes over at the
+sum. This was not simulated, and the extra current is outside the 16 mW
+budget.
