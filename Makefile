@@ -2,7 +2,8 @@
 
 CONFIG := signoff/dholna.toml
 CONFIGS := signoff/dholna.toml signoff/lna_core.toml signoff/lna_bias.toml
-BENCHES := ac noise balance stability loop wake sleep startup function mode rest model headroom schematic_match
+BENCHES := ac noise balance stability loop wake sleep startup function mode rest model model_match \
+	headroom schematic_match
 CELLS := lna_core lna_bias
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

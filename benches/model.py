@@ -28,6 +28,7 @@ TONE = 2.4e9
 SMALL_LEVELS_DBM = (-30.0, -24.0, -18.0)
 LARGE_LEVELS_DBM = (-12.0, -6.0)
 TONE_STOP = 10e-9
+TONE_STEP = 4e-12
 TONE_WINDOW = 2.5e-9
 
 EDGE = 50e-9
@@ -112,12 +113,14 @@ def tones_deck(mode, levels, cells=None, card=None):
 
     # Plain trapezoidal integration took 11 Newton iterations a point at ss_hot
     # (135 s of CPU), and gear as many at ss_cold (218 s). A little damping
-    # (xmu 0.4 against 0.5) kept every corner near 20 to 30 s.
+    # (xmu 0.4 against 0.5) kept every corner near 20 to 30 s. Steps of 4 ps
+    # instead of 2 ps move the cubic terms by 0.2 % and the harmonic by 0.6 % at
+    # tt, for a third less time.
     control = ["option xmu=0.4"] if cells is not None else []
     for dbm in levels:
         control += [
             f"alter @vs[sin] = [ 0 {emf_amplitude(dbm):.6g} {TONE:.6g} 0 0 0 ]",
-            f"tran 2p {TONE_STOP:.6g} 0 2p",
+            f"tran {TONE_STEP:.6g} {TONE_STOP:.6g} 0 {TONE_STEP:.6g}",
             f"write {tone_name(mode, dbm)} v(rfin) v(outp) v(outn)",
         ]
     return deck(f"one tone at {len(levels)} levels, {mode}", sources, control, cells, card,
@@ -498,21 +501,13 @@ def main():
     except (RawFileError, KeyError, ValueError) as error:
         sys.exit(f"model run: {error}")
 
-    gain_transistors, s11_transistors = figures["hg", "transistors"]
-    gain_model, s11_model = figures["hg", "model"]
-    report("gain_transistors_db", gain_transistors)
-    report("gain_model_db", gain_model)
-    report("gain_error_db", gain_model - gain_transistors)
-    report("s11_max_transistors_db", s11_transistors)
-    report("s11_max_db", s11_model)
-
-    gain_transistors, s11_transistors = figures["lg", "transistors"]
-    gain_model, s11_model = figures["lg", "model"]
-    report("gain_lg_transistors_db", gain_transistors)
-    report("gain_lg_model_db", gain_model)
-    report("gain_lg_error_db", gain_model - gain_transistors)
-    report("s11_lg_max_transistors_db", s11_transistors)
-    report("s11_lg_max_db", s11_model)
+    # the model's S11 is judged on its linear part, by the model_match bench
+    for mode, suffix in (("hg", ""), ("lg", "_lg")):
+        gain_transistors = figures[mode, "transistors"][0]
+        gain_model = figures[mode, "model"][0]
+        report(f"gain{suffix}_transistors_db", gain_transistors)
+        report(f"gain{suffix}_model_db", gain_model)
+        report(f"gain{suffix}_error_db", gain_model - gain_transistors)
 
     report("model_wakeup_us", 1e6 * greatest(dict(zip(COILS, model_settling)))[0])
     report("iip3_dbm", iip3)
