@@ -38,7 +38,7 @@ test that now covers it.
        figure reads up to 0.45 dB low at the hot corners.
      - serious
      - The measurement refers the source's share of the output noise to
-       290 K: F = (N - Ns(T) + Ns(290 K)) / Ns(290 K) with Ns = 4kT Rs |A|^2.
+       290 K: F = (N - Ns(T) + Ns(290 K)) / Ns(290 K) with Ns = 4kT Rs abs(A)^2.
      - pytest: a matched 6.02 dB attenuator reads 6.02 dB at 290 K and
        6.58 dB at 70 C, and the unreferred formula is shown to read wrong.
        The plan's 6.56 dB for the hot case was a slip, see the design notes.

@@ -431,7 +431,7 @@ centred the pair rather than high gain alone. At 13.2 by 11.5 um (was 11.5 by
 11.5 um) the nominal imbalance reads +0.39 dB in high gain and -0.12 dB in
 low gain, and over 30 samples +0.03 to +0.87 dB and -0.78 to +0.53 dB at
 3 sigma (``make signoff`` on commit f445429). The first trim went the wrong way, because the sensitivity is
-positive (more capacitance on outn lowers |outn| near its resonance). The
+positive (more capacitance on outn lowers the gain to outn near its resonance). The
 padding is wider rather than taller, because a 12.3 um square came within
 1.2 um of the vss bar and failed capm.2b_a and capm.11.
 
@@ -478,7 +478,7 @@ samples run the same operating point with the kit's own draws.
 The share of sigma(I1)/I1 at tt, in %, before (commit 2b66762) and after the
 first cut of the change below (K = 4):
 
-================  ========  =========  ========  ==
+================  ========  =========  ========  =========
 Group             Before    Share      After     Share
 ================  ========  =========  ========  =========
 pair              9.41      56.5       4.85      46.7
@@ -584,17 +584,17 @@ With the new drivers the schematic reads the figures below. Dips and d1 are
 from the mode bench, the high-gain noise figure is at ss_hot, and "lowered"
 is the scratch vcas.
 
-========================  ==============  ==============
-Figure                    present vcas    lowered vcas
-========================  ==============  ==============
-vcas dip, lg rising       41 to 53 mV     37 to 50 mV
-vcas dip, lg falling      49 to 65 mV     44 to 63 mV
-lowest d1                 0.39 to 0.46 V  0.26 to 0.38 V
-mode change               0.03 to 0.15 us 0.02 to 0.19 us
-wake-up in low gain       0.13 to 0.58 us 0.13 to 0.63 us
-NF at 2.4 GHz, ss_hot     3.84 dB         3.89 dB
-S11 at ff_hot             -11.55 dB       -11.61 dB
-========================  ==============  ==============
+========================  ===============  ===============
+Figure                    present vcas     lowered vcas
+========================  ===============  ===============
+vcas dip, lg rising       41 to 53 mV      37 to 50 mV
+vcas dip, lg falling      49 to 65 mV      44 to 63 mV
+lowest d1                 0.39 to 0.46 V   0.26 to 0.38 V
+mode change               0.03 to 0.15 us  0.02 to 0.19 us
+wake-up in low gain       0.13 to 0.58 us  0.13 to 0.63 us
+NF at 2.4 GHz, ss_hot     3.84 dB          3.89 dB
+S11 at ff_hot             -11.55 dB        -11.61 dB
+========================  ===============  ===============
 
 Before the change the same schematic read 3.83 dB of noise figure at ss_hot
 and -11.82 dB of S11 at ff_hot at the present vcas. Gains moved by -0.03 to

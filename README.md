@@ -55,7 +55,9 @@ falls by about 14 dB while the input stays matched and the outputs balanced.
 
 The table gives each row on the extracted cells, at the typical corner (tt,
 1.8 V, 27 C) and at the worst of the four locked corners, from `make signoff`
-on commit e197b55. Both cells are drawn by their Magic scripts, pass DRC and
+on commit a82e1a5. The cells are those of commit e197b55 (nothing in
+`circuits/` or `layout/` has changed since), and every transistor row reads
+the same as it did there. Both cells are drawn by their Magic scripts, pass DRC and
 LVS, and are extracted with capacitance. Every bench simulates the extracted
 netlists, and the model is fitted from them at each corner. The margin is the
 distance from the limit to the worst figure. Rows marked "own" are the
@@ -76,8 +78,10 @@ specification's.
 | Wake-up to 2 % of both drain currents | at most 2 us | 0.25 us | 0.67 us (ss_cold) | 1.33 us |
 | Whole circuit from sleep, 2.4 GHz tone gain | at least 11 dB | 18.25 dB | 16.96 dB (ss_hot) | 5.96 dB |
 | M1 current after a 50 us supply ramp, en high | at least 1 mA | 2.44 mA | 1.93 mA (ss_cold) | 0.93 mA |
-| Model gain less transistor gain at 2.4 GHz | within 0.5 dB | 0.105 dB | 0.152 dB (ff_hot) | 0.348 dB |
-| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | 7.23 dBm | 3.94 dBm (ss_hot) | 15.9 dB |
+| Model gain less transistor gain at 2.4 GHz | within 0.5 dB | 0.101 dB | 0.148 dB (ff_hot) | 0.352 dB |
+| IIP3 at 2.4 GHz, two tones on the model (stretch) | at least -12 dBm | 6.52 dBm | 3.08 dBm (ss_hot) | 15.1 dB |
+| Model gain less transistor gain at 2.4 GHz in low gain (own) | within 0.5 dB | 0.172 dB | 0.300 dB (ff_hot) | 0.200 dB |
+| Model IIP3 at 2.4 GHz in low gain (reported) | | 8.24 dBm | 6.43 dBm (ss_cold) | |
 | Model S11, greatest from 0.4 to 2.5 GHz (own) | at most -8 dB | -10.51 dB | -9.98 dB (ff_hot) | 1.98 dB |
 | Model bias time constant (own) | at most 0.511 us | 0.063 us | 0.172 us (ss_cold) | 0.339 us |
 | Gain step at 2.4 GHz, high gain less low gain (own) | 12 to 16 dB | 14.00 dB | 13.79 dB (ff_hot), 14.01 dB (ss_cold) | 1.79 dB |
@@ -102,9 +106,10 @@ specification's.
 
 The corners are those of the specification: tt; ss_cold (ss, 1.62 V, 0 C,
 high resistors and capacitors); ss_hot (the same at 70 C); ff_hot (ff,
-1.98 V, 70 C, low resistors and capacitors). The two model rows carry limits
-of the specification over to the fitted model: the input match limit to its
-S11, and the wake-up limit to its bias time constant (2 us over ln 50). The
+1.98 V, 70 C, low resistors and capacitors). The model rows of our own carry
+limits of the specification over to the fitted model: the model gain limit
+to its low-gain gain, the input match limit to its S11, and the wake-up
+limit to its bias time constant (2 us over ln 50). The
 high-gain noise figure at ss_hot has 0.17 dB of margin to the specification
 and 0.02 dB to the 4.35 dB that the plan keeps with the dump units in place.
 Over 30 local-mismatch samples at ss_hot it stays within 4.25 to 4.44 dB. The
@@ -118,18 +123,15 @@ drain currents equal the extracted cells' (the schematic_match row). The
 schematic figures of the first cut, before the cells were drawn, no longer
 describe the circuit and are left to the history of the design notes.
 
-The datasheet (`doc/datasheet.rst`) gives every row with its minimum,
-typical and maximum, the pins and operating conditions, the main curves, the
-Verilog-A model with its fitted parameters, and the linearity record, all
-from `make signoff` on commit f445429, before the bias was matched and the
-headroom shared. Its figures describe those cells, not the present ones,
-whose rows are in the table above. The model does not carry the low-gain
-mode yet, and its IIP3 is optimistic against two-tone runs on the extracted
-cells. The datasheet and the design notes say why.
+The datasheet (`doc/datasheet.rst`) gives every row in both modes with its
+minimum, typical and maximum and the corner of each, the pins and operating
+conditions, the main curves, the Verilog-A model of both modes with its
+fitted parameters, and the linearity, ageing and Touchstone records with the
+commands that made them.
 
 Each drawn cell also has a configuration of its own, which runs DRC, LVS,
 extraction and one row on that cell alone at tt, ss_hot or ss_cold, and
-ff_hot (`make signoff` on commit e197b55):
+ff_hot (`make signoff` on commit a82e1a5):
 
 | Configuration | Row | Limit | Extracted |
 |---|---|---|---|
