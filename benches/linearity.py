@@ -11,7 +11,8 @@ import numpy as np
 
 from benches.model import (MODES, OSDI, TWO_TONE_SETTLE, TWO_TONE_WINDOW, TWO_TONES, deck,
                            emf_amplitude, fit_model, plot, simulate)
-from benches.post import environment_file, report, run_folder, run_supply
+from benches.model import two_tone_deck as model_two_tone_deck
+from benches.post import environment_file, printed_figures, report, run_folder, run_supply
 from measure import (RawFileError, crossing, dbm_from_peak, gain_db, greatest, iip3_dbm, least,
                      tone_amplitude)
 
@@ -46,19 +47,10 @@ def one_tone_deck(mode, levels, cells=None, card=None):
 
 
 def two_tone_deck(mode, level, cells=None, card=None):
-    amplitude = emf_amplitude(level)
-    first, second = TWO_TONES
-
-    # The tones start at zero. From a peak, the operating point would hold the peak
-    # EMF as DC, and the choke current that leaves takes tens of ns to decay.
-    sources = [f"vs1 emf mid sin(0 {amplitude:.6g} {first:.6g})",
-               f"vs2 mid 0 sin(0 {amplitude:.6g} {second:.6g})",
-               f"ven endrive 0 {run_supply()}"]
-    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
-    control = (["option xmu=0.4"] if cells is not None else []) + [
-        f"tran 2p {stop:.6g} 0 2p", f"write {mode}_two_tone_{level_name(level)}.raw v(outp) v(outn)"]
-    return deck(f"two tones of {level:g} dBm each, {mode}", sources, control, cells, card,
-                low_gain=mode == "lg")
+    return model_two_tone_deck(card=card, cells=cells, level=level,
+                               name=f"{mode}_two_tone_{level_name(level)}",
+                               control=["option xmu=0.4"] if cells is not None else [],
+                               low_gain=mode == "lg")
 
 
 def level_name(dbm):
@@ -267,12 +259,7 @@ def printed(path):
     """The figures that a command bench printed, from its command.log."""
     if not path.is_file():
         sys.exit(f"{path} is missing: the bench did not run there")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return figures
+    return printed_figures(path.read_text())
 
 
 def iip2_lines(nominal, samples):

@@ -42,6 +42,16 @@ def report(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}")
 
 
+def printed_figures(text: str) -> dict:
+    """The figures in a bench's printout, read back from its "name = value" lines."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return figures
+
+
 def environment_file(name: str) -> Path:
     value = os.environ.get(name)
     if not value:

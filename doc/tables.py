@@ -15,6 +15,9 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.post import printed_figures  # noqa: E402
 LIMITS = ROOT / "signoff/dholna.limits.toml"
 OWN_ROWS = ROOT / "signoff/dholna.toml"
 RUN = ROOT / "build/signoff/dholna/spec"
@@ -199,12 +202,7 @@ def read_figures(corner):
     path = RUN / "model" / corner / "command.log"
     if not path.is_file():
         sys.exit(f"{path} is missing: run make signoff first")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return figures
+    return printed_figures(path.read_text())
 
 
 def model_parameters(commit):

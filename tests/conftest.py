@@ -49,3 +49,17 @@ def ngspice(tmp_path):
         return tmp_path
 
     return run
+
+
+@pytest.fixture(scope="session")
+def osdi(tmp_path_factory):
+    """The model compiled by OpenVAF into a folder of the session's own."""
+    openvaf = shutil.which("openvaf")
+    if openvaf is None:
+        pytest.fail("openvaf is not on PATH, so the model cannot be compiled")
+    target = tmp_path_factory.mktemp("model") / "dholna.osdi"
+    result = subprocess.run([openvaf, str(ROOT / "model" / "dholna.va"), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        pytest.fail(f"openvaf failed:\n{result.stdout}{result.stderr}")
+    return target

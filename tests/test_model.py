@@ -1,7 +1,5 @@
 import math
 import os
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -246,19 +244,6 @@ def test_bias_time_constant_settles_in_the_given_time():
 
 
 # the compiled model
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    openvaf = shutil.which("openvaf")
-    if openvaf is None:
-        pytest.fail("openvaf is not on PATH, so the model cannot be compiled")
-    target = tmp_path_factory.mktemp("model") / "dholna.osdi"
-    result = subprocess.run([openvaf, os.path.join(ROOT, "model", "dholna.va"), "-o",
-                             str(target)], capture_output=True, text=True)
-    if result.returncode != 0 or not target.is_file():
-        pytest.fail(f"openvaf failed:\n{result.stdout}{result.stderr}")
-    return target
-
 
 def parameters(**changes):
     values = dict(vin0=0.0, gx=0.0, cin=0.0, idrain_p=0.0, gm_p=20e-3, tau_p=0.0, c3_p=0.0,

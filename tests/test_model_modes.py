@@ -1,7 +1,5 @@
 import math
 import os
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -110,19 +108,6 @@ def test_swing_fit_needs_two_levels():
 
 
 # the compiled model in both modes
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    openvaf = shutil.which("openvaf")
-    if openvaf is None:
-        pytest.fail("openvaf is not on PATH, so the model cannot be compiled")
-    target = tmp_path_factory.mktemp("model") / "dholna.osdi"
-    result = subprocess.run([openvaf, os.path.join(ROOT, "model", "dholna.va"), "-o",
-                             str(target)], capture_output=True, text=True)
-    if result.returncode != 0 or not target.is_file():
-        pytest.fail(f"openvaf failed:\n{result.stdout}{result.stderr}")
-    return target
-
 
 CARD = dict(vin0=0.0, gx=0.86e-3, cin=1.06e-12, idrain_p=2.2e-3, gm_p=22.8e-3, tau_p=9.6e-12,
             c3_p=0.0, rload_p=299.4, cout_p=115e-15, idrain_n=4.7e-3, gm_n=45.6e-3,

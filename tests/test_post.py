@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 from scipy.constants import k as BOLTZMANN, zero_Celsius
 
+from benches.post import printed_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 TEMPERATURE_C = 27.0
@@ -47,16 +49,7 @@ def run_post(bench, folder, raw_name, plots):
                             env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"benches.{bench} failed:\n{result.stdout}{result.stderr}")
-    return figures_of(result.stdout)
-
-
-def figures_of(text):
-    figures = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return figures
+    return printed_figures(result.stdout)
 
 
 def ramp(t, points):
@@ -380,7 +373,7 @@ def test_headroom_reads_the_least_of_each_pair(command_bench, monkeypatch, capsy
 
     monkeypatch.setattr(bench, "operating_point", operating_point)
     bench.main()
-    figures = figures_of(capsys.readouterr().out)
+    figures = printed_figures(capsys.readouterr().out)
     for figure, value in setup["expected"].items():
         assert figures[f"{figure}_headroom_mv"] == pytest.approx(1e3 * value, abs=1e-6)
     assert figures["node_difference_mv"] == pytest.approx(5.0, abs=1e-6)
@@ -397,7 +390,7 @@ def test_schematic_match_reads_the_greater_difference(command_bench, monkeypatch
 
     monkeypatch.setattr(bench, "drain_currents", drain_currents)
     bench.main()
-    figures = figures_of(capsys.readouterr().out)
+    figures = printed_figures(capsys.readouterr().out)
     assert figures["i1_difference_pct"] == pytest.approx(100 * moves[0], abs=1e-9)
     assert figures["i2_difference_pct"] == pytest.approx(100 * moves[1], abs=1e-9)
     assert figures["difference_pct"] == pytest.approx(0.5, abs=1e-9)
@@ -419,7 +412,7 @@ def test_two_tone_reads_the_lower_intercept(command_bench, monkeypatch, capsys, 
     monkeypatch.setattr(bench, "two_tone_iip3_dbm",
                         lambda t, y, tones, level, start, stop: intercepts[level])
     bench.main()
-    figures = figures_of(capsys.readouterr().out)
+    figures = printed_figures(capsys.readouterr().out)
     assert figures["iip3_30dbm_dbm"] == intercepts[-30.0]
     assert figures["iip3_25dbm_dbm"] == intercepts[-25.0]
     assert figures["iip3_dbm"] == 5.9
