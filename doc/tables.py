@@ -107,6 +107,8 @@ def rows_of(path):
 
 
 def read_values(path):
+    if not path.is_file():
+        sys.exit(f"{path} is missing: run make signoff first")
     values = defaultdict(list)
     with open(path, newline="") as handle:
         for line in csv.DictReader(handle):
@@ -230,7 +232,8 @@ def model_parameters(commit):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--commit", help="the commit that make signoff ran on (default HEAD)")
+    parser.add_argument("--commit", help="the commit that make signoff ran on (default HEAD, "
+                                         "right for a run just made)")
     arguments = parser.parse_args()
     commit = arguments.commit or subprocess.run(
         ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
