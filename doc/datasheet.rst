@@ -341,7 +341,7 @@ Linearity
 ``make linearity`` runs the extracted cells and the model fitted from them at
 the four locked corners in both modes and writes
 ``build/linearity/linearity.txt``. The figures below come from its IIP3 and
-P1dB runs on commit d4b6b7b and its IIP2 runs (``make iip2`` and
+P1dB runs on commit a82e1a5 (27 minutes on 4 cores) and its IIP2 runs (``make iip2`` and
 ``make iip2-samples``) on commit 64d5195, both on the cells of commit
 e197b55. Input power is the available power of the 50 ohm source, per tone
 for two tones, and the output is v(outp) - v(outn) in the bench environment.
@@ -365,32 +365,32 @@ no odd-order product reaches, so it is not the integrator's floor.
      - Model less cells (dB)
    * - tt
      - -6.81
-     - -6.02
+     - -6.04
      - 5.87
      - 5.81
-     - 6.58
-     - 0.76
+     - 6.52
+     - 0.70
    * - ss_cold
      - -8.32
-     - -7.40
+     - -7.45
      - 4.45
      - 4.35
-     - 4.99
-     - 0.63
+     - 4.94
+     - 0.59
    * - ss_hot
      - -9.52
-     - -8.39
+     - -8.42
      - 2.98
      - 2.70
-     - 3.17
-     - 0.47
+     - 3.08
+     - 0.38
    * - ff_hot
      - -5.46
-     - -5.27
+     - -5.00
      - 6.77
      - 6.72
-     - 7.35
-     - 0.63
+     - 7.17
+     - 0.45
 
 .. list-table:: Low gain, two tones of -20 and -15 dBm
    :header-rows: 1
@@ -405,41 +405,41 @@ no odd-order product reaches, so it is not the integrator's floor.
      - Model less cells (dB)
    * - tt
      - 0.32
-     - -1.22
+     - -1.16
      - 7.98
      - 8.10
-     - 7.91
-     - -0.19
+     - 7.98
+     - -0.12
    * - ss_cold
      - 0.75
-     - -2.18
+     - -2.14
      - 6.98
      - 7.40
-     - 6.22
-     - -1.18
+     - 6.27
+     - -1.13
    * - ss_hot
      - -1.62
-     - -2.38
+     - -2.33
      - 6.92
      - 7.02
-     - 6.91
-     - -0.11
+     - 6.98
+     - -0.04
    * - ff_hot
      - 0.06
-     - 0.10
+     - 0.14
      - 9.43
      - 9.34
-     - 10.04
-     - 0.70
+     - 10.12
+     - 0.78
 
 The model's IIP3 is within 1 dB of the cells' at tt and ss_hot in both modes,
-and at every corner in high gain. In low gain at ss_cold it is 1.18 dB low,
+and at every corner in high gain. In low gain at ss_cold it is 1.13 dB low,
 outside that 1 dB. Low gain gains 2.3 to 4.3 dB of IIP3 over high gain, far
 less than the 14 dB gain step, which points to the input devices, which the
 mode does not touch, as the source of most of the IM3. Compression is another
 matter: with the outputs swinging five times less, P1dB rises from -5.5 to
 -9.5 dBm in high gain to about 0 dBm in low gain. The model's P1dB is within
-1.13 dB of the cells' in high gain, but 1.54 dB low at tt and 2.93 dB low at
+1.10 dB of the cells' in high gain, but 1.48 dB low at tt and 2.89 dB low at
 ss_cold in low gain, because there the cubic fitted from -30 to -18 dBm
 overstates the compression near 0 dBm. The model's P1dB is therefore not a
 figure to design with in low gain.
@@ -753,7 +753,7 @@ Open items
 Every row of the specification and every row of the project's own is met,
 and ``signoff/pending`` holds no row. These points stay open:
 
-* The model's IIP3 in low gain at ss_cold is 1.18 dB below the cells', and
+* The model's IIP3 in low gain at ss_cold is 1.13 dB below the cells', and
   its low-gain P1dB is up to 2.9 dB low (see Linearity). The model's P1dB in
   low gain is not a figure to design with.
 * The high-gain noise figure at ss_hot has 0.17 dB of margin, so the ageing

@@ -261,7 +261,13 @@ R20 concern the model, the measurement tests and the records.
        ``make figures`` uses ``PYTHON_EXE``, the README's figures and claims
        follow the commands, and every long target prints what it runs and
        how long it takes.
-     - the README's commands, each tried from an empty HOME
+     - the README's commands tried from an empty HOME in a fresh clone:
+       ``make test`` and ``make signoff`` (CI), ``make curves`` and
+       ``make tables`` before a sign-off (each names what to run first),
+       ``make figures``, ``make oppoint``, ``make sim-model_match``,
+       ``make touchstone``, ``make bias-sensitivity``, ``make balance-200``,
+       ``make crossings``, ``make two-tone`` and ``make ageing``.
+       ``make linearity`` was run in the working tree, not a fresh clone
    * - R20
      - ``model/linearity.py``, a record run, imports ``benches/``.
      - minor

@@ -763,14 +763,18 @@ cubic only (the first model)           +1.42 dB   -          -          -
 square terms, cubic fitted directly    +0.34 dB   -1.58 dB   -          -
 square terms, cubic through the model  -0.07 dB   -1.06 dB   +0.68 dB   -1.21 dB
 same, with the square-law charge       +0.77 dB   -0.19 dB   +0.79 dB   -1.54 dB
+same, tone runs in 4 ps steps          +0.70 dB   -0.12 dB   +0.77 dB   -1.48 dB
 =====================================  =========  =========  =========  =========
 
 The transistors read 5.81 dBm in high gain (two tones of -25 dBm) and
 8.10 dBm in low gain (-15 dBm), with P1dB -6.81 and +0.32 dBm (the
 linearity bench at tt, ``signoff sim signoff/records/linearity.toml
 linearity --corner tt``, on the code of commit f3f5b70). The model rows come
-from fits of the same transistor runs with each attempt's code, of which only
-the last two were committed (f3f5b70 and d4b6b7b). The square terms in low gain were
+from fits of the same transistor runs with each attempt's code. Of these only
+the last three were committed (f3f5b70, d4b6b7b and a82e1a5), and the last
+row is the model as built, from ``make linearity`` on a82e1a5. The tone runs
+of the fit moved to 4 ps steps to keep the sign-off within its time (design
+note below). The square terms in low gain were
 first read from the low-gain harmonic (2.72 per volt on the CS path against
 2.32 in high gain), which left the model 1.4 dB low there. M1 and M2 and the
 input node do not change with the mode, so the high-gain square terms now
@@ -778,15 +782,37 @@ serve both modes. The low-gain cubic terms are about half the high-gain ones
 on the CS path, because in high gain the cascodes and the loads add their
 own compression. With the charge the model stays within 1 dB of the cells'
 IIP3 in both modes at tt, at the cost of the high-gain figure, which moved
-from 0.07 dB low to 0.77 dB high. The low-gain P1dB stays 1.5 dB low, because
+from 0.07 dB low to 0.70 dB high. The low-gain P1dB stays 1.5 dB low, because
 the cubic fitted at -30 to -18 dBm overstates the compression at 0 dBm there.
 The linearity record gives every corner.
 
 The output swing is a logistic fall of each path's current as its output
-nears vfloor (about 0.19 to 0.26 V over the corners), fitted by running the
-model at -12 and -6 dBm in high gain. Two parameters meet two levels exactly,
-so the fit itself proves nothing about the form. The linearity record
-compares the whole compression curve with the cells at seven levels a mode.
+nears vfloor, fitted by running the model at -12 and -6 dBm in high gain. Two
+parameters meet two levels exactly, so the fit itself proves nothing about
+the form, and the two trade against each other: between the fits of commits
+f3f5b70 and a82e1a5 (the square-law charge and the 4 ps steps came between)
+the floor of the CG path at ff_hot moved from 0.21 to 0.02 V, with a knee of
+116 mV instead of 36 mV. The linearity record compares the whole
+compression curve with the cells at seven levels a mode, and the model's
+high-gain P1dB stays within 1.1 dB of the cells' at every corner.
+
+
+Sign-off time with the model of both modes
+------------------------------------------
+
+The model bench with both modes ran its transistor decks one after another,
+about 3.5 minutes a corner, and the fault that loads rfin reran it at every
+corner. ``make signoff`` took 12 min 20 s on 8 cores on commit 1fbc6b7 (the
+spec rows 310 s, the faults 408 s), against about 6 minutes before. Running
+the five transistor decks at once brought one corner from 3.3 to 1.2 minutes
+alone, but ``make signoff`` still took 10 min 10 s on c3b903f with 62 min of
+CPU, because the machine was then full. Two changes cut the CPU. The tone
+runs moved from 2 ps to 4 ps steps, which moves the cubic terms by 0.2 % and
+the second harmonic by 0.6 % at tt and saves a third of their time. The
+model's S11 row moved to a bench of its own that fits only the linear part
+(``model_match``), since S11 depends on nothing else, so the fault reruns
+that bench in seconds. ``make signoff`` then took 6 min 20 s on a82e1a5
+(spec 257 s, faults 99 s, 39 min of CPU).
 
 
 IIP2 from out-of-band tones

@@ -214,13 +214,33 @@ made once on the extracted cells, on the commit that its entry names.
   0.49 dB (mean -0.04 dB, sigma 0.20 dB). The phase error spanned 3.9 to
   4.8 deg in high gain and -3.1 to -2.0 deg in low gain, and the sensitivity
   to 10 fF more on outn 0.116 to 0.121 dB.
-- Linearity of the model at tt, by `make linearity` on commit a044603,
-  before the low-gain mode, the per-finger schematic, the junction card and
-  the shorter RB, and not rerun since. The model then read IIP3 8.50 dBm and
-  input P1dB -0.60 dBm. The transistors read 6.13 dBm from two tones of
-  -25 dBm and were 4.7 dB compressed at -0.6 dBm, so the model's high-level
-  figures are not for design. The record is written to
-  `build/linearity/linearity.txt` and drawn in `doc/figures/linearity.png`.
+- Linearity of the extracted cells and of the model fitted from them, at
+  the four locked corners in both modes, by `make linearity` (its IIP3 and
+  P1dB runs on commit a82e1a5, 27 minutes on 4 cores; its IIP2 runs on
+  commit 64d5195), written to `build/linearity/linearity.txt` and drawn in
+  `doc/figures/linearity.png`. The cells read IIP3 5.81 dBm at tt and
+  2.70 dBm at ss_hot in high gain (two tones of -25 dBm) and 8.10 and
+  7.02 dBm in low gain (-15 dBm), with P1dB -6.81 and -9.52 dBm in high gain
+  and +0.32 and -1.62 dBm in low gain. The model's IIP3 is within 1 dB of the
+  cells' at tt and ss_hot in both modes (+0.70, +0.38, -0.12 and -0.04 dB)
+  and at every corner in high gain, but 1.13 dB low in low gain at ss_cold.
+  Its P1dB is within 1.1 dB in high gain and up to 2.9 dB low in low gain.
+  IIP2 from two tones of -25 dBm at 1.0 and 1.4 GHz reads +10.2 dBm at the
+  sum (2.4 GHz) and +9.9 dBm at the difference (0.4 GHz) at tt, 8.6 to
+  11.9 dBm and 8.3 to 11.1 dBm over 30 mismatch samples, set by M2's own
+  second-order current (design notes).
+- Ageing of the extracted cells in high gain at tt and ss_hot, by
+  `make ageing` on commit d81067f from a fresh clone (13 minutes on 2 cores),
+  written to `build/ageing/ageing.txt`. At tt the first device to fail from
+  hot-carrier current loss is M4 at 36.4 % (noise figure), against the 40 %
+  that "CMOS 65 nm wideband LNA reliability estimation" found critical. At
+  ss_hot, where the noise figure has 0.17 dB of margin, M4 fails at 10.8 %
+  and M2 at 18.8 %. A 10 kohm soft breakdown fails M2 on either path at both
+  corners. The datasheet gives every case.
+- Three-port S-parameters at the pins, four corners and both modes, by
+  `make touchstone` on commit a82e1a5 (35 s), in `build/touchstone/`. With
+  the bench's pad, choke and mixer load added back they read S11 within
+  0.21 dB and gain within 0.04 dB of the ac bench.
 
 ## Using it
 
