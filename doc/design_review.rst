@@ -266,8 +266,9 @@ R20 concern the model, the measurement tests and the records.
        ``make tables`` before a sign-off (each names what to run first),
        ``make figures``, ``make oppoint``, ``make sim-model_match``,
        ``make touchstone``, ``make bias-sensitivity``, ``make balance-200``,
-       ``make crossings``, ``make two-tone`` and ``make ageing``.
-       ``make linearity`` was run in the working tree, not a fresh clone
+       ``make crossings`` and ``make two-tone`` on commit 876af7b,
+       and ``make ageing`` on commit d81067f. ``make linearity`` was run in
+       the working tree, not a fresh clone
    * - R20
      - ``model/linearity.py``, a record run, imports ``benches/``.
      - minor
