@@ -137,7 +137,7 @@ ageing: all
 # corners in both modes, after the IIP2 runs
 LINEARITY_RUNS := build/signoff/linearity.sim.linearity/spec/linearity
 linearity: all iip2 iip2-samples
-	@echo "IIP3 and P1dB of the cells and the model at four corners, about 45 minutes on 8 cores"
+	@echo "IIP3 and P1dB of the cells and the model at four corners, about 30 minutes on 8 cores"
 	signoff sim signoff/records/linearity.toml linearity --corner tt,ss_cold,ss_hot,ff_hot -j 4 \
 	  | tee build/linearity.log
 	$(PYTHON) -m benches.linearity --record $(LINEARITY_RUNS) build/signoff/iip2.sim/spec/iip2 \

@@ -10,11 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.model import deck
-from benches.post import environment_file, report, run_deck, run_folder, run_supply, \
+from benches.model import deck, simulate
+from benches.post import environment_file, report, run_folder, run_supply, \
     run_temperature
-from measure import RawFileError, band_max, find_plot, gain_db, noise_figure_db, read_raw, \
-    s11_db, value_at
+from measure import RawFileError, band_max, find_plot, gain_db, greatest, noise_figure_db, \
+    read_raw, s11_db, value_at
 from measure.ageing import Limits, band_edge, current_fall, failed_criteria, first_failure, \
     mos_fingers, refine, subckt_nets
 
@@ -274,12 +274,6 @@ def read_points(folder, raw, count):
 
 # runs
 
-def simulate(folder, name, text):
-    failure = run_deck(folder, name, text)
-    if failure:
-        sys.exit(failure)
-
-
 def cells():
     return environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST")
 
@@ -390,9 +384,10 @@ def main():
     report("fresh_edge_ghz", fresh["edge_hz"] / 1e9)
     report("fresh_nf_db", fresh["nf_db"])
     report("fresh_s11_max_db", fresh["s11_max_db"])
-    errors = [abs(current_fall(point["aged_ma"], point["fresh_ma"]) - point["degradation"])
-              for entry in record["cases"] for point in entry["points"] if "aged_ma" in point]
-    report("hci_current_error_pct", 100 * max(errors))
+    errors = {f"{entry['key']} {point['label']}":
+              abs(current_fall(point["aged_ma"], point["fresh_ma"]) - point["degradation"])
+              for entry in record["cases"] for point in entry["points"] if "aged_ma" in point}
+    report("hci_current_error_pct", 100 * greatest(errors)[0])
 
 
 # progress and table

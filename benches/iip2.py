@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.model import deck, emf_amplitude
+from benches.model import deck, two_tone_deck
 from benches.post import environment_file, plot, report, run_deck, run_folder, run_supply
 from measure import (RawFileError, dbm_from_peak, gain_db, im2_frequencies, least,
                      tone_amplitude, two_tone_iip2_dbm)
@@ -30,17 +30,8 @@ INJECTIONS = {
 
 
 def tones_deck(cells, level, name):
-    amplitude = emf_amplitude(level)
-    first, second = TONES
-
-    # The tones start at zero, as in the model bench's two-tone run, so the
-    # operating point holds no part of them as DC.
-    sources = [f"vs1 emf mid sin(0 {amplitude:.6g} {first:.6g})",
-               f"vs2 mid 0 sin(0 {amplitude:.6g} {second:.6g})",
-               f"ven endrive 0 {run_supply()}"]
-    control = ["option xmu=0.4", f"tran 2p {SETTLE + WINDOW:.6g} 0 2p",
-               f"write {name}.raw {SAVED}"]
-    return deck(f"two tones of {level:g} dBm at 1.0 and 1.4 GHz", sources, control, cells)
+    return two_tone_deck(cells=cells, level=level, name=name, control=["option xmu=0.4"],
+                         tones=TONES, stop=SETTLE + WINDOW)
 
 
 def small_signal_deck(cells):

@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.model import (MODES, OSDI, TWO_TONE_SETTLE, TWO_TONE_WINDOW, TWO_TONES, deck,
-                           emf_amplitude, fit_model, plot, simulate)
+from benches.model import (MODES, OSDI, TONE, TONE_STOP, TONE_WINDOW, TWO_TONE_SETTLE,
+                           TWO_TONE_WINDOW, TWO_TONES, emf_amplitude, fit_model, plot, simulate,
+                           tone_name, tones_deck)
 from benches.model import two_tone_deck as model_two_tone_deck
-from benches.post import environment_file, printed_figures, report, run_folder, run_supply
+from benches.post import environment_file, printed_figures, report, run_folder
 from measure import (RawFileError, crossing, dbm_from_peak, gain_db, greatest, iip3_dbm, least,
                      tone_amplitude)
 
@@ -20,9 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "build" / "linearity" / "linearity.txt"
 FIGURE = ROOT / "doc" / "figures" / "linearity.png"
 
-TONE = 2.4e9
-TONE_SETTLE = 7.5e-9
-TONE_STOP = 10e-9
+# The record keeps the 2 ps steps that the fit gave up for time.
+TONE_STEP = 2e-12
 
 # Low gain swings its outputs five times less, so its levels sit higher.
 TONE_LEVELS_DBM = {"hg": (-30.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0),
@@ -34,17 +34,6 @@ EMPTY_BINS = (2.38e9, 2.40e9, 2.42e9)
 
 
 # runs
-
-def one_tone_deck(mode, levels, cells=None, card=None):
-    sources = [f"vs emf 0 sin(0 1m {TONE:.6g})", f"ven endrive 0 {run_supply()}"]
-    control = ["option xmu=0.4"] if cells is not None else []
-    for dbm in levels:
-        control += [f"alter @vs[sin] = [ 0 {emf_amplitude(dbm):.6g} {TONE:.6g} 0 0 0 ]",
-                    f"tran 2p {TONE_STOP:.6g} 0 2p",
-                    f"write {mode}_tone_{level_name(dbm)}.raw v(outp) v(outn)"]
-    return deck(f"one tone at {len(levels)} levels, {mode}", sources, control, cells, card,
-                low_gain=mode == "lg")
-
 
 def two_tone_deck(mode, level, cells=None, card=None):
     return model_two_tone_deck(card=card, cells=cells, level=level,
@@ -68,8 +57,8 @@ def compression(folder, mode, levels):
     """Gain at each level, and the input P1dB against the lowest level's gain."""
     gains = []
     for dbm in levels:
-        t, v_diff = differential(folder, f"{mode}_tone_{level_name(dbm)}.raw")
-        phasor = tone_amplitude(t, v_diff, TONE, TONE_SETTLE, TONE_STOP)
+        t, v_diff = differential(folder, tone_name(mode, dbm))
+        phasor = tone_amplitude(t, v_diff, TONE, TONE_STOP - TONE_WINDOW, TONE_STOP)
         gains.append(float(gain_db(phasor, emf_amplitude(dbm))))
     gains = np.array(gains)
     try:
@@ -109,7 +98,7 @@ def slope(levels, powers):
     return (weaker[1] - weaker[0]) / (levels[1] - levels[0])
 
 
-def read_source(folder, source, report_figures):
+def read_source(folder, source):
     """Every figure of one source (transistors or model) in both modes."""
     figures = {"curves": {}}
     for mode in MODES:
@@ -125,15 +114,14 @@ def read_source(folder, source, report_figures):
             figures[f"im3_above_floor_{mode}_{level_name(level)}"] = margin
         figures[f"iip3_{mode}"] = intercepts[-1][0]
         figures[f"im3_slope_{mode}"] = slope(pairs, powers)
-    if report_figures:
-        for name, value in figures.items():
-            if name == "curves":
-                continue
-            name = f"{name}_{source}" if source == "model" else name
-            if math.isfinite(value):
-                report(name, value)
-            else:
-                print(f"{name}: not compressed by 1 dB at the highest level", flush=True)
+    for name, value in figures.items():
+        if name == "curves":
+            continue
+        name = f"{name}_{source}" if source == "model" else name
+        if math.isfinite(value):
+            report(name, value)
+        else:
+            print(f"{name}: not compressed by 1 dB at the highest level", flush=True)
     return figures
 
 
@@ -158,13 +146,14 @@ def main_bench():
         for mode in MODES:
             print(f"{source}, {mode}: one tone at {len(TONE_LEVELS_DBM[mode])} levels",
                   flush=True)
-            simulate(runs, f"{mode}_tones", one_tone_deck(mode, TONE_LEVELS_DBM[mode], **where))
+            simulate(runs, f"{mode}_tones",
+                     tones_deck(mode, TONE_LEVELS_DBM[mode], step=TONE_STEP, **where))
             for level in TWO_TONE_LEVELS_DBM[mode]:
                 print(f"{source}, {mode}: two tones of {level:g} dBm", flush=True)
                 simulate(runs, f"{mode}_two_tone_{level_name(level)}",
                          two_tone_deck(mode, level, **where))
         try:
-            results[source] = read_source(runs, source, report_figures=True)
+            results[source] = read_source(runs, source)
         except (RawFileError, KeyError, ValueError) as error:
             sys.exit(f"linearity, {source}: {error}")
 

@@ -105,7 +105,7 @@ def small_signal_deck(cells=None, card=None):
                 cells, card)
 
 
-def tones_deck(mode, levels, cells=None, card=None):
+def tones_deck(mode, levels, cells=None, card=None, step=TONE_STEP):
     # The tone starts at zero. From a peak, the operating point would hold half
     # the peak at rfin as DC, and the move to a zero mean would pass Cc and hold
     # M2's gate off its bias for the 0.15 us of Rb Cc.
@@ -120,7 +120,7 @@ def tones_deck(mode, levels, cells=None, card=None):
     for dbm in levels:
         control += [
             f"alter @vs[sin] = [ 0 {emf_amplitude(dbm):.6g} {TONE:.6g} 0 0 0 ]",
-            f"tran {TONE_STEP:.6g} {TONE_STOP:.6g} 0 {TONE_STEP:.6g}",
+            f"tran {step:.6g} {TONE_STOP:.6g} 0 {step:.6g}",
             f"write {tone_name(mode, dbm)} v(rfin) v(outp) v(outn)",
         ]
     return deck(f"one tone at {len(levels)} levels, {mode}", sources, control, cells, card,
@@ -138,16 +138,15 @@ def wake_deck(cells=None, card=None):
 
 
 def two_tone_deck(card=None, cells=None, level=TWO_TONE_DBM, name="two_tone", control=(),
-                  low_gain=False):
+                  low_gain=False, tones=TWO_TONES, stop=TWO_TONE_SETTLE + TWO_TONE_WINDOW):
     amplitude = emf_amplitude(level)
-    first, second = TWO_TONES
+    first, second = tones
 
     # The tones start at zero. From a peak, the operating point would hold the peak
     # EMF as DC, and the choke current that leaves takes tens of ns to decay.
     sources = [f"vs1 emf mid sin(0 {amplitude:.6g} {first:.6g})",
                f"vs2 mid 0 sin(0 {amplitude:.6g} {second:.6g})",
                f"ven endrive 0 {run_supply()}"]
-    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     control = [*control, f"tran 2p {stop:.6g} 0 2p",
                f"write {name}.raw v(rfin) v(outp) v(outn)"]
     return deck(f"two tones of {level:g} dBm each", sources, control, cells, card,
@@ -160,6 +159,15 @@ def simulate(folder, name, text):
     failure = run_deck(folder, name, text)
     if failure:
         sys.exit(failure)
+
+
+def simulate_at_once(folder, decks):
+    """Run independent decks (name to text) at once, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        failures = [failure for failure in
+                    pool.map(lambda item: run_deck(folder, *item), decks.items()) if failure]
+    if failures:
+        sys.exit("\n".join(failures))
 
 
 def plot(folder, name, kind):
@@ -204,21 +212,15 @@ class Tones:
 
 
 def tone_phasors(folder, mode, levels):
-    tones = Tones(tuple(levels))
+    runs = [plot(folder, tone_name(mode, dbm), "Transient Analysis") for dbm in levels]
+
+    def phasors(name, harmonic):
+        return np.array([tone_amplitude(run.scale, run[name], harmonic * TONE,
+                                        TONE_STOP - TONE_WINDOW, TONE_STOP) for run in runs])
+
     names = ("v(rfin)", "v(outp)", "v(outn)")
-    for store, harmonic in ((tones.fundamental, 1), (tones.harmonic, 2)):
-        for name in names:
-            store[name] = []
-    for dbm in levels:
-        run = plot(folder, tone_name(mode, dbm), "Transient Analysis")
-        for name in names:
-            for store, harmonic in ((tones.fundamental, 1), (tones.harmonic, 2)):
-                store[name].append(tone_amplitude(run.scale, run[name], harmonic * TONE,
-                                                  TONE_STOP - TONE_WINDOW, TONE_STOP))
-    for store in (tones.fundamental, tones.harmonic):
-        for name in names:
-            store[name] = np.array(store[name])
-    return tones
+    return Tones(tuple(levels), {name: phasors(name, 1) for name in names},
+                 {name: phasors(name, 2) for name in names})
 
 
 def small_signal_figures(run):
@@ -252,7 +254,7 @@ class Load:
         return load_impedance(freq, self.rload, cout, self.coil_h, self.coil_ohm, self.mixer_f)
 
 
-def paths(op, environment):
+def loads_of(op, environment):
     rload_p = (op["v(lp1)"] - op["v(outp)"]) / op[COILS[0]]
     rload_n = (op["v(lp2)"] - op["v(outn)"]) / op[COILS[1]]
     return (Load("v(outp)", 1, rload_p, environment.coil_p_h, environment.coil_p_ohm,
@@ -264,7 +266,7 @@ def paths(op, environment):
 def fit_small_signal(op, sleep, runs, settling):
     """Linear parameters of both modes; runs maps each mode to its ac sweep."""
     environment = read_environment(ENVIRONMENT)
-    path_p, path_n = paths(op, environment)
+    path_p, path_n = loads_of(op, environment)
     values, residuals = {}, {}
     for mode, run in runs.items():
         freq = run.scale
@@ -311,19 +313,17 @@ def fit_nonlinear(parameters, loads, tones):
     for mode, modal in tones.items():
         lg = "_lg" if mode == "lg" else ""
         for suffix, path in zip(("p", "n"), loads):
-            gm = getattr(parameters, f"gm_{suffix}")
-            if mode == "lg":
-                gm *= getattr(parameters, f"share_{suffix}")
             tau = getattr(parameters, f"tau_{suffix}{lg}")
-            cout = getattr(parameters, f"cout_{suffix}{lg}")
             cubic = fit_cubic(np.abs(modal.fundamental["v(rfin)"]), modal.gains(path.output),
                               TONE, tau)
             setattr(parameters, f"c3_{suffix}{lg}", cubic.c3)
             residuals[f"fit_cubic_{suffix}_{mode}_residual_db"] = cubic.residual_db
             if mode == "hg":
+                load = path.impedance(2 * TONE, getattr(parameters, f"cout_{suffix}"))
                 square = fit_square(TONE, modal.fundamental["v(rfin)"],
-                                    modal.harmonic["v(rfin)"], modal.harmonic[path.output], gm,
-                                    tau, path.impedance(2 * TONE, cout), sign=path.sign)
+                                    modal.harmonic["v(rfin)"], modal.harmonic[path.output],
+                                    getattr(parameters, f"gm_{suffix}"), tau, load,
+                                    sign=path.sign)
                 setattr(parameters, f"c2_{suffix}", square.c2)
                 setattr(parameters, f"q2_{suffix}", square.q2)
                 residuals[f"fit_square_{suffix}_spread_pct"] = 100 * square.spread
@@ -342,20 +342,21 @@ def fit_cubic_through_model(parameters, loads, tones, folder, passes=2):
     trials.mkdir(parents=True, exist_ok=True)
     for mode, modal in tones.items():
         lg = "_lg" if mode == "lg" else ""
+        taus = {suffix: getattr(parameters, f"tau_{suffix}{lg}") for suffix in ("p", "n")}
+        wanted = {suffix: fit_cubic(np.abs(modal.fundamental["v(rfin)"]),
+                                    modal.gains(path.output), TONE, taus[suffix]).c3
+                  for suffix, path in zip(("p", "n"), loads)}
         for _ in range(passes):
             simulate_deck(trials, f"tones_{mode}", tones_deck(mode, modal.levels,
                                                                card=parameters.card()))
             model = tone_phasors(trials, mode, modal.levels)
             for suffix, path in zip(("p", "n"), loads):
-                tau = getattr(parameters, f"tau_{suffix}{lg}")
-                wanted = fit_cubic(np.abs(modal.fundamental["v(rfin)"]), modal.gains(path.output),
-                                   TONE, tau).c3
                 seen = fit_cubic(np.abs(model.fundamental["v(rfin)"]), model.gains(path.output),
-                                 TONE, tau).c3
+                                 TONE, taus[suffix]).c3
                 name = f"c3_{suffix}{lg}"
-                setattr(parameters, name, getattr(parameters, name) + wanted - seen)
+                setattr(parameters, name, getattr(parameters, name) + wanted[suffix] - seen)
                 residuals[f"fit_cubic_{suffix}_{mode}_model_error_pct"] = (
-                    100 * abs(seen - wanted) / abs(wanted))
+                    100 * abs(seen - wanted[suffix]) / abs(wanted[suffix]))
     return residuals
 
 
@@ -423,8 +424,6 @@ class Fitted:
     residuals: dict
     settling: list
     runs: dict
-    tones: dict
-    large: Tones
 
 
 def fit_model(folder, cells):
@@ -439,11 +438,7 @@ def fit_model(folder, cells):
              "tones_hg_small": tones_deck("hg", SMALL_LEVELS_DBM, cells),
              "tones_hg_large": tones_deck("hg", LARGE_LEVELS_DBM, cells),
              "tones_lg": tones_deck("lg", SMALL_LEVELS_DBM, cells)}
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        failures = list(pool.map(lambda item: run_deck(transistors, *item), decks.items()))
-    failures = [failure for failure in failures if failure]
-    if failures:
-        sys.exit("\n".join(failures))
+    simulate_at_once(transistors, decks)
     return fit_from_runs(folder)
 
 
@@ -462,7 +457,7 @@ def fit_from_runs(folder):
         residuals.update(fit_output_swing(parameters, loads, large, folder / "model"))
     except (RawFileError, KeyError, ValueError) as error:
         sys.exit(f"model fit: {error}")
-    return Fitted(parameters, residuals, settling, runs, tones, large)
+    return Fitted(parameters, residuals, settling, runs)
 
 
 def main():

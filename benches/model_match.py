@@ -1,12 +1,11 @@
 """S11 of the model's linear part, fitted from the cells at this corner."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
-from benches.model import (OSDI, drain_settling, fit_small_signal, operating_point,
-                           simulate, sleep_current, small_signal_deck, small_signal_figures,
-                           sweep, wake_deck)
-from benches.post import environment_file, report, run_deck, run_folder
+from benches.model import (OSDI, drain_settling, fit_small_signal, operating_point, simulate,
+                           simulate_at_once, sleep_current, small_signal_deck,
+                           small_signal_figures, sweep, wake_deck)
+from benches.post import environment_file, report, run_folder
 from measure import RawFileError
 
 
@@ -19,13 +18,8 @@ def main():
     # transistor runs
     transistors = folder / "transistors"
     transistors.mkdir(exist_ok=True)
-    decks = {"small_signal": small_signal_deck(cells), "wake": wake_deck(cells)}
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        failures = [failure for failure in
-                    pool.map(lambda item: run_deck(transistors, *item), decks.items())
-                    if failure]
-    if failures:
-        sys.exit("\n".join(failures))
+    simulate_at_once(transistors, {"small_signal": small_signal_deck(cells),
+                                   "wake": wake_deck(cells)})
 
     # linear fit, and the model in the same bench environment
     try:
@@ -40,11 +34,9 @@ def main():
     simulate(behavioural, "small_signal", small_signal_deck(card=parameters.card()))
 
     try:
-        for mode, name in (("", "ac.raw"), ("_lg", "ac_lg.raw")):
-            transistors_s11 = small_signal_figures(runs[mode.strip("_") or "hg"])[1]
-            model_s11 = small_signal_figures(sweep(behavioural, name))[1]
-            report(f"s11{mode}_max_transistors_db", transistors_s11)
-            report(f"s11{mode}_max_db", model_s11)
+        for mode, suffix, name in (("hg", "", "ac.raw"), ("lg", "_lg", "ac_lg.raw")):
+            report(f"s11{suffix}_max_transistors_db", small_signal_figures(runs[mode])[1])
+            report(f"s11{suffix}_max_db", small_signal_figures(sweep(behavioural, name))[1])
     except (RawFileError, KeyError, ValueError) as error:
         sys.exit(f"model run: {error}")
 

@@ -292,8 +292,8 @@ for each mode.
 
 In low gain (lg high while en is high) only ``share_p`` and ``share_n`` of
 each drain current reach the loads, and the rest is taken from vdd, so the
-input side does not change. lg is read as a level with no delay, which is
-close to the 45 ns of the transistors' mode change. Each output's current
+input side does not change. lg is read as a level with no delay, where the
+transistors take up to 45 ns to change mode. Each output's current
 falls as the output nears ``vfloor`` (a logistic of width ``vknee``,
 normalised to one at the operating point), which is how M3 and M4 leave
 saturation at high level. A conductance and a capacitance on rfin complete

@@ -747,11 +747,13 @@ Each path now has a square term, read from the second harmonic of its output
 in the high-gain tone runs. The second harmonic is not in phase with the
 square of the tone (the CS path reads 2.32 + 1.54j per volt at tt), so the
 quadrature part goes into a square-law charge beside the square term, which
-acts like the voltage-dependent capacitances of M1 and M2. Both come out the
-same within 0.5 % at the three levels. The square terms also compress the
-model, through the harmonic and the DC shift they leave on rfin, so the cubic
-terms are fitted through the model: it is run at the same levels, its
-compression is read as a cubic, and c3 is moved by what is missing, twice.
+acts like the voltage-dependent capacitances of M1 and M2. The three levels
+give both within 0.4 to 2.2 % of their mean over the corners (the bench's
+``fit_square`` spread, ``make signoff`` on commit a82e1a5). The square terms
+also compress the model, through the harmonic and the DC shift they leave on
+rfin, so the cubic terms are fitted through the model: it is run at the same
+levels, its compression is read as a cubic, and c3 is moved by what is
+missing, twice.
 The bench's own choke and pad supply the memory at the spacing.
 
 Attempts at tt, model against two tones on the extracted cells:

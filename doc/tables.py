@@ -7,7 +7,6 @@ datasheet includes.
 
 import argparse
 import csv
-import math
 import subprocess
 import sys
 import tomllib

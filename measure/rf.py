@@ -396,7 +396,6 @@ def two_tone_iip3_dbm(t, y, tones, input_dbm, t_start, t_stop):
     return float(min(lower, upper))
 
 
-
 def iip2_dbm(input_dbm, intermod_dbm, gain_db):
     """Input-referred second-order intercept, 2 Pin - (P_IM2 - G).
 

@@ -63,3 +63,28 @@ def osdi(tmp_path_factory):
     if result.returncode != 0 or not target.is_file():
         pytest.fail(f"openvaf failed:\n{result.stdout}{result.stderr}")
     return target
+
+
+@pytest.fixture
+def model_bench(osdi):
+    """A deck of the compiled model in the bench environment, small-signal source at the EMF."""
+
+    def text(card, low_gain, control):
+        return f"""* model in the bench environment
+.include {ROOT}/benches/environment.spice
+vdd vdd 0 1.8
+vs emf 0 dc 0 ac 1
+ven endrive 0 1.8
+vlg lgdrive 0 {1.8 if low_gain else 0}
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
+ndut rfin outp outn lp1 lp2 en lg vdd 0 dholna_model
+{card}
+.control
+pre_osdi {osdi}
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+    return text

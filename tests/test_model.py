@@ -253,28 +253,13 @@ def parameters(**changes):
     return ModelParameters(**values)
 
 
-def test_model_sweep_follows_its_equations(osdi, tmp_path, ngspice):
+def test_model_sweep_follows_its_equations(model_bench, tmp_path, ngspice):
     card = parameters(idrain_p=2.2e-3, gm_p=22.8e-3, tau_p=9.6e-12, rload_p=299.4,
                       cout_p=115e-15, idrain_n=4.7e-3, gm_n=45.6e-3, tau_n=12.2e-12,
                       rload_n=149.7, cout_n=478e-15, gx=0.86e-3, cin=1.06e-12).card()
     deck = tmp_path / "sweep.spice"
-    deck.write_text(f"""* model sweep against the fit's closed form
-.include {ROOT}/benches/environment.spice
-vdd vdd 0 1.8
-vs emf 0 dc 0 ac 1
-ven endrive 0 1.8
-vlg lgdrive 0 0
-xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
-ndut rfin outp outn lp1 lp2 en lg vdd 0 dholna_model
-{card}
-.control
-pre_osdi {osdi}
-set num_threads=1
-ac lin 27 0.4e9 3.0e9
-write sweep.raw v(rfin) v(outp) v(outn)
-.endc
-.end
-""")
+    deck.write_text(model_bench(card, False, "ac lin 27 0.4e9 3.0e9\n"
+                                             "write sweep.raw v(rfin) v(outp) v(outn)"))
     run = find_plot(read_raw(ngspice(deck) / "sweep.raw"), "AC Analysis")
     freq = run.scale
     simulated_p = run["v(outp)"] / run["v(rfin)"]

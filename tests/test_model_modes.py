@@ -7,7 +7,7 @@ import pytest
 from benches.model import emf_amplitude
 from measure import find_plot, read_raw, tone_amplitude
 from model.fit import (MAX_SQUARE_SPREAD, MAX_SWING_RESIDUAL_DB, FitError, ModelParameters,
-                       fit_square, fit_swing, load_impedance, path_response, read_environment)
+                       fit_square, fit_swing, path_response, read_environment)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ENVIRONMENT = read_environment(os.path.join(ROOT, "benches", "environment.spice"))
@@ -116,30 +116,11 @@ CARD = dict(vin0=0.0, gx=0.86e-3, cin=1.06e-12, idrain_p=2.2e-3, gm_p=22.8e-3, t
             tau_n_lg=8e-12, cout_n_lg=450e-15)
 
 
-def bench(osdi, card, lg, control):
-    return f"""* model in the bench environment
-.include {ROOT}/benches/environment.spice
-vdd vdd 0 1.8
-vs emf 0 dc 0 ac 1
-ven endrive 0 1.8
-vlg lgdrive 0 {1.8 if lg else 0}
-xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
-ndut rfin outp outn lp1 lp2 en lg vdd 0 dholna_model
-{card}
-.control
-pre_osdi {osdi}
-set num_threads=1
-{control}
-.endc
-.end
-"""
-
-
-def test_low_gain_sweep_follows_its_equations(osdi, tmp_path, ngspice):
+def test_low_gain_sweep_follows_its_equations(model_bench, tmp_path, ngspice):
     currents = {}
     for lg in (False, True):
         deck = tmp_path / f"sweep_{lg}.spice"
-        deck.write_text(bench(osdi, ModelParameters(**CARD).card(), lg,
+        deck.write_text(model_bench(ModelParameters(**CARD).card(), lg,
                               "op\nwrite op.raw i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2)\n"
                               "ac lin 27 0.4e9 3.0e9\nwrite sweep.raw v(rfin) v(outp) v(outn)"))
         folder = ngspice(deck)
@@ -163,7 +144,8 @@ def test_low_gain_sweep_follows_its_equations(osdi, tmp_path, ngspice):
     assert currents[True][1] / currents[False][1] == pytest.approx(0.21, rel=1e-3)
 
 
-def test_output_swing_leaves_the_operating_point_alone_and_compresses(osdi, tmp_path, ngspice):
+def test_output_swing_leaves_the_operating_point_alone_and_compresses(model_bench, tmp_path,
+                                                                      ngspice):
     gains, currents, outputs = {}, {}, {}
     for name, floor in (("free", -1e3), ("limited", 0.75)):
         # the free run gives the operating point that the limited one is normalised at
@@ -171,7 +153,7 @@ def test_output_swing_leaves_the_operating_point_alone_and_compresses(osdi, tmp_
                                vknee_p=0.04).card()
         for dbm in (-40.0, -10.0):
             deck = tmp_path / f"{name}_{-dbm:.0f}.spice"
-            source = bench(osdi, card, False,
+            source = model_bench(card, False,
                            f"alter @vs[sin] = [ 0 {emf_amplitude(dbm):.6g} 2.4e9 0 0 0 ]\n"
                            "op\nwrite op.raw i(v.xenv.xcoils.vid1) v(outp)\n"
                            "tran 2p 10n 0 2p\nwrite tone.raw v(rfin) v(outp)")

@@ -251,7 +251,7 @@ is on the pending list. The two commands below work on a fresh machine with an
 empty HOME.
 
 ```
-make signoff     # every configuration in signoff/, then the pending list (about 8 minutes on 8 cores)
+make signoff     # every configuration in signoff/, then the pending list (about 7 minutes on 8 cores)
 make test        # the pytest cases (about 30 s once the environment is set up)
 ```
 
@@ -275,7 +275,7 @@ runs and how long it takes.
 | `make balance-200` | the imbalance of 200 mismatch samples at tt | 2 minutes |
 | `make two-tone` | two-tone IIP3 of the extracted cells at tt and ss_hot, high gain | 10 minutes |
 | `make bias-sensitivity` | the mismatch budget of the bias current by device group, schematic | 2 minutes |
-| `make linearity` | P1dB and IIP3 of the cells and the model at four corners in both modes, and IIP2 (also alone as `make iip2` and `make iip2-samples`), into `build/linearity/linearity.txt` | about an hour |
+| `make linearity` | P1dB and IIP3 of the cells and the model at four corners in both modes, and IIP2 (also alone as `make iip2` and `make iip2-samples`), into `build/linearity/linearity.txt` | about 45 minutes |
 | `make ageing` | hot-carrier, soft-breakdown and electromigration cases at tt and ss_hot, into `build/ageing/ageing.txt` | 14 minutes (2 cores) |
 | `make touchstone` | three-port S-parameters at four corners in both modes, into `build/touchstone/` | under a minute |
 | `make curves` | the datasheet's curves; run `make signoff` and `make balance-200` first | seconds |
