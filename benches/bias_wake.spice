@@ -5,7 +5,10 @@ vdd vdd 0 {vdd}
 * en rises at 1 us from sleep, 0.2 ns edge behind 1 kohm
 ven endrive 0 pulse(0 {vdd} 1u 0.2n 0.2n 1 2)
 ren endrive en 1k
-xdut en vg vcas fc vdd 0 lna_bias
+* lp low, behind 1 kohm
+vlp lpdrive 0 0
+rlp lpdrive lp 1k
+xdut en lp vg vcas fc vdd 0 lna_bias
 
 * decoupling of vg and vcas in the gain stage, about 1.8 pF each
 xcvg vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

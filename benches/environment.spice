@@ -36,11 +36,12 @@ cmixn outn vss 250f
 .ends mixer_load
 
 * everything around one dholna
-.subckt environment emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd vss
+.subckt environment emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd vss
 xsource emf board rfin vss source_pad
 xchoke board vss choke
 xcoils vdd lp1 lp2 peaking_coils
 xmixer outp outn vss mixer_load
 ren endrive en 1k
 rlg lgdrive lg 1k
+rlp lpdrive lp 1k
 .ends environment

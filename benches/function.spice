@@ -8,8 +8,9 @@ vdd vdd 0 {vdd}
 vs emf 0 sin(0 6.3246m 2.4e9 2.1u)
 ven endrive 0 pulse(0 {vdd} 0.2u 0.2n 0.2n 1 2)
 vlg lgdrive 0 0
-xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
-xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
+vlp lpdrive 0 0
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna
 
 * step marker, on a node of its own
 * Its edges are breakpoints every 40 ps from 10 ns before the window, so the

@@ -7,8 +7,9 @@ vs emf 0 0
 ven endrive 0 {vdd}
 * lg rises at 0.5 us and falls at 3 us
 vlg lgdrive 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 2.5u 10u)
-xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
-xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
+vlp lpdrive 0 0
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna
 
 .control
 * d1 and d2 are inner nets of lna_core, reached by their flattened names, so

@@ -50,7 +50,7 @@ def emf_amplitude(dbm):
 
 # decks
 
-DUT_TRANSISTORS = "xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna"
+DUT_TRANSISTORS = "xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna"
 DUT_MODEL = "ndut rfin outp outn lp1 lp2 en lg vdd 0 dholna_model"
 MODES = ("hg", "lg")
 
@@ -69,7 +69,8 @@ def deck(title, sources, control, cells=None, card=None, vdd=None, low_gain=Fals
         f"vdd vdd 0 {vdd}",
         *sources,
         f"vlg lgdrive 0 {vdd if low_gain else 0}",
-        "xenv emf board rfin_env outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment",
+        "vlp lpdrive 0 0",
+        "xenv emf board rfin_env outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment",
         "vin rfin_env rfin 0",
         DUT_TRANSISTORS if cells is not None else DUT_MODEL,
     ]

@@ -8,8 +8,9 @@ ven endrive 0 {vdd}
 * lg low, then high in the second pass
 .param lgset=0
 vlg lgdrive 0 {lgset*vdd}
-xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
-xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
+vlp lpdrive 0 0
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna
 
 .control
 set num_threads=1

@@ -6,8 +6,9 @@ vdd vdd 0 {vdd}
 vs emf 0 0
 ven endrive 0 {vdd}
 vlg lgdrive 0 0
-xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
-xdut rfin outp outn lp1 lp2 en lg vdd 0 dholna
+vlp lpdrive 0 0
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment
+xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-"""Wake-up time, fast-charge release, enabled power, recovery from an en glitch, and wake-up in low gain."""
+"""Wake-up time, fast-charge release, enabled power, recovery from an en glitch, and wake-up in low gain and at low power."""
 
 import numpy as np
 
@@ -49,14 +49,38 @@ report("glitch_recovery_i1_us", 1e6 * settling_time(t, i1, glitch_end))
 report("glitch_recovery_i2_us", 1e6 * settling_time(t, i2, glitch_end))
 report("glitch_recovery_us", 1e6 * recovery_time(t, [i1, i2], glitch_end))
 
+def wake_run(index):
+    """A later run's record up to its glitch, with its enable edge."""
+    record = plot("wake.raw", "Transient Analysis", index)
+    t = record.scale
+    edge = crossing(t, record["v(en)"], vdd / 2)
+    glitch_start, _ = low_pulse(t, record["v(en)"], vdd / 2, edge)
+    return record, t < glitch_start, edge
+
+
+def wakeup(record, wake, edge, suffix):
+    t = record.scale
+    settle_1 = settling_time(t[wake], record["i(v.xenv.xcoils.vid1)"][wake], edge)
+    settle_2 = settling_time(t[wake], record["i(v.xenv.xcoils.vid2)"][wake], edge)
+    report(f"wakeup{suffix}_us", 1e6 * greatest({"i1": settle_1, "i2": settle_2})[0])
+    report(f"wakeup{suffix}_i1_us", 1e6 * settle_1)
+    report(f"wakeup{suffix}_i2_us", 1e6 * settle_2)
+
+
 # the same enable edge with lg held high, up to the glitch
-low_gain = plot("wake.raw", "Transient Analysis", 1)
-t = low_gain.scale
-edge = crossing(t, low_gain["v(en)"], vdd / 2)
-glitch_start, _ = low_pulse(t, low_gain["v(en)"], vdd / 2, edge)
-wake = t < glitch_start
-settle_1 = settling_time(t[wake], low_gain["i(v.xenv.xcoils.vid1)"][wake], edge)
-settle_2 = settling_time(t[wake], low_gain["i(v.xenv.xcoils.vid2)"][wake], edge)
-report("wakeup_lg_us", 1e6 * greatest({"i1": settle_1, "i2": settle_2})[0])
-report("wakeup_lg_i1_us", 1e6 * settle_1)
-report("wakeup_lg_i2_us", 1e6 * settle_2)
+wakeup(*wake_run(1), "_lg")
+
+# and with lp held high: wake-up, fast-charge release and power
+power, wake, edge = wake_run(2)
+wakeup(power, wake, edge, "_lp")
+t = power.scale
+after = (t > edge) & wake
+release = crossing(t[after], power["v(xdut.fc)"][after], vdd / 2)
+report("tfc_lp_us", 1e6 * (release - edge))
+report("gate_gap_at_release_lp_mv",
+       1e3 * np.interp(release, t, power["v(xdut.xcore.g2)"] - power["v(xdut.vg)"]))
+report("vg_settle_lp_us", 1e6 * settling_time(t[wake], power["v(xdut.vg)"][wake], edge))
+last = wake & (t > t[wake][-1] - 1e-6)
+report("power_lp_mw", 1e3 * vdd * -np.mean(power["i(vdd)"][last]))
+report("i1_lp_ma", 1e3 * np.mean(power["i(v.xenv.xcoils.vid1)"][last]))
+report("i2_lp_ma", 1e3 * np.mean(power["i(v.xenv.xcoils.vid2)"][last]))

@@ -1,7 +1,7 @@
 * dholna: lna_core with its bias
-.subckt dholna rfin outp outn lp1 lp2 en lg vdd vss
+.subckt dholna rfin outp outn lp1 lp2 en lg lp vdd vss
 xcore rfin outp outn lp1 lp2 vg vcas fc lg en vdd vss lna_core
-xbias en vg vcas fc vdd vss lna_bias
+xbias en lp vg vcas fc vdd vss lna_bias
 
 * isolated p-well junctions to the deep n-well on vdd
 * Magic extracts these wells as no device, so the junctions live here, where the

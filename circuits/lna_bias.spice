@@ -14,13 +14,17 @@ xf7 d g s b sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=1.16 as=1.16 pd=8.29 ps=8.29
 xf8 d g s b sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=1.16 as=2.32 pd=8.29 ps=16.58
 .ends pmos_mirror
 
-.subckt lna_bias en vg vcas fc vdd vss
+.subckt lna_bias en lp vg vcas fc vdd vss
 
 * enable buffer
 xmen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbuf_n en_buf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbuf_p en_buf en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* low-power select buffer
+xmlp_n lp_b lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlp_p lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * beta multiplier, K = 16 in the core's 4 um finger
 * Both drains sit on matched PMOS diodes rather than one on its own gate, so the
@@ -102,13 +106,59 @@ xmn4_p2 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.
 xmn4_p3 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
 xmn4_p4 p4 ng src4 src4 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 
-* RB, four 2.85/15.7 fingers in parallel, for gm1 near 21 mS at ss_hot, where
-* the noise figure binds. One finger of the old RB's width keeps the head and
-* body shares of the old resistor, so gm1 follows the resistor corners as before.
-xrb_a src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
-xrb_b src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
-xrb_c src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
-xrb_d src4 vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+* RB, eight pairs of 2.85/15.7 fingers in series, in parallel: four fingers'
+* worth, for gm1 near 21 mS at ss_hot, where the noise figure binds. One finger
+* of the old RB's width keeps the head and body shares of the old resistor, so
+* gm1 follows the resistor corners as before.
+* Three of the pairs return through the low-power switch, so with lp high RB is
+* 8/5 = 1.6 times longer. Pairs rather than single fingers give that ratio with
+* the same finger and the high-power RB unchanged.
+xrb_a1 src4 rb_a vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_a2 rb_a vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_b1 src4 rb_b vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_b2 rb_b vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_c1 src4 rb_c vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_c2 rb_c vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_d1 src4 rb_d vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_d2 rb_d vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_e1 src4 rb_e vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_e2 rb_e vss vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_f1 src4 rb_f vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_f2 rb_f rb_switch vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_g1 src4 rb_g vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_g2 rb_g rb_switch vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_h1 src4 rb_h vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+xrb_h2 rb_h rb_switch vss sky130_fd_pr__res_high_po w=2.85 l=15.7
+
+* low-power switch, 24 fingers of 4/0.15 with the gate at vdd in high power
+* It carries 3/8 of RB's current, so its on-resistance adds about 3/8 of its
+* share of the switched pairs to RB. Eight fingers (about 70 ohm against the
+* pairs' 3.6 kohm) lowered gm1 by 0.5 %, which the noise figure at ss_hot
+* cannot spare; 24 fingers leave about a third of that.
+xmrs_a rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
+xmrs_b rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_c rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_d rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_e rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_f rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_g rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_h rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_i rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_j rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_k rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_l rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_m rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_n rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_o rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_p rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_q rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_r rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_s rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_t rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_u rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_v rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_w rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33
+xmrs_x rb_switch lp_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 
 * PMOS diodes, four 64/0.35 units each for the pair's four unit currents
 * The gate length stays short because the PMOS threshold rises with length, and
@@ -284,6 +334,14 @@ xmoff_vcas vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 * Its source resistor is about 64 times a unit's, 0.35 um wide to keep it short.
 xmtc timer p1 stc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtc vdd stc vss sky130_fd_pr__res_high_po w=0.35 l=130
+* With lp high the unit current is 1.7 times lower, and a second copy, half
+* the first with twice its resistor, joins so that Tfc stays within 2 % of its
+* high-power value. An equal copy gave 0.8 times it, since Tfc holds fixed
+* delays too. fc held high past the function bench's 2 us would tie M2's gate
+* to vg inside its gain window.
+xmtsw stc_lp_top lp_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtc_lp stc_lp_top stc_lp vss sky130_fd_pr__res_high_po w=0.35 l=260
+xmtc_lp timer p1 stc_lp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmtr1 timer en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmtr2 timer en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xct timer vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28

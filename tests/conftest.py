@@ -76,7 +76,8 @@ vdd vdd 0 1.8
 vs emf 0 dc 0 ac 1
 ven endrive 0 1.8
 vlg lgdrive 0 {1.8 if low_gain else 0}
-xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg vdd 0 environment
+vlp lpdrive 0 0
+xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment
 ndut rfin outp outn lp1 lp2 en lg vdd 0 dholna_model
 {card}
 .control
