@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches.post import plot, report
+from benches.post import plot, report, run_supply
 from measure import band_max, band_min, gain_db, s11_db, value_at
 
 VS = 1.0
@@ -64,3 +64,8 @@ s11_lp_lg_max = band_max(freq, s11_db(power_low["v(board)"], VS), 0.4e9, 2.5e9)[
 report("gain_lp_lg_2g4_db", value_at(freq, gain_lp_lg, 2.4e9))
 report("gain_step_lp_2g4_db", value_at(freq, gain_lp - gain_lp_lg, 2.4e9))
 report("s11_lp_lg_max_db", s11_lp_lg_max)
+
+# supply power at the operating point of each state
+for index, state in enumerate(("hg", "lg", "lp", "lp_lg")):
+    point = plot("ac_op.raw", "Operating Point", index)
+    report(f"power_op_{state}_mw", 1e3 * run_supply() * -float(point["i(vdd)"][0].real))

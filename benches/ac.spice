@@ -1,4 +1,4 @@
-* dholna ac: gain, input match and the CS gate coupling, in high and low gain, at high and low power
+* dholna ac: gain, input match, the CS gate coupling and the supply current at the operating point, in high and low gain, at high and low power
 .include circuits/dholna.spice
 .include benches/environment.spice
 
@@ -15,21 +15,29 @@ xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(board) v(rfin) v(xdut.xcore.g2) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2)
+save v(outp) v(outn) v(board) v(rfin) v(xdut.xcore.g2) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2) i(vdd)
+op
+write ac_op.raw i(vdd)
 ac lin 241 0.1e9 2.5e9
 write ac.raw v(outp) v(outn) v(board) v(rfin) v(xdut.xcore.g2) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2)
 set appendwrite
 alterparam lgset=1
 reset
+op
+write ac_op.raw i(vdd)
 ac lin 241 0.1e9 2.5e9
 write ac.raw v(outp) v(outn) v(board) v(rfin) v(xdut.xcore.g2) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2)
 alterparam lgset=0
 alterparam lpset=1
 reset
+op
+write ac_op.raw i(vdd)
 ac lin 241 0.1e9 2.5e9
 write ac.raw v(outp) v(outn) v(board) v(rfin) v(xdut.xcore.g2) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2)
 alterparam lgset=1
 reset
+op
+write ac_op.raw i(vdd)
 ac lin 241 0.1e9 2.5e9
 write ac.raw v(outp) v(outn) v(board) v(rfin) v(xdut.xcore.g2) i(v.xenv.xcoils.vid1) i(v.xenv.xcoils.vid2)
 .endc

@@ -1,4 +1,4 @@
-"""Gain and phase imbalance of outp against outn in both modes, and its sensitivity to outn's load."""
+"""Gain and phase imbalance of outp against outn in both gain modes and at low power, and its sensitivity to outn's load."""
 
 from benches.post import plot, report
 from measure import imbalance_db, phase_error_deg, value_at
@@ -23,3 +23,11 @@ imbalance_lg = imbalance_db(low["v(outp)"], low["v(outn)"])
 report("imbalance_lg_db", value_at(low.scale, imbalance_lg, 2.4e9))
 report("phase_error_lg_deg", value_at(low.scale, phase_error_deg(low["v(outp)"], low["v(outn)"]), 2.4e9))
 report("imbalance_lg_0g4_db", value_at(low.scale, imbalance_lg, 0.4e9))
+
+# low power, high gain
+power = plot("balance.raw", "AC Analysis", 3)
+imbalance_lp = imbalance_db(power["v(outp)"], power["v(outn)"])
+report("imbalance_lp_db", value_at(power.scale, imbalance_lp, 2.4e9))
+report("phase_error_lp_deg",
+       value_at(power.scale, phase_error_deg(power["v(outp)"], power["v(outn)"]), 2.4e9))
+report("imbalance_lp_0g4_db", value_at(power.scale, imbalance_lp, 0.4e9))

@@ -117,12 +117,16 @@ def device_sigma(constants, parts):
 
 
 def rb_sigma(constants, point):
-    """Sigma of RB in ohm: the body's and the head's draws of res_high_po, over its parallel fingers."""
+    """Sigma of RB in ohm: the body's and the head's draws of res_high_po, over its fingers.
+
+    RB is rb_count fingers in branches of rb_series in series, so it is
+    rb_series^2 / rb_count fingers' worth and averages rb_count draws.
+    """
     body, head = point["rbody"], point["rhead"]
-    w, l, count = point["rb_w"], point["rb_l"], point["rb_count"]
+    w, l, count, series = point["rb_w"], point["rb_l"], point["rb_count"], point["rb_series"]
     body_sigma = constants["sw_mm_sky130_fd_pr__res_high_po"] / math.sqrt(w * l) * body
     head_sigma = constants["sw_mm_sky130_fd_pr__res_generic_po_head"] / math.sqrt(w) * head
-    return math.hypot(body_sigma, head_sigma) / count ** 1.5
+    return math.hypot(body_sigma, head_sigma) * series ** 2 / count ** 1.5
 
 
 # netlist edits
@@ -153,18 +157,24 @@ def with_gate_offset(text, cell, pattern, label):
     return "\n".join(edited) + "\n"
 
 
+def rb_top(body):
+    """The node that RB's branches hang from, the first node of most of its fingers."""
+    pattern = re.compile(r"^(xrb\w*)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+    firsts = [match.group(2) for match in pattern.finditer(body)]
+    if not firsts:
+        sys.exit("lna_bias holds no RB finger")
+    return max(set(firsts), key=firsts.count), pattern
+
+
 def with_rb_step(text):
-    """Copy of the netlist with 1 ohm in series with RB (every xrb finger of lna_bias)."""
+    """Copy of the netlist with 1 ohm in series with RB, between its top node and every branch."""
     start = re.search(r"^\.subckt\s+lna_bias\b", text, re.IGNORECASE | re.MULTILINE)
     if not start:
         sys.exit("the netlist holds no lna_bias")
     head, body = text[:start.start()], text[start.start():]
-    pattern = re.compile(r"^(xrb\w*)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-    nodes = {match.group(2) for match in pattern.finditer(body.split(".ends")[0])}
-    if len(nodes) != 1:
-        sys.exit(f"RB of lna_bias should hang from one node, not {sorted(nodes)}")
-    node = nodes.pop()
-    body = pattern.sub(r"\1 rb_step", body)
+    node, pattern = rb_top(body.split(".ends")[0])
+    body = pattern.sub(lambda match: f"{match.group(1)} rb_step" if match.group(2) == node
+                       else match.group(0), body)
     body = body.replace("\n.ends lna_bias", f"\nrstep {node} rb_step 1\n.ends lna_bias", 1)
     return head + body
 
@@ -192,9 +202,16 @@ def operating_point(folder, name, header, cells_text, rb_name):
 
 
 def rb_geometry(cells):
+    """Name of one finger, and RB's finger width, length, count and fingers in series."""
     found = instances(cells, "lna_bias", r"xrb\w*")
     values = parameters(found[0])
-    return found[0][0].lower(), float(values["w"]), float(values["l"]), len(found)
+    firsts = [tokens[1] for tokens in found]
+    top = max(set(firsts), key=firsts.count)
+    branches = firsts.count(top)
+    if len(found) % branches:
+        sys.exit(f"RB's {len(found)} fingers do not split into {branches} equal branches")
+    return (found[0][0].lower(), float(values["w"]), float(values["l"]), len(found),
+            len(found) // branches)
 
 
 def budget(folder, header, text):
@@ -202,7 +219,7 @@ def budget(folder, header, text):
     constants = kit_constants(header)
     rb_name, *geometry = rb_geometry(cells)
     nominal = operating_point(folder / "nominal", "nominal", header, text, rb_name)
-    nominal["rb_w"], nominal["rb_l"], nominal["rb_count"] = geometry
+    nominal["rb_w"], nominal["rb_l"], nominal["rb_count"], nominal["rb_series"] = geometry
     report("i1_ma", 1e3 * nominal["i1"])
     report("gm1_ms", 1e3 * nominal["gm1"])
 

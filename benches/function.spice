@@ -1,4 +1,4 @@
-* dholna function: a 2.4 GHz tone through the whole circuit, woken from sleep
+* dholna function: a 2.4 GHz tone through the whole circuit, woken from sleep, then the same with lp high
 .include circuits/dholna.spice
 .include benches/environment.spice
 
@@ -8,7 +8,9 @@ vdd vdd 0 {vdd}
 vs emf 0 sin(0 6.3246m 2.4e9 2.1u)
 ven endrive 0 pulse(0 {vdd} 0.2u 0.2n 0.2n 1 2)
 vlg lgdrive 0 0
-vlp lpdrive 0 0
+* lp low, then held high in the second run
+.param lpset=0
+vlp lpdrive 0 {lpset*vdd}
 xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment
 xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna
 
@@ -26,6 +28,11 @@ rmark mark 0 1k
 set num_threads=1
 save v(outp) v(outn) v(en)
 tran 10p 2.31u 0 1n
+write function.raw v(outp) v(outn) v(en)
+alterparam lpset=1
+reset
+tran 10p 2.31u 0 1n
+set appendwrite
 write function.raw v(outp) v(outn) v(en)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Phase margin of the bias loop on ng, from Tian's probe in the whole dholna."""
+"""Phase margin of the bias loop on ng, from Tian's probe in the whole dholna, at high and low power."""
 
 import sys
 
@@ -34,12 +34,12 @@ def broken_netlist(netlist):
     return edited
 
 
-def deck(header, cells):
+def deck(header, cells, name="loop", low_power=False):
     vectors = [f"v({INSTANCE}.{DRIVER})", f"v({INSTANCE}.{LOAD})", f"i(v.{INSTANCE}.vloop)"]
     control = tian_control(f"v.{INSTANCE}.vloop", f"i.{INSTANCE}.iloop", vectors, SWEEP,
-                           "loop_voltage.raw", "loop_current.raw")
+                           f"{name}_voltage.raw", f"{name}_current.raw")
     text = enabled_deck("dholna loop: Tian's probe on ng, enabled, in the bench environment",
-                        [header, cells], control)
+                        [header, cells], control, low_power)
     return text, vectors
 
 
@@ -50,21 +50,20 @@ def main():
 
     cells = folder / "cells_loop.spice"
     cells.write_text(broken_netlist(netlist))
-    text, (driver, load, source) = deck(header, cells)
-    failure = run_deck(folder, "loop", text)
-    if failure:
-        sys.exit(failure)
-
-    try:
-        frequency, gain = read_tian_runs(folder / "loop_voltage.raw", folder / "loop_current.raw",
-                                         driver, load, source)
-        dc_gain = dc_loop_gain_db(frequency, gain)
-        report("dc_loop_gain_db", dc_gain)
-        margin, unity = phase_margin(frequency, gain)
-    except (RawFileError, KeyError, ValueError) as error:
-        sys.exit(f"loop gain: {error}")
-    report("phase_margin_deg", margin)
-    report("unity_gain_mhz", unity / 1e6)
+    for name, suffix, low_power in (("loop", "", False), ("loop_lp", "_lp", True)):
+        text, (driver, load, source) = deck(header, cells, name, low_power)
+        failure = run_deck(folder, name, text)
+        if failure:
+            sys.exit(failure)
+        try:
+            frequency, gain = read_tian_runs(folder / f"{name}_voltage.raw",
+                                             folder / f"{name}_current.raw", driver, load, source)
+            report(f"dc_loop_gain{suffix}_db", dc_loop_gain_db(frequency, gain))
+            margin, unity = phase_margin(frequency, gain)
+        except (RawFileError, KeyError, ValueError) as error:
+            sys.exit(f"loop gain{' with lp high' if low_power else ''}: {error}")
+        report(f"phase_margin{suffix}_deg", margin)
+        report(f"unity_gain{suffix}_mhz", unity / 1e6)
 
 
 if __name__ == "__main__":

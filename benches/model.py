@@ -55,7 +55,8 @@ DUT_MODEL = "ndut rfin outp outn lp1 lp2 en lg vdd 0 dholna_model"
 MODES = ("hg", "lg")
 
 
-def deck(title, sources, control, cells=None, card=None, vdd=None, low_gain=False):
+def deck(title, sources, control, cells=None, card=None, vdd=None, low_gain=False,
+         low_power=False):
     """A bench deck around the transistors (cells = (header, netlist)) or the model (card)."""
     vdd = run_supply() if vdd is None else vdd
     lines = [f"* dholna model bench: {title}"]
@@ -69,7 +70,7 @@ def deck(title, sources, control, cells=None, card=None, vdd=None, low_gain=Fals
         f"vdd vdd 0 {vdd}",
         *sources,
         f"vlg lgdrive 0 {vdd if low_gain else 0}",
-        "vlp lpdrive 0 0",
+        f"vlp lpdrive 0 {vdd if low_power else 0}",
         "xenv emf board rfin_env outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment",
         "vin rfin_env rfin 0",
         DUT_TRANSISTORS if cells is not None else DUT_MODEL,
@@ -139,7 +140,8 @@ def wake_deck(cells=None, card=None):
 
 
 def two_tone_deck(card=None, cells=None, level=TWO_TONE_DBM, name="two_tone", control=(),
-                  low_gain=False, tones=TWO_TONES, stop=TWO_TONE_SETTLE + TWO_TONE_WINDOW):
+                  low_gain=False, tones=TWO_TONES, stop=TWO_TONE_SETTLE + TWO_TONE_WINDOW,
+                  low_power=False):
     amplitude = emf_amplitude(level)
     first, second = tones
 
@@ -151,7 +153,7 @@ def two_tone_deck(card=None, cells=None, level=TWO_TONE_DBM, name="two_tone", co
     control = [*control, f"tran 2p {stop:.6g} 0 2p",
                f"write {name}.raw v(rfin) v(outp) v(outn)"]
     return deck(f"two tones of {level:g} dBm each", sources, control, cells, card,
-                low_gain=low_gain)
+                low_gain=low_gain, low_power=low_power)
 
 
 # runs

@@ -1,4 +1,4 @@
-"""Noise figure over the band in high and low gain, source referred to 290 K."""
+"""Noise figure over the band in high and low gain and at low power, source referred to 290 K."""
 
 from benches.post import plot, report, run_temperature
 from measure import band_max, noise_figure_db, value_at
@@ -28,3 +28,10 @@ report("nf_max_freq_ghz", f_nf_max / 1e9)
 freq, nf = noise_figure(1)
 report("nf_lg_2g4_db", value_at(freq, nf, 2.4e9))
 report("nf_lg_max_db", band_max(freq, nf, 0.4e9, 2.5e9)[0])
+
+# low power, high gain
+freq, nf = noise_figure(2)
+nf_lp_max, f_nf_lp_max = band_max(freq, nf, 0.4e9, 2.5e9)
+report("nf_lp_2g4_db", value_at(freq, nf, 2.4e9))
+report("nf_lp_max_db", nf_lp_max)
+report("nf_lp_max_freq_ghz", f_nf_lp_max / 1e9)

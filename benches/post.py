@@ -62,8 +62,9 @@ def environment_file(name: str) -> Path:
     return path
 
 
-def enabled_deck(title: str, includes: list, control: list) -> str:
-    """A deck of dholna enabled in high gain, quiet, in the bench environment.
+def enabled_deck(title: str, includes: list, control: list, low_power: bool = False) -> str:
+    """A deck of dholna enabled in high gain, quiet, in the bench environment, with lp low
+    unless low_power.
 
     includes names the model header and the cells, in that order.
     """
@@ -78,7 +79,7 @@ def enabled_deck(title: str, includes: list, control: list) -> str:
         "vs emf 0 0",
         "ven endrive 0 {vdd}",
         "vlg lgdrive 0 0",
-        "vlp lpdrive 0 0",
+        "vlp lpdrive 0 {vdd}" if low_power else "vlp lpdrive 0 0",
         "xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment",
         "xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna",
         "",

@@ -1,11 +1,11 @@
-"""Supply current with en low in both modes, and how fast the gates are pulled off."""
+"""Supply current with en low in both gain modes and from low power, and how fast the gates are pulled off."""
 
 from benches.post import plot, report, run_supply
 from measure import crossing, settled_mean
 
 vdd = run_supply()
 
-for index, suffix in ((0, ""), (1, "_lg")):
+for index, suffix in ((0, ""), (1, "_lg"), (2, "_lp")):
     run = plot("sleep.raw", "Transient Analysis", index)
     t = run.scale
     after = t > crossing(t, -run["v(en)"], -vdd / 2)

@@ -341,7 +341,7 @@ xrtc vdd stc vss sky130_fd_pr__res_high_po w=0.35 l=130
 * to vg inside its gain window.
 xmtsw stc_lp_top lp_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtc_lp stc_lp_top stc_lp vss sky130_fd_pr__res_high_po w=0.35 l=260
-xmtc_lp timer p1 stc_lp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmtc_lp timer p1 stc_lp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmtr1 timer en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xmtr2 timer en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.66 as=1.24 pd=4.33 ps=8.62
 xct timer vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28

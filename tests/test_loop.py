@@ -175,6 +175,19 @@ def test_worst_of_several_crossings():
     assert margin < 45
 
 
+
+def test_crossing_between_widely_spaced_points_is_read_in_log_frequency():
+    # A decade between points: |T| falls from +20 to -20 dB between 100 kHz and
+    # 1 MHz, so it crosses unity at 10^5.5 Hz, where the phase, linear in log f,
+    # is -130 degrees. In linear frequency the crossing would read 550 kHz.
+    frequency = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    level_db = np.array([60.0, 40.0, 20.0, -20.0, -40.0])
+    phase_deg = np.array([-10.0, -45.0, -90.0, -170.0, -175.0])
+    gain = 10 ** (level_db / 20) * np.exp(1j * np.radians(phase_deg))
+    margin, at = phase_margin(frequency, gain)
+    assert at == pytest.approx(10 ** 5.5, rel=1e-3)
+    assert margin == pytest.approx(50.0, abs=0.01)
+
 # |T| falls through unity at 10^5.4 Hz, rises through it at 10^6.5 Hz and falls
 # again at 10^7.33 Hz. The phase is held at -160 deg around one crossing and
 # at -90 deg around the others, so one crossing has 20 deg of margin and the

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from benches.model import emf_amplitude
+from benches.model import COILS, emf_amplitude, loads_of
 from measure import find_plot, read_raw, two_tone_iip3_dbm
 from model.fit import (Environment, FitError, ModelParameters, bias_time_constant, fit_cubic,
                        fit_input, fit_path, input_admittance, path_response, read_environment,
@@ -57,14 +57,52 @@ def test_environment_without_coils_fails(tmp_path):
         read_environment(deck)
 
 
+
+ENVIRONMENT_DECK = """.subckt peaking_coils vdd lp1 lp2
+l1 a1 c1 16n
+rl1 c1 lp1 30.2
+l2 a2 c2 8n
+rl2 c2 lp2 15.1
+.ends peaking_coils
+.subckt mixer_load outp outn vss
+cmixp outp vss {outp}
+cmixn outn vss {outn}
+.ends mixer_load
+"""
+
+
+@pytest.mark.parametrize("outp, outn", [(200e-15, 310e-15), (310e-15, 200e-15)])
+def test_environment_keeps_each_mixer_capacitance_on_its_output(tmp_path, outp, outn):
+    deck = tmp_path / "environment.spice"
+    deck.write_text(ENVIRONMENT_DECK.format(outp=f"{outp * 1e15:g}f", outn=f"{outn * 1e15:g}f"))
+    read = read_environment(deck)
+    # in fF, because approx would take any two femtofarad values within its 1e-12 as equal
+    assert 1e15 * read.mixer_p_f == pytest.approx(1e15 * outp)
+    assert 1e15 * read.mixer_n_f == pytest.approx(1e15 * outn)
+
+
+@pytest.mark.parametrize("outp, outn", [(200e-15, 310e-15), (310e-15, 200e-15)])
+def test_loads_take_each_mixer_capacitance_and_load_from_their_own_output(outp, outn):
+    environment = Environment(coil_p_h=16e-9, coil_p_ohm=30.2, coil_n_h=8e-9, coil_n_ohm=15.1,
+                              mixer_p_f=outp, mixer_n_f=outn)
+    # 300 ohm and 150 ohm carrying 2 mA and 4 mA
+    op = {"v(lp1)": 1.8, "v(outp)": 1.2, COILS[0]: 2e-3,
+          "v(lp2)": 1.8, "v(outn)": 1.2, COILS[1]: 4e-3}
+    load_p, load_n = loads_of(op, environment)
+    assert (load_p.output, load_p.sign, 1e15 * load_p.mixer_f) == ("v(outp)", 1, pytest.approx(1e15 * outp))
+    assert (load_n.output, load_n.sign, 1e15 * load_n.mixer_f) == ("v(outn)", -1, pytest.approx(1e15 * outn))
+    assert load_p.rload == pytest.approx(300.0)
+    assert load_n.rload == pytest.approx(150.0)
+    assert (load_p.coil_h, load_n.coil_h) == (16e-9, 8e-9)
+
 # path fit
 
 @pytest.mark.parametrize("gm, tau, cout", [(22e-3, 9e-12, 115e-15), (17e-3, 20e-12, 300e-15)])
 def test_path_fit_recovers_known_pole(gm, tau, cout):
     fit = cg_fit(FIT_FREQ, cg_response(FIT_FREQ, gm, tau, cout))
-    assert fit.gm == pytest.approx(gm, rel=TOLERANCE)
-    assert fit.tau == pytest.approx(tau, rel=TOLERANCE)
-    assert fit.cout == pytest.approx(cout, rel=TOLERANCE)
+    assert fit.gm == pytest.approx(gm, rel=TOLERANCE, abs=0)
+    assert fit.tau == pytest.approx(tau, rel=TOLERANCE, abs=0)
+    assert fit.cout == pytest.approx(cout, rel=TOLERANCE, abs=0)
     assert fit.residual_db < 1e-6
 
 
@@ -73,8 +111,8 @@ def test_path_fit_of_inverting_path():
                               ENVIRONMENT.coil_n_ohm, ENVIRONMENT.mixer_n_f)
     fit = fit_path(FIT_FREQ, response, 150.0, ENVIRONMENT.coil_n_h, ENVIRONMENT.coil_n_ohm,
                    ENVIRONMENT.mixer_n_f, sign=-1)
-    assert fit.gm == pytest.approx(45e-3, rel=TOLERANCE)
-    assert fit.cout == pytest.approx(480e-15, rel=TOLERANCE)
+    assert fit.gm == pytest.approx(45e-3, rel=TOLERANCE, abs=0)
+    assert fit.cout == pytest.approx(480e-15, rel=TOLERANCE, abs=0)
 
 
 def test_path_fit_predicts_the_left_out_gain():
@@ -148,8 +186,8 @@ def test_path_fit_phase_residual_limit(share, passes):
 def test_input_fit_recovers_conductance_and_capacitance():
     admittance = input_admittance(FIT_FREQ, 22e-3, 9e-12, 0.9e-3, 1.05e-12)
     fit = fit_input(FIT_FREQ, admittance, 22e-3, 9e-12)
-    assert fit.gx == pytest.approx(0.9e-3, rel=TOLERANCE)
-    assert fit.cin == pytest.approx(1.05e-12, rel=TOLERANCE)
+    assert fit.gx == pytest.approx(0.9e-3, rel=TOLERANCE, abs=0)
+    assert fit.cin == pytest.approx(1.05e-12, rel=TOLERANCE, abs=0)
 
 
 def test_input_fit_refuses_an_inductive_input():
@@ -180,15 +218,15 @@ def compressed(amplitude, gain, c3):
 def test_cubic_fit_recovers_known_coefficient(c3):
     amplitude = np.array([0.0086, 0.0172, 0.0345])
     fit = fit_cubic(amplitude, compressed(amplitude, 5.0, c3))
-    assert fit.c3 == pytest.approx(c3, rel=TOLERANCE)
-    assert fit.gain == pytest.approx(5.0, rel=TOLERANCE)
+    assert fit.c3 == pytest.approx(c3, rel=TOLERANCE, abs=0)
+    assert fit.gain == pytest.approx(5.0, rel=TOLERANCE, abs=0)
 
 
 def test_cubic_moves_behind_the_pole():
     amplitude = np.array([0.01, 0.02, 0.04])
     fit = fit_cubic(amplitude, compressed(amplitude, 5.0, -4.0), 2.4e9, 10e-12)
     assert fit.c3 == pytest.approx(-4.0 * abs(1 + 2j * math.pi * 2.4e9 * 10e-12) ** 2,
-                                   rel=TOLERANCE)
+                                   rel=TOLERANCE, abs=0)
 
 
 @pytest.mark.parametrize("amplitude, gain, message", [

@@ -30,7 +30,7 @@ def test_square_fit_recovers_known_coefficient(c2, sign):
     load = 120 - 40j
     output = second_harmonic(fundamental, 24e-3, 11e-12, c2, load, harmonic, sign)
     fit = fit_square(TONE, fundamental, harmonic, output, 24e-3, 11e-12, load, sign)
-    assert fit.c2 == pytest.approx(c2, rel=5e-3)
+    assert fit.c2 == pytest.approx(c2, rel=5e-3, abs=0)
     assert fit.spread < 1e-9
 
 
@@ -40,8 +40,8 @@ def test_square_fit_gives_the_quadrature_part_to_the_charge():
     fundamental = np.array([0.01, 0.02, 0.04])
     output = second_harmonic(fundamental, gm, 0.0, 2.0 + 4j * math.pi * TONE * q2 / gm, 100.0)
     fit = fit_square(TONE, fundamental, np.zeros(3), output, gm, 0.0, 100.0)
-    assert fit.c2 == pytest.approx(2.0, rel=1e-9)
-    assert fit.q2 == pytest.approx(q2, rel=1e-9)
+    assert fit.c2 == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert fit.q2 == pytest.approx(q2, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("disagreement, fails", [(0.5 * MAX_SQUARE_SPREAD, False),
@@ -86,7 +86,7 @@ def test_swing_fit_recovers_known_floor_and_knee():
     target = clipped_gain(0.35, 0.06)
     fit = fit_swing(clipped_gain, target, 1.0)
     assert fit.vfloor == pytest.approx(0.35, abs=5e-3)
-    assert fit.vknee == pytest.approx(0.06, rel=0.05)
+    assert fit.vknee == pytest.approx(0.06, rel=0.05, abs=0)
     assert fit.residual_db < 1e-3
 
 
@@ -140,8 +140,8 @@ def test_low_gain_sweep_follows_its_equations(model_bench, tmp_path, ngspice):
         assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 0.1
 
     # only the share of each drain current reaches its coil
-    assert currents[True][0] / currents[False][0] == pytest.approx(0.19, rel=1e-3)
-    assert currents[True][1] / currents[False][1] == pytest.approx(0.21, rel=1e-3)
+    assert currents[True][0] / currents[False][0] == pytest.approx(0.19, rel=1e-3, abs=0)
+    assert currents[True][1] / currents[False][1] == pytest.approx(0.21, rel=1e-3, abs=0)
 
 
 def test_output_swing_leaves_the_operating_point_alone_and_compresses(model_bench, tmp_path,
@@ -168,6 +168,6 @@ def test_output_swing_leaves_the_operating_point_alone_and_compresses(model_benc
             gains[name, dbm] = 20 * math.log10(abs(phasors[0] / phasors[1]))
 
     # same operating point and small-signal gain, and the floor compresses the large tone
-    assert currents["limited"] == pytest.approx(currents["free"], rel=1e-4)
+    assert currents["limited"] == pytest.approx(currents["free"], rel=1e-4, abs=0)
     assert gains["limited", -40.0] == pytest.approx(gains["free", -40.0], abs=0.01)
     assert gains["free", -10.0] - gains["limited", -10.0] > 0.5

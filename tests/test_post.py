@@ -40,9 +40,13 @@ def ascii_plot(name, vectors):
     return "\n".join(lines) + "\n"
 
 
+def write_raw(path, plots):
+    path.write_text("".join(ascii_plot(*plot) for plot in plots))
+
+
 def run_post(bench, folder, raw_name, plots):
     """Write the raw file into folder, run the bench's post script there, and read its figures."""
-    (folder / raw_name).write_text("".join(ascii_plot(*plot) for plot in plots))
+    write_raw(folder / raw_name, plots)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD),
                        SIGNOFF_TEMP=str(TEMPERATURE_C))
     result = subprocess.run([sys.executable, "-m", f"benches.{bench}"], cwd=ROOT,
@@ -67,83 +71,141 @@ def approach(t, start, final, t_from, tau):
 
 EN_EDGE = 1.0005e-6
 GLITCH = (5.0005e-6, 5.0035e-6)
+# time constants of i1 and i2 after the enable edge of each run, and after the glitch
 WAKE_CASES = {
-    "i1 slower": {"wake": (0.2e-6, 0.1e-6), "glitch": (0.08e-6, 0.05e-6), "lg": (0.3e-6, 0.15e-6)},
-    "i2 slower": {"wake": (0.1e-6, 0.2e-6), "glitch": (0.05e-6, 0.08e-6), "lg": (0.15e-6, 0.3e-6)},
+    "i1 slower": {"": (0.2e-6, 0.1e-6), "_lg": (0.3e-6, 0.15e-6), "_lp": (0.25e-6, 0.12e-6),
+                  "glitch": (0.08e-6, 0.05e-6)},
+    "i2 slower": {"": (0.1e-6, 0.2e-6), "_lg": (0.15e-6, 0.3e-6), "_lp": (0.12e-6, 0.25e-6),
+                  "glitch": (0.05e-6, 0.08e-6)},
+}
+# settled coil currents, the rest of the supply current, vg and its time constant, the
+# fast-charge release and the gate gap at the enable edge, per run
+WAKE_RUNS = {
+    "": {"currents": (2.4e-3, 5.2e-3), "bias": 50e-6, "vg": (0.8, 0.05e-6),
+         "release": 1.9e-6, "gap": 2e-3},
+    "_lg": {"currents": (2.0e-3, 4.4e-3), "bias": 45e-6, "vg": (0.8, 0.06e-6),
+            "release": 2.1e-6, "gap": 1e-3},
+    "_lp": {"currents": (1.1e-3, 2.5e-3), "bias": 30e-6, "vg": (0.7, 0.09e-6),
+            "release": 2.6e-6, "gap": -3e-3},
 }
 
 
-def wake_plot(taus, glitch_taus=None):
+def gate_gap(run, t):
+    """g2 less vg, falling linearly from the run's gap at the edge to nothing at 4 us."""
+    return run["gap"] * np.clip((4e-6 - t) / (4e-6 - EN_EDGE), 0.0, 1.0)
+
+
+def wake_plot(run, taus, glitch_taus):
     t = np.arange(9001) * 1e-9
     en = ramp(t, [(0, 0), (1e-6, 0), (1.001e-6, VDD), (5e-6, VDD), (5.001e-6, 0), (5.003e-6, 0),
                   (5.004e-6, VDD), (9e-6, VDD)])
     currents = []
-    for final, tau, index in zip((2.4e-3, 5.2e-3), taus, (0, 1)):
+    for final, tau, glitch_tau in zip(run["currents"], taus, glitch_taus):
         current = approach(t, 0.0, final, EN_EDGE, tau)
-        if glitch_taus is not None:
-            recovery = approach(t, 0.0, final, GLITCH[1], glitch_taus[index])
-            current = np.where(t < GLITCH[0], current, recovery)
-        currents.append(current)
-    vectors = {"time": t, "v(en)": en, COIL_1: currents[0], COIL_2: currents[1]}
-    if glitch_taus is None:
-        return vectors
+        recovery = approach(t, 0.0, final, GLITCH[1], glitch_tau)
+        currents.append(np.where(t < GLITCH[0], current, recovery))
 
-    vg = approach(t, 0.0, 0.8, EN_EDGE, 0.05e-6)
-    vectors.update({
-        "i(vdd)": -(currents[0] + currents[1] + 50e-6),
-        "v(xdut.fc)": ramp(t, [(0, 0), (1e-6, 0), (1.001e-6, VDD), (1.9e-6, VDD), (1.901e-6, 0),
-                                (9e-6, 0)]),
-        "v(xdut.xcore.g2)": vg - 1e-4,
+    level, tau = run["vg"]
+    vg = approach(t, 0.0, level, EN_EDGE, tau)
+    release = run["release"]
+    return {
+        "time": t,
+        "i(vdd)": -(currents[0] + currents[1] + run["bias"]),
+        COIL_1: currents[0],
+        COIL_2: currents[1],
+        "v(en)": en,
+        "v(xdut.fc)": ramp(t, [(0, 0), (1e-6, 0), (1.001e-6, VDD), (release, VDD),
+                                (release + 1e-9, 0), (9e-6, 0)]),
         "v(xdut.vg)": vg,
+        "v(xdut.vcas)": approach(t, 0.0, 1.1, EN_EDGE, 0.05e-6),
+        "v(xdut.xcore.g2)": vg + gate_gap(run, t),
         # The timer is low in sleep, lower than it falls in the glitch.
         "v(xdut.xbias.timer)": ramp(t, [(0, 0), (1e-6, 0), (1.2e-6, VDD), (5.0005e-6, VDD),
                                         (5.002e-6, 0.3), (5.0035e-6, VDD), (9e-6, VDD)]),
-    })
-    return vectors
+    }
 
 
 @pytest.mark.parametrize("case", WAKE_CASES)
 def test_wake_reads_the_slower_current(tmp_path, case):
     taus = WAKE_CASES[case]
     figures = run_post("wake", tmp_path, "wake.raw", [
-        ("Transient Analysis", wake_plot(taus["wake"], taus["glitch"])),
-        ("Transient Analysis", wake_plot(taus["lg"])),
-    ])
-    assert figures["wakeup_us"] == pytest.approx(1e6 * LN50 * 0.2e-6, rel=1e-3)
-    assert figures["wakeup_us"] == max(figures["wakeup_i1_us"], figures["wakeup_i2_us"])
-    assert figures["wakeup_lg_us"] == pytest.approx(1e6 * LN50 * 0.3e-6, rel=1e-3)
-    assert figures["wakeup_lg_us"] == max(figures["wakeup_lg_i1_us"], figures["wakeup_lg_i2_us"])
+        ("Transient Analysis", wake_plot(WAKE_RUNS[suffix], taus[suffix], taus["glitch"]))
+        for suffix in ("", "_lg", "_lp")])
+
+    for suffix in ("", "_lg", "_lp"):
+        slower = max(taus[suffix])
+        assert figures[f"wakeup{suffix}_us"] == pytest.approx(1e6 * LN50 * slower, rel=1e-3)
+        assert (figures[f"wakeup{suffix}_i1_us"], figures[f"wakeup{suffix}_i2_us"]) == \
+            pytest.approx(tuple(1e6 * LN50 * tau for tau in taus[suffix]), rel=1e-3)
     assert figures["glitch_recovery_us"] == pytest.approx(1e6 * LN50 * 0.08e-6, rel=1e-3)
     assert figures["glitch_timer_min_v"] == pytest.approx(0.3, abs=1e-6)
-    assert figures["vg_settle_us"] == pytest.approx(1e6 * LN50 * 0.05e-6, rel=1e-3)
+
+    # release, gate gap, vg and the settled supply, in high power and in low power
+    for suffix in ("", "_lp"):
+        run = WAKE_RUNS[suffix]
+        release = run["release"] + 0.5e-9
+        assert figures[f"tfc{suffix}_us"] == pytest.approx(1e6 * (release - EN_EDGE), rel=1e-6)
+        assert figures[f"gate_gap_at_release{suffix}_mv"] == pytest.approx(
+            1e3 * float(gate_gap(run, release)), rel=1e-3)
+        assert figures[f"vg_settle{suffix}_us"] == pytest.approx(
+            1e6 * LN50 * run["vg"][1], rel=1e-3)
+        i1, i2 = run["currents"]
+        assert figures[f"power{suffix}_mw"] == pytest.approx(
+            1e3 * VDD * (i1 + i2 + run["bias"]), rel=1e-4)
+        assert figures[f"i1{suffix}_ma"] == pytest.approx(1e3 * i1, rel=1e-4)
+        assert figures[f"i2{suffix}_ma"] == pytest.approx(1e3 * i2, rel=1e-4)
 
 
 # mode change
 
-LG_RISE = 2.0005e-6
-LG_FALL = 5.0005e-6
+LG_EDGES = (2.0005e-6, 5.0005e-6)
+LP_EDGES = (1.5005e-6, 4.5005e-6)
 HIGH_GAIN = (2.4e-3, 5.2e-3)
 LOW_GAIN = (2.0e-3, 4.4e-3)
+LOW_POWER = (1.1e-3, 2.5e-3)
+# time constants of i1 and i2 after each edge, and the vcas dips at the lg edges
 MODE_CASES = {
-    "to low gain slower": {"down": (60e-9, 50e-9), "up": (20e-9, 30e-9), "dips": (0.09, 0.04)},
-    "to high gain slower": {"down": (20e-9, 30e-9), "up": (60e-9, 50e-9), "dips": (0.04, 0.09)},
+    "to low gain and to high power slower": {
+        "down": (60e-9, 50e-9), "up": (20e-9, 30e-9), "dips": (0.09, 0.04),
+        "lp_down": (25e-9, 35e-9), "lp_up": (80e-9, 70e-9)},
+    "to high gain and to low power slower": {
+        "down": (20e-9, 30e-9), "up": (60e-9, 50e-9), "dips": (0.04, 0.09),
+        "lp_down": (80e-9, 70e-9), "lp_up": (25e-9, 35e-9)},
 }
+# supply current beside the coils, and the bias nodes, at high and at low power
+MODE_POWER = {"bias": (60e-6, 35e-6), "v(xdut.vg)": (0.8, 0.72), "v(xdut.vcas)": (1.0, 1.05),
+              "v(xdut.xcore.d1)": (0.6, 0.75), "v(xdut.xcore.d2)": (0.5, 0.68)}
 
 
 def change_time(tau, start, final):
     return tau * math.log(abs(start - final) / (0.02 * final))
 
 
+def toggled(t, first, second, edges, taus):
+    """first, then an approach to second from the first edge and back from the second."""
+    rise, fall = edges
+    return np.where(t < fall, approach(t, first, second, rise, taus[0]),
+                    approach(t, second, first, fall, taus[1]))
+
+
+def pulse(t, edges):
+    rise, fall = (edge - 0.5e-9 for edge in edges)
+    return ramp(t, [(0, 0), (rise, 0), (rise + 1e-9, VDD), (fall, VDD), (fall + 1e-9, 0),
+                    (8e-6, 0)])
+
+
+def slowest(taus, starts, finals):
+    return max(change_time(tau, start, final) for tau, start, final in zip(taus, starts, finals))
+
+
 @pytest.mark.parametrize("case", MODE_CASES)
 def test_mode_reads_the_slower_change_and_the_deeper_dip(tmp_path, case):
     taus, dips = MODE_CASES[case], MODE_CASES[case]["dips"]
     t = np.arange(8001) * 1e-9
-    lg = ramp(t, [(0, 0), (2e-6, 0), (2.001e-6, VDD), (5e-6, VDD), (5.001e-6, 0), (8e-6, 0)])
-    currents = []
-    for high, low, down, up in zip(HIGH_GAIN, LOW_GAIN, taus["down"], taus["up"]):
-        current = np.where(t < LG_FALL, approach(t, high, low, LG_RISE, down),
-                           approach(t, low, high, LG_FALL, up))
-        currents.append(current)
+
+    # lg edges
+    gain_currents = [toggled(t, high, low, LG_EDGES, (down, up))
+                     for high, low, down, up in zip(HIGH_GAIN, LOW_GAIN, taus["down"], taus["up"])]
     # each dip has its bottom on a sample
     vcas = 1.0 - ramp(t, [(0, 0), (2.005e-6, 0), (2.012e-6, dips[0]), (2.020e-6, 0),
                           (5.005e-6, 0), (5.012e-6, dips[1]), (5.020e-6, 0), (8e-6, 0)])
@@ -151,22 +213,135 @@ def test_mode_reads_the_slower_change_and_the_deeper_dip(tmp_path, case):
     d1 = 0.6 - ramp(t, [(0, 0), (0.9e-6, 0), (1e-6, 0.4), (1.1e-6, 0), (2.005e-6, 0),
                         (2.015e-6, 0.15), (2.030e-6, 0), (8e-6, 0)])
     d2 = 0.5 - ramp(t, [(0, 0), (5.005e-6, 0), (5.015e-6, 0.12), (5.030e-6, 0), (8e-6, 0)])
-    figures = run_post("mode", tmp_path, "mode.raw", [("Transient Analysis", {
-        "time": t, "v(lg)": lg, COIL_1: currents[0], COIL_2: currents[1],
-        "v(xdut.vcas)": vcas, "v(xdut.xcore.d1)": d1, "v(xdut.xcore.d2)": d2})])
+    gain_run = {"time": t, COIL_1: gain_currents[0], COIL_2: gain_currents[1],
+                "v(lg)": pulse(t, LG_EDGES), "v(xdut.vcas)": vcas,
+                "v(xdut.vg)": np.full(t.size, 0.8), "v(xdut.xcore.d1)": d1,
+                "v(xdut.xcore.d2)": d2}
 
-    to_low = max(change_time(tau, high, low)
-                 for tau, high, low in zip(taus["down"], HIGH_GAIN, LOW_GAIN))
-    to_high = max(change_time(tau, low, high)
-                  for tau, high, low in zip(taus["up"], HIGH_GAIN, LOW_GAIN))
+    # lp edges, with lg held low
+    power_currents = [toggled(t, high, low, LP_EDGES, (down, up)) for high, low, down, up
+                      in zip(HIGH_GAIN, LOW_POWER, taus["lp_down"], taus["lp_up"])]
+    power_run = {"time": t,
+                 "i(vdd)": -(power_currents[0] + power_currents[1]
+                             + toggled(t, *MODE_POWER["bias"], LP_EDGES, (30e-9, 30e-9))),
+                 COIL_1: power_currents[0], COIL_2: power_currents[1],
+                 "v(lg)": np.zeros(t.size)}
+    power_run.update({node: toggled(t, *levels, LP_EDGES, (30e-9, 30e-9))
+                      for node, levels in MODE_POWER.items() if node != "bias"})
+    power_run["v(lp)"] = pulse(t, LP_EDGES)
+    figures = run_post("mode", tmp_path, "mode.raw", [("Transient Analysis", gain_run),
+                                                      ("Transient Analysis", power_run)])
+
+    to_low = slowest(taus["down"], HIGH_GAIN, LOW_GAIN)
+    to_high = slowest(taus["up"], LOW_GAIN, HIGH_GAIN)
     assert figures["to_low_gain_us"] == pytest.approx(1e6 * to_low, rel=0.01)
     assert figures["to_high_gain_us"] == pytest.approx(1e6 * to_high, rel=0.01)
     assert figures["mode_change_us"] == pytest.approx(1e6 * max(to_low, to_high), rel=0.01)
+    for suffix, currents in (("_hg", HIGH_GAIN), ("_lg", LOW_GAIN)):
+        assert (figures[f"i1{suffix}_ma"], figures[f"i2{suffix}_ma"]) == pytest.approx(
+            tuple(1e3 * current for current in currents), rel=1e-6)
     assert figures["vcas_dip_mv"] == pytest.approx(90.0, abs=1e-3)
     assert (figures["vcas_dip_rise_mv"], figures["vcas_dip_fall_mv"]) == pytest.approx(
         (1e3 * dips[0], 1e3 * dips[1]), abs=1e-3)
+    assert (figures["d1_hg_v"], figures["d2_hg_v"]) == pytest.approx((0.6, 0.5), abs=1e-6)
     assert figures["d1_min_v"] == pytest.approx(0.45, abs=1e-6)
     assert figures["d2_min_v"] == pytest.approx(0.38, abs=1e-6)
+
+    to_low_power = slowest(taus["lp_down"], HIGH_GAIN, LOW_POWER)
+    to_high_power = slowest(taus["lp_up"], LOW_POWER, HIGH_GAIN)
+    assert figures["to_low_power_us"] == pytest.approx(1e6 * to_low_power, rel=0.01)
+    assert figures["to_high_power_us"] == pytest.approx(1e6 * to_high_power, rel=0.01)
+    assert figures["power_change_us"] == pytest.approx(
+        1e6 * max(to_low_power, to_high_power), rel=0.01)
+    assert (figures["i1_lp_ma"], figures["i2_lp_ma"]) == pytest.approx(
+        tuple(1e3 * current for current in LOW_POWER), rel=1e-6)
+    for suffix, currents, bias in zip(("hp", "lp"), (HIGH_GAIN, LOW_POWER), MODE_POWER["bias"]):
+        assert figures[f"power_{suffix}_mw"] == pytest.approx(
+            1e3 * VDD * (sum(currents) + bias), rel=1e-6)
+    for name, node in (("vg", "v(xdut.vg)"), ("vcas", "v(xdut.vcas)"),
+                       ("d1", "v(xdut.xcore.d1)"), ("d2", "v(xdut.xcore.d2)")):
+        assert figures[f"{name}_lp_v"] == pytest.approx(MODE_POWER[node][1], abs=1e-6)
+
+
+# sleep
+
+SLEEP_EDGE = 2.0001e-6
+# sleep current, and the level and time constant of vg and vcas as they are pulled off, per run
+SLEEP_RUNS = {
+    "": {"idd": 1.2e-6, "v(xdut.vg)": (0.8, 10e-9), "v(xdut.vcas)": (1.1, 25e-9)},
+    "_lg": {"idd": 1.5e-6, "v(xdut.vg)": (0.75, 14e-9), "v(xdut.vcas)": (1.2, 32e-9)},
+    "_lp": {"idd": 0.45e-6, "v(xdut.vg)": (0.7, 20e-9), "v(xdut.vcas)": (1.0, 45e-9)},
+}
+
+
+def sleep_plot(run):
+    # The edge's ends are samples, as ngspice's breakpoints make them.
+    t = np.union1d(np.arange(10001) * 1e-9, [2.0002e-6])
+    vectors = {"time": t, "i(vdd)": -approach(t, 7.7e-3, run["idd"], SLEEP_EDGE, 50e-9),
+               "v(en)": ramp(t, [(0, VDD), (2e-6, VDD), (2.0002e-6, 0), (10e-6, 0)])}
+    # Both gates rise from nothing at the start, which the figures must not see.
+    for node in ("v(xdut.vg)", "v(xdut.vcas)"):
+        level, tau = run[node]
+        vectors[node] = np.minimum(ramp(t, [(0, 0), (0.5e-6, level), (10e-6, level)]),
+                                   approach(t, level, 0.0, SLEEP_EDGE, tau))
+    vectors["v(xdut.fc)"] = np.zeros(t.size)
+    return vectors
+
+
+def test_sleep_reads_each_run(tmp_path):
+    figures = run_post("sleep", tmp_path, "sleep.raw",
+                       [("Transient Analysis", sleep_plot(run)) for run in SLEEP_RUNS.values()])
+    for suffix, run in SLEEP_RUNS.items():
+        assert figures[f"idd{suffix}_ua"] == pytest.approx(1e6 * run["idd"], rel=1e-6)
+        for name, node in (("vg", "v(xdut.vg)"), ("vcas", "v(xdut.vcas)")):
+            level, tau = run[node]
+            assert figures[f"{name}_off{suffix}_ns"] == pytest.approx(
+                1e9 * tau * math.log(level / 0.05), abs=0.2)
+
+
+# startup
+
+STARTUP_RUNS = {"": (2.4e-3, 5.2e-3), "_lp": (1.1e-3, 2.5e-3)}
+
+
+def test_startup_reads_the_last_microsecond(tmp_path):
+    t = np.arange(5101) * 10e-9
+    plots = []
+    for currents in STARTUP_RUNS.values():
+        vectors = {"time": t, "v(vdd)": ramp(t, [(0, 0), (50e-6, VDD), (51e-6, VDD)])}
+        # still 5 % short of the final value at 49.5 us
+        for coil, final in zip((COIL_1, COIL_2), currents):
+            vectors[coil] = ramp(t, [(0, 0), (20e-6, 0), (45e-6, 0.8 * final),
+                                     (49.5e-6, 0.95 * final), (50e-6, final), (51e-6, final)])
+        plots.append(("Transient Analysis", vectors))
+    figures = run_post("startup", tmp_path, "startup.raw", plots)
+    for suffix, (i1, i2) in STARTUP_RUNS.items():
+        assert figures[f"id1{suffix}_ma"] == pytest.approx(1e3 * i1, rel=1e-6)
+        assert figures[f"id2{suffix}_ma"] == pytest.approx(1e3 * i2, rel=1e-6)
+
+
+# function
+
+FUNCTION_TONE = 2.4e9
+FUNCTION_EMF_PEAK = 6.3246e-3
+FUNCTION_GAINS = {"": 17.0, "_lp": 11.0}
+
+
+def function_plot(gain_db):
+    """en rises at 0.2005 us, and the tone starts at 2.1 us at twice its size until 2.19 us."""
+    t = np.concatenate((np.arange(2150) * 1e-9, 2.15e-6 + np.arange(16001) * 10e-12))
+    peak = FUNCTION_EMF_PEAK / 2 * 10 ** (gain_db / 20)
+    size = np.where(t < 2.1e-6, 0.0, np.where(t < 2.19e-6, 2 * peak, peak))
+    difference = size * np.sin(2 * np.pi * FUNCTION_TONE * t + 0.3)
+    return {"time": t, "v(outp)": 0.9 + difference / 2, "v(outn)": 0.9 - difference / 2,
+            "v(en)": ramp(t, [(0, 0), (0.2e-6, 0), (0.201e-6, VDD), (2.31e-6, VDD)])}
+
+
+def test_function_reads_the_tone_of_each_run(tmp_path):
+    figures = run_post("function", tmp_path, "function.raw", [
+        ("Transient Analysis", function_plot(gain)) for gain in FUNCTION_GAINS.values()])
+    for suffix, gain in FUNCTION_GAINS.items():
+        assert figures[f"gain{suffix}_db"] == pytest.approx(gain, abs=1e-3)
 
 
 # rest
@@ -207,17 +382,27 @@ def test_rest_reads_the_greatest_drift(tmp_path, case):
 BALANCE_FREQ = np.array([0.3e9, 0.4e9, 1.0e9, 2.4e9, 2.6e9])
 
 
-def outputs(p_magnitude, n_magnitude, error_deg):
-    outp = np.full(BALANCE_FREQ.size, p_magnitude * np.exp(1j * math.radians(63 + 180 + error_deg)))
+def outputs(p_magnitude, n_magnitude, error_deg, p_at_0g4=None):
+    """outp of p_magnitude at 2.4 GHz and p_at_0g4 at 0.4 GHz, against a flat outn."""
+    p_at_0g4 = p_magnitude if p_at_0g4 is None else p_at_0g4
+    p_curve = np.interp(BALANCE_FREQ, [0.4e9, 2.4e9], [p_at_0g4, p_magnitude])
+    outp = p_curve * np.exp(1j * math.radians(63 + 180 + error_deg))
     outn = np.full(BALANCE_FREQ.size, n_magnitude * np.exp(1j * math.radians(63)), dtype=complex)
     return {"frequency": BALANCE_FREQ, "v(outp)": outp, "v(outn)": outn}
 
 
-# (outp, outn, phase error) of the high-gain run, its loaded copy and the low-gain run
+# (outp, outn, phase error, outp at 0.4 GHz) of the high-gain run, its loaded copy,
+# the low-gain run and the low-power run
 BALANCE_CASES = {
-    "outp larger": [(1.1, 1.0, 3.0), (1.1, 0.99, 3.0), (0.9, 1.0, -2.0)],
-    "outn larger": [(1.0, 1.1, -3.0), (1.0, 1.11, -3.0), (1.0, 0.9, 2.0)],
+    "outp larger": [(1.1, 1.0, 3.0), (1.1, 0.99, 3.0), (0.9, 1.0, -2.0, 0.95),
+                    (1.06, 1.0, 4.5, 1.03)],
+    "outn larger": [(1.0, 1.1, -3.0), (1.0, 1.11, -3.0), (1.0, 0.9, 2.0, 0.97),
+                    (1.0, 1.06, -4.5, 0.98)],
 }
+
+
+def ratio_db(p, n):
+    return 20 * math.log10(p / n)
 
 
 @pytest.mark.parametrize("case", BALANCE_CASES)
@@ -225,14 +410,17 @@ def test_balance_is_outp_over_outn(tmp_path, case):
     runs = BALANCE_CASES[case]
     figures = run_post("balance", tmp_path, "balance.raw",
                        [("AC Analysis", outputs(*run)) for run in runs])
-    (p, n, error), (loaded_p, loaded_n, _), (low_p, low_n, low_error) = runs
-    assert figures["imbalance_db"] == pytest.approx(20 * math.log10(p / n), abs=1e-5)
-    assert figures["imbalance_0g4_db"] == pytest.approx(20 * math.log10(p / n), abs=1e-5)
+    (p, n, error), (loaded_p, loaded_n, _), low, power = runs
+    assert figures["imbalance_db"] == pytest.approx(ratio_db(p, n), abs=1e-5)
+    assert figures["imbalance_0g4_db"] == pytest.approx(ratio_db(p, n), abs=1e-5)
     assert figures["phase_error_deg"] == pytest.approx(error, abs=1e-5)
     assert figures["imbalance_per_10ff_outn_db"] == pytest.approx(
-        20 * math.log10(loaded_p / loaded_n) - 20 * math.log10(p / n), abs=1e-5)
-    assert figures["imbalance_lg_db"] == pytest.approx(20 * math.log10(low_p / low_n), abs=1e-5)
-    assert figures["phase_error_lg_deg"] == pytest.approx(low_error, abs=1e-5)
+        ratio_db(loaded_p, loaded_n) - ratio_db(p, n), abs=1e-5)
+    for suffix, (p_run, n_run, error_run, p_at_0g4) in (("_lg", low), ("_lp", power)):
+        assert figures[f"imbalance{suffix}_db"] == pytest.approx(ratio_db(p_run, n_run), abs=1e-5)
+        assert figures[f"phase_error{suffix}_deg"] == pytest.approx(error_run, abs=1e-5)
+        assert figures[f"imbalance{suffix}_0g4_db"] == pytest.approx(
+            ratio_db(p_at_0g4, n_run), abs=1e-5)
 
 
 # band extremes of ac, noise and stability
@@ -245,42 +433,75 @@ def sloped(freq, at_0g4, at_2g5):
     return at_0g4 + (at_2g5 - at_0g4) * (freq - 0.4e9) / 2.1e9
 
 
-def ac_sweep(gain_db, s11_db):
+def ac_sweep(ends, coils):
+    gain_db, s11_db = sloped(AC_FREQ, *ends[0]), sloped(AC_FREQ, *ends[1])
     output = 0.25 * 10 ** (gain_db / 20)
     return {"frequency": AC_FREQ,
             "v(outp)": output.astype(complex), "v(outn)": -output.astype(complex),
             "v(board)": ((1 + 10 ** (s11_db / 20)) / 2).astype(complex),
             "v(xdut.xcore.g2)": np.full(AC_FREQ.size, 0.4 + 0j),
             "v(rfin)": np.full(AC_FREQ.size, 0.5 + 0j),
-            COIL_1: np.full(AC_FREQ.size, 0.01 + 0j),
-            COIL_2: np.full(AC_FREQ.size, 0.018 + 0j)}
+            COIL_1: np.full(AC_FREQ.size, coils[0] + 0j),
+            COIL_2: np.full(AC_FREQ.size, coils[1] + 0j)}
 
 
-# each figure's value at 0.4 and at 2.5 GHz
+# Gain and S11 of each sweep at 0.4 and at 2.5 GHz. The case names the end where the
+# high-power sweeps are worst, and the low-power sweeps are worst at the other end.
 AC_CASES = {
-    "worst at the top": {"gain": (19.0, 16.0), "s11": (-13.0, -9.5),
-                         "gain_lg": (5.0, 3.0), "s11_lg": (-12.0, -10.5)},
-    "worst at the bottom": {"gain": (16.0, 19.0), "s11": (-9.5, -13.0),
-                            "gain_lg": (3.0, 5.0), "s11_lg": (-10.5, -12.0)},
+    "worst at the top": {"hg": ((19.0, 16.0), (-13.0, -9.5)),
+                         "lg": ((5.0, 3.0), (-12.0, -10.5)),
+                         "lp": ((11.5, 14.0), (-8.0, -11.0)),
+                         "lp_lg": ((-1.5, 1.0), (-7.5, -10.0))},
+    "worst at the bottom": {"hg": ((16.0, 19.0), (-9.5, -13.0)),
+                            "lg": ((3.0, 5.0), (-10.5, -12.0)),
+                            "lp": ((14.0, 11.5), (-11.0, -8.0)),
+                            "lp_lg": ((1.0, -1.5), (-10.0, -7.5))},
 }
+# coil currents of each sweep at 100 MHz, and the supply current at each operating point
+AC_COILS = {"hg": (0.01, 0.018), "lg": (0.008, 0.015), "lp": (0.0055, 0.009),
+            "lp_lg": (0.0045, 0.0075)}
+AC_SUPPLY = {"hg": 7.7e-3, "lg": 6.5e-3, "lp": 3.6e-3, "lp_lg": 3.1e-3}
 
 
 @pytest.mark.parametrize("case", AC_CASES)
 def test_ac_reads_the_least_gain_and_greatest_reflection(tmp_path, case):
     ends = AC_CASES[case]
+    # ngspice writes the deck's first saved vector ahead of i(vdd), as the scale of each op plot
+    write_raw(tmp_path / "ac_op.raw", [
+        ("Operating Point", {"v(outp)": np.array([0.9]), "i(vdd)": np.array([-current])})
+        for current in AC_SUPPLY.values()])
     figures = run_post("ac", tmp_path, "ac.raw", [
-        ("AC Analysis", ac_sweep(sloped(AC_FREQ, *ends["gain"]), sloped(AC_FREQ, *ends["s11"]))),
-        ("AC Analysis", ac_sweep(sloped(AC_FREQ, *ends["gain_lg"]),
-                                 sloped(AC_FREQ, *ends["s11_lg"]))),
-    ])
-    worst_at = 2.5 if case == "worst at the top" else 0.4
+        ("AC Analysis", ac_sweep(ends[state], AC_COILS[state])) for state in AC_CASES[case]])
+
+    def gain_2g4(state):
+        return sloped(2.4e9, *ends[state][0])
+
+    worst_at, other_end = (2.5, 0.4) if case == "worst at the top" else (0.4, 2.5)
     assert figures["gain_min_db"] == pytest.approx(16.0, abs=1e-5)
     assert figures["gain_min_freq_ghz"] == pytest.approx(worst_at)
+    assert figures["gain_2g4_db"] == pytest.approx(gain_2g4("hg"), abs=1e-4)
     assert figures["s11_max_db"] == pytest.approx(-9.5, abs=1e-5)
     assert figures["s11_max_freq_ghz"] == pytest.approx(worst_at)
+    assert figures["cg_gm_ms"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["cs_gm_ms"] == pytest.approx(45.0, rel=1e-9)
     assert figures["gain_lg_min_db"] == pytest.approx(3.0, abs=1e-5)
+    assert figures["gain_lg_2g4_db"] == pytest.approx(gain_2g4("lg"), abs=1e-4)
+    assert figures["gain_step_2g4_db"] == pytest.approx(gain_2g4("hg") - gain_2g4("lg"), abs=1e-4)
     assert figures["s11_lg_max_db"] == pytest.approx(-10.5, abs=1e-5)
     assert figures["s11_lg_max_freq_ghz"] == pytest.approx(worst_at)
+
+    assert figures["gain_lp_min_db"] == pytest.approx(11.5, abs=1e-5)
+    assert figures["gain_lp_min_freq_ghz"] == pytest.approx(other_end)
+    assert figures["gain_lp_2g4_db"] == pytest.approx(gain_2g4("lp"), abs=1e-4)
+    assert figures["s11_lp_max_db"] == pytest.approx(-8.0, abs=1e-5)
+    assert figures["s11_lp_max_freq_ghz"] == pytest.approx(other_end)
+    assert figures["cg_gm_lp_ms"] == pytest.approx(11.0, rel=1e-9)
+    assert figures["gain_lp_lg_2g4_db"] == pytest.approx(gain_2g4("lp_lg"), abs=1e-4)
+    assert figures["gain_step_lp_2g4_db"] == pytest.approx(
+        gain_2g4("lp") - gain_2g4("lp_lg"), abs=1e-4)
+    assert figures["s11_lp_lg_max_db"] == pytest.approx(-7.5, abs=1e-5)
+    for state, current in AC_SUPPLY.items():
+        assert figures[f"power_op_{state}_mw"] == pytest.approx(1e3 * VDD * current, rel=1e-9)
 
 
 def noise_runs(nf_db):
@@ -296,12 +517,21 @@ def noise_runs(nf_db):
 
 @pytest.mark.parametrize("ends", [(4.2, 3.1), (3.1, 4.2)])
 def test_noise_reads_the_greatest_noise_figure(tmp_path, ends):
+    # low power is worst at the other end of the band
+    power_ends = (ends[1] + 1.5, ends[0] + 1.5)
     high = noise_runs(sloped(AC_FREQ, *ends))
     low = noise_runs(sloped(AC_FREQ, *ends) + 9.0)
-    figures = run_post("noise", tmp_path, "noise.raw", high + low)
+    power = noise_runs(sloped(AC_FREQ, *power_ends))
+    figures = run_post("noise", tmp_path, "noise.raw", high + low + power)
+    worst_at, other_end = (0.4, 2.5) if ends[0] > ends[1] else (2.5, 0.4)
     assert figures["nf_max_db"] == pytest.approx(4.2, abs=1e-5)
-    assert figures["nf_max_freq_ghz"] == pytest.approx(0.4 if ends[0] > ends[1] else 2.5)
+    assert figures["nf_max_freq_ghz"] == pytest.approx(worst_at)
+    assert figures["nf_2g4_db"] == pytest.approx(sloped(2.4e9, *ends), abs=1e-4)
     assert figures["nf_lg_max_db"] == pytest.approx(13.2, abs=1e-5)
+    assert figures["nf_lg_2g4_db"] == pytest.approx(sloped(2.4e9, *ends) + 9.0, abs=1e-4)
+    assert figures["nf_lp_max_db"] == pytest.approx(5.7, abs=1e-5)
+    assert figures["nf_lp_max_freq_ghz"] == pytest.approx(other_end)
+    assert figures["nf_lp_2g4_db"] == pytest.approx(sloped(2.4e9, *power_ends), abs=1e-4)
 
 
 @pytest.mark.parametrize("ends", [(-0.3, -6.0), (-6.0, -0.3)])
@@ -397,22 +627,47 @@ def test_schematic_match_reads_the_greater_difference(command_bench, monkeypatch
 
 
 class FakeRun:
-    scale = np.zeros(2)
+    """A run whose scale is its raw file's name, for the fake intercept to look up."""
 
-    def __getitem__(self, name):
+    def __init__(self, name):
+        self.scale = name
+
+    def __getitem__(self, vector):
         return np.zeros(2)
 
 
-@pytest.mark.parametrize("intercepts", [{-30.0: 6.5, -25.0: 5.9}, {-30.0: 5.9, -25.0: 6.5}])
-def test_two_tone_reads_the_lower_intercept(command_bench, monkeypatch, capsys, intercepts):
+# intercept at -30 and at -25 dBm with lp low, then with lp high
+TWO_TONE_CASES = {
+    "lower at -25 dBm, at -30 dBm with lp high": {"": (6.5, 5.9), "_lp": (4.1, 4.8)},
+    "lower at -30 dBm, at -25 dBm with lp high": {"": (5.9, 6.5), "_lp": (4.8, 4.1)},
+}
+
+
+@pytest.mark.parametrize("case", TWO_TONE_CASES)
+def test_two_tone_reads_the_lower_intercept(command_bench, monkeypatch, capsys, case):
     from benches import two_tone as bench
-    monkeypatch.setattr(bench, "two_tone_deck", lambda **arguments: "")
-    monkeypatch.setattr(bench, "run_deck", lambda folder, name, text: "")
-    monkeypatch.setattr(bench, "plot", lambda name, kind: FakeRun())
-    monkeypatch.setattr(bench, "two_tone_iip3_dbm",
-                        lambda t, y, tones, level, start, stop: intercepts[level])
+    intercepts = {f"two_tone{suffix}_{level}.raw": value
+                  for suffix, values in TWO_TONE_CASES[case].items()
+                  for level, value in zip((30, 25), values)}
+    decks = []
+
+    def two_tone_deck(**arguments):
+        return f"{arguments['name']} {arguments['level']:g} {arguments['low_power']}"
+
+    def intercept(t, y, tones, level, start, stop):
+        assert t.endswith(f"_{-level:.0f}.raw")
+        return intercepts[t]
+
+    monkeypatch.setattr(bench, "two_tone_deck", two_tone_deck)
+    monkeypatch.setattr(bench, "run_deck", lambda folder, name, text: decks.append(text) or "")
+    monkeypatch.setattr(bench, "plot", lambda name, kind: FakeRun(name))
+    monkeypatch.setattr(bench, "two_tone_iip3_dbm", intercept)
     bench.main()
     figures = printed_figures(capsys.readouterr().out)
-    assert figures["iip3_30dbm_dbm"] == intercepts[-30.0]
-    assert figures["iip3_25dbm_dbm"] == intercepts[-25.0]
-    assert figures["iip3_dbm"] == 5.9
+
+    assert decks == ["two_tone_30 -30 False", "two_tone_25 -25 False",
+                     "two_tone_lp_30 -30 True", "two_tone_lp_25 -25 True"]
+    for suffix, (at_30, at_25) in TWO_TONE_CASES[case].items():
+        assert figures[f"iip3{suffix}_30dbm_dbm"] == at_30
+        assert figures[f"iip3{suffix}_25dbm_dbm"] == at_25
+        assert figures[f"iip3{suffix}_dbm"] == min(at_30, at_25)
