@@ -428,3 +428,93 @@ mismatch slopes and threshold bins worked by hand, which gave R29 to R33.
        level, sized from the drawn wells.
      - LVS of lna_bias; bias_loop_stability row; the fault
        pair_in_one_well
+
+The matched bias, the model of both modes and the records were rerun on a
+clean clone and at the crossings, which gave R34. The plan for the low-power
+mode and for the IP drawn as one macro was reviewed on its own, against the
+circuits and benches as built, which gave R35 to R40. R35 to R38 concern the
+macro, which is not drawn yet, so their fixes are planned and their rows
+still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R34
+     - Two slips in the measurement code pass every test: the bias loop's
+       crossing interpolated in linear rather than log frequency, and the
+       model fit taking outp's mixer capacitance from outn's, since both are
+       250 fF in every test. Ageing at ss_hot fails the noise figure at
+       10.8 % of hot-carrier current loss in M4, because the noise figure
+       has 0.17 dB of margin there.
+     - moderate
+     - A loop gain with a decade between its points around the crossing,
+       and unequal mixer capacitances in both orders, both in the reader of
+       the bench environment and in the loads of the fit. Writing the second
+       test showed that pytest.approx keeps an absolute tolerance of 1e-12,
+       so the fit tests of capacitances, time constants and charges passed
+       any value within a picofarad or picosecond. Those tests now compare
+       with no absolute tolerance. The ageing margin stands in the ageing
+       record against the 40 % of "CMOS 65 nm wideband LNA reliability
+       estimation".
+     - pytest (test_loop, test_model, test_model_modes); ``make ageing``
+   * - R35
+     - The macro's extraction is one flat subcircuit, so the loop bench
+       cannot break ng inside lna_bias, the headroom bench's
+       v(xdut.xcore.d1) does not exist, and decks that include the
+       schematic beside the netlist define dholna twice.
+     - serious
+     - Every command bench is carried to the flat names and run once on
+       the macro before the change lands.
+     - planned with the macro: the loop, headroom and model rows on the
+       macro at every corner
+   * - R36
+     - The rfin wire-load fault edits an estimated load that the macro
+       removes, and the layout faults rebuild one cell while the macro's
+       GDS would depend on its own script only, so the macro would keep the
+       clean cell.
+     - serious
+     - The macro's GDS depends on both cells' GDS, and each fault is
+       carried so that it still reaches its row through the macro.
+     - planned with the macro: the sign-off's faults check on the macro
+   * - R37
+     - lna_bias was drawn as a 565 by 51 um strip beside a 184 by 169 um
+       core, so a macro of the two as drawn would be about 126,000 um2.
+     - serious
+     - lna_bias is refolded into four rows of 190 um, 189.6 by 132.0 um
+       (25,018 um2), so that it stacks on the core.
+     - the area_bias row (printed); the macro's area, planned with it
+   * - R38
+     - Equal wiring on outp and outn breaks RL2 Cout_n = RL1 Cout_p. Equal
+       added capacitance moves the imbalance by about -0.013 dB per fF at
+       2.4 GHz, and 34 fF on each output would take the low-gain imbalance
+       over 30 samples to about -1.07 dB.
+     - serious
+     - Output pins close to the core, with outn and lp2 carrying twice the
+       added capacitance of outp and lp1, or Cpad_n trimmed again on the
+       macro, and the 1:2 rule for the wiring beyond the pins in the
+       datasheet.
+     - planned with the macro: the imbalance rows of every mode on the
+       macro
+   * - R39
+     - At ss_cold with lp high M1's current after the supply ramp falls to
+       about 1.15 mA with RB 1.6 times longer, near the locked start-up
+       row's 1 mA, and there was no start-up row for the mode.
+     - minor
+     - The locked start-up row keeps lp low, and the mode has its own row
+       at 0.8 mA.
+     - lowpower_startup row at every corner
+   * - R40
+     - The low-power estimates compared the schematic at low power with the
+       extracted cells at high power, so the gain looked unchanged where it
+       falls by about 1.3 dB.
+     - minor
+     - The ratio of RB was chosen on the extracted lna_core with lna_bias
+       on the schematic, at 1.6 and 2.0 times (design notes), and the mode
+       was then signed off on both cells extracted.
+     - the lowpower rows on the extracted cells at every corner

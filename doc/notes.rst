@@ -845,3 +845,77 @@ units and a gate bias of its own. At square law that gives about 3 dB for
 1.4 times M2's current, up to some 9 dB before M1's share takes over at the
 sum. This was not simulated, and the extra current is outside the 16 mW
 budget.
+
+
+Ratio of RB for the low-power mode
+----------------------------------
+
+The low-power mode lowers the constant-gm target by making RB longer, and
+the ratio was chosen on the extracted lna_core with lna_bias on the
+schematic, with a switch in place (``signoff sim`` of the ac bench on a
+scratch copy of the configuration without lna_bias's layout, commit
+c7127d8). With the same 2.85/15.7 um finger, RB as before is four fingers'
+worth, and a switched section in parallel can only give 1.33, 2 or 4 times
+with single fingers. Pairs of fingers in series give 8/5 = 1.6 times with
+five pairs always on and three switched, and the high-power RB is exactly as
+before. At 1.6 times S11 with lp high reads -9.24 dB at ss_hot and -9.27 dB
+at ss_cold, and the power at tt 9.08 mW. At 2 times (four pairs switched)
+S11 read -8.13 dB at ss_hot and -8.17 dB at ss_cold, only 0.13 dB inside the
+limit against the 1 dB that the mode keeps, with 7.06 mW at tt at the
+operating point. We kept 1.6.
+
+
+Low-power switch on RB
+----------------------
+
+The switch carries three eighths of RB's current with lp low, so its
+on-resistance adds to RB there. With eight 4/0.15 fingers the switch dropped
+1.8 % of the voltage on src4 at tt and 2.1 % at ss_hot, and the CG path's
+gm1 fell by 0.44 to 0.52 % over the four corners against the same
+configuration without the switch (23.83 to 23.72 mS at tt, 20.94 to
+20.83 mS at ss_hot). That is inside the 1 % allowed, but the high-gain noise
+figure at ss_hot had 0.02 dB to its 4.35 dB row. With 24 fingers the drop is
+0.61 % at tt and 0.72 % at ss_hot, and the noise figure at ss_hot reads
+4.3323 dB against 4.3291 dB without the switch (same configuration). On
+both cells extracted gm1 reads 23.825 mS at tt against 23.845 mS on commit
+a82e1a5.
+
+
+Fast-charge time with lp high
+-----------------------------
+
+The timer charges its capacitor from a 1/64 copy of the unit current, which
+falls 1.7 times with lp high, so Tfc would grow with it and fc could stay
+high into the function bench's gain window. A second copy joins with lp
+high. An equal copy (1/0.35 with a 0.35/130 um source resistor) gave Tfc
+0.64 us at tt against 0.79 us at high power (0.80 times), and a copy of
+0.7/0.35 with 0.35/186 um gave 0.92 times, since Tfc also holds delays that
+do not scale with the current. A copy of 0.5/0.35 with 0.35/260 um (ten
+pieces of the first copy's 26 um) gives Tfc within 1.3 % of its high-power
+value at the four corners (0.80 against 0.79 us at tt, 1.01 against 1.00 us
+at ss_cold), with lna_bias on the schematic.
+
+
+Fault of the low-power mode
+---------------------------
+
+The first slip planted for the mode returned a fourth pair of RB through the
+switch, so that RB is twice as long with lp high. The ac bench read S11 with
+lp high at -8.13 dB at ss_hot and -8.17 dB at ss_cold, inside the -8 dB row,
+so nothing caught it. The fault kept is the opposite slip, a switched pair
+returned to vss, which leaves RB only 8/6 times as long with lp high and
+reads 11.2 mW at tt at the operating point against the 10 mW row. The power
+row reads the mode bench, whose transient takes seconds, rather than the
+wake bench.
+
+
+Tests that passed on approx's absolute tolerance
+------------------------------------------------
+
+While adding a test with unequal mixer capacitances, its planted slip (outp's
+capacitance read from outn's) still passed. pytest.approx keeps an absolute
+tolerance of 1e-12 beside the relative one, so 200 fF and 310 fF compare
+equal, and so did the fit tests of capacitances, time constants and charges,
+which would have passed any value within a picofarad or a picosecond. Those
+tests now give no absolute tolerance, and they still pass. Each of the two
+new tests was seen to fail with its slip in the working copy.

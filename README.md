@@ -16,6 +16,12 @@ against the cascode. A constant-gm bias holds gm1 over the corners, draws about
 under 2 us. A static pin lg selects a low-gain mode for strong interferers:
 the cascodes steer four fifths of each drain current to vdd, so the gain
 falls by about 14 dB while the input stays matched and the outputs balanced.
+A second static pin lp selects a low-power mode for links with margin to
+spare: a switch opens three of the eight branches of the beta multiplier's
+resistor RB, which makes RB 1.6 times longer, so the bias settles at a lower
+gm1 and the supply power falls from 15.8 to 9.1 mW at tt. M1 and M2 keep one
+gate bias, so the match, the balance and the noise-cancelling ratio hold,
+while the noise figure rises by about 0.4 to 0.7 dB.
 
 ```
                 vdd                                        vdd
@@ -40,6 +46,9 @@ falls by about 14 dB while the input stays matched and the outputs balanced.
 
    lg --> transmission gates from vcas --> vcas_hg (vcas in high gain, vss in low gain)
                                         --> vcas_lg (vss in high gain, vcas in low gain)
+
+   lp --> lna_bias: RB = 5 pairs to vss || 3 pairs through a switch to vss
+          (switch on, RB as before, with lp low; open, RB 1.6 times, with lp high)
 ```
 
 | Pin | Direction | Function |
@@ -49,6 +58,7 @@ falls by about 14 dB while the input stays matched and the outputs balanced.
 | lp1, lp2 | passive | tops of RL1 and RL2, to the 16 nH and 8 nH peaking coils |
 | en | input | enable, active high, 1.8 V CMOS; low puts dholna to sleep |
 | lg | input | low-gain select, active high, 1.8 V CMOS, static; ignored while en is low |
+| lp | input | low-power select, active high, 1.8 V CMOS, static; ignored while en is low; independent of lg |
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 
 ## Results
