@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 mismatch-slow linearity \
+.PHONY: all layout model venv test signoff pending lock oppoint crossings balance-200 balance-corners mismatch-slow linearity \
 	two-tone bias-sensitivity ageing touchstone iip2 iip2-samples \
 	figures curves tables \
 	$(addprefix sim-,$(BENCHES)) clean
@@ -82,14 +82,20 @@ balance-200: all
 	@echo "200 mismatch samples of the balance bench at tt, about 2 minutes on 8 cores"
 	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
 
+# the imbalance rows, stated at tt, over 30 mismatch samples at the other locked corners
+balance-corners: all
+	@echo "30 mismatch samples of the balance bench at ss_hot, ss_cold and ff_hot, about 1 minute on 2 cores"
+	signoff sim $(CONFIG) balance --corner ss_hot,ss_cold,ff_hot --samples 30 -j 2 \
+	  --out build/signoff/balance_corners.sim | tee build/balance-corners.log
+
 # every row that the slow corner can bind, over 30 mismatch samples at ss_hot
 mismatch-slow: all
-	@echo "30 mismatch samples at ss_hot of every row the slow corner binds, about 25 minutes on 8 cores"
+	@echo "30 mismatch samples at ss_hot of every row the slow corner binds, about 30 minutes on 8 cores"
 	signoff run signoff/records/mismatch_slow.toml | tee build/mismatch-slow.signoff.log
 
 # two tones of -30 and -25 dBm at 2.4 GHz on the extracted cells, tt and ss_hot, lp low and high
 two-tone: all
-	@echo "two-tone IIP3 on the extracted cells at tt and ss_hot with lp low and high, about 20 minutes on 8 cores"
+	@echo "two-tone IIP3 on the extracted cells at tt and ss_hot with lp low and high, 20 to 35 minutes on 8 cores"
 	signoff sim signoff/records/records.toml two_tone --corner tt,ss_hot | tee build/two-tone.log
 
 # mismatch budget of the bias current by device group, schematic, about 2 minutes

@@ -25,9 +25,16 @@ reaches its load. M1, M2, their bias and the input node do not move, so the
 match and the noise-cancelling ratio hold, and both paths are steered by the
 same unit count, so they stay balanced.
 
-The cells are those of commit e197b55, and nothing in ``circuits/`` or
-``layout/`` has changed since. Each figure names the run that made it and
-whether it comes from the extracted cells, the schematic or the model.
+The figures here come from the cells of commit e197b55 and the runs that
+each names, all with lp low. lna_bias has since gained a low-power mode (the
+pin lp, a switched section of RB and a second timer copy) and was redrawn in
+four rows. With lp low, ``make signoff`` on commit b6b506a reads the rows
+within 0.05 dB of gain, noise figure, S11 and imbalance, 0.3 degrees of
+phase margin, 0.05 mW of power and 0.02 us of the figures here, and gm1's
+spread over mismatch at 2.49 % against 2.32 %. The low-power mode is
+not covered by this datasheet or by the model yet, and its rows are in the
+README. Each figure names the run that made it and whether it comes from the
+extracted cells, the schematic or the model.
 
 Block diagram
 -------------
@@ -97,6 +104,11 @@ Pins
      - Low-gain select, active high, at vdd levels, static. High steers four
        fifths of each drain current to vdd, which lowers the gain by about
        14 dB. Any level is allowed while en is low.
+   * - lp
+     - digital input
+     - Low-power select, active high, at vdd levels, static, independent of
+       lg. High makes RB 1.6 times longer, which lowers the power from 15.8
+       to 9.1 mW at tt (README). Any level is allowed while en is low.
    * - vdd
      - supply
      - 1.62 to 1.98 V.
@@ -720,8 +732,9 @@ Layout
      - M1 to M4 with the dump units, RL1 and RL2, Cc, the lg drivers,
        padding and decoupling
    * - lna_bias
-     - 28,863 um2
-     - beta multiplier, vg and vcas, start-up, power-down, timer
+     - 25,018 um2
+     - beta multiplier with the low-power switch, vg and vcas, start-up,
+       power-down, timer
 
 .. image:: figures/lna_core_layout.png
 
@@ -736,7 +749,8 @@ n-well of its own on vcas) sit left of the loads, under a row of three
 30 x 40 um MIMs on vcas and one 30 x 30 um MIM on vg. RL1 and RL2 are one
 interdigitated array of res_high_po units.
 
-In lna_bias the beta multiplier's pair is a row of isolated p-wells under one
+lna_bias is four rows about 190 um wide, so that it can stack on lna_core.
+Its beta multiplier's pair is a row of isolated p-wells under one
 deep n-well, one unit to a well in common-centroid order, mn1's four single
 fingers with their wells on vss and mn4's sixteen four-finger units with
 their wells on src4. The PMOS diodes and their copies alternate in one row
@@ -763,3 +777,10 @@ and ``signoff/pending`` holds no row. These points stay open:
   12 dB, which we have not looked into.
 * The antenna and density rules are not run, because the sign-off does not
   run them for these cells.
+* The gain imbalance is stated at the typical corner. Over 30 mismatch
+  samples at the slow corners it reaches 1.12 dB at 3 sigma in high gain
+  (ss_hot) and 1.47 dB with lp high (ss_cold), by ``make balance-corners``
+  on commit a01d0fc (README).
+* The low-power mode is not in this datasheet or in the model yet. Its
+  thinnest margin is the gain imbalance over 30 mismatch samples at tt,
+  0.34 to 0.90 dB against 1 dB (README).

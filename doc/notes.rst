@@ -919,3 +919,37 @@ equal, and so did the fit tests of capacitances, time constants and charges,
 which would have passed any value within a picofarad or a picosecond. Those
 tests now give no absolute tolerance, and they still pass. Each of the two
 new tests was seen to fail with its slip in the working copy.
+
+
+Imbalance at the slow corners
+-----------------------------
+
+The specification states the gain imbalance at the typical corner, and its
+rows run there. Run over 30 mismatch samples at the other locked corners
+(``make balance-corners`` on commit a01d0fc), the imbalance exceeds 1 dB at
+the slow corners: in high gain 0.75 to 1.12 dB at 3 sigma at ss_hot, and
+with lp high 0.75 to 1.47 dB at ss_cold, against 0.31 to 0.71 dB and 0.31 to
+0.93 dB at tt (``make balance-200``). The high-gain path is unchanged by the
+low-power mode (gm1 within 0.1 % of commit a82e1a5), so this was there
+before and had not been run. The mean rises by about 0.4 dB from tt to
+ss_hot in every mode, while the means of the modes at tt sit at 0.51 dB
+(high gain), 0.62 dB (lp high) and -0.03 dB (low gain) with 3 sigma of
+0.2 to 0.6 dB. Cpad_n moves every mode by about 0.12 dB per 10 fF, so no
+trim of it brings all three modes within 1 dB at both tt and the slow
+corners; taking 0.2 dB off would leave low gain at -0.76 dB and lp high at
+1.27 dB at ss_cold. We have not changed the circuit for it. Cpad_n is
+trimmed again on the macro's extraction, and the cause of the corner shift
+(the outputs' resonances against their loads) is the place to look.
+
+
+IIP3 with lp high
+-----------------
+
+The design plan expected the two-tone IIP3 to fall in the low-power mode with
+the lower overdrive. On the extracted cells it rises instead, from 2.77 to
+5.04 dBm at ss_hot and from 5.82 to 5.98 dBm at tt (``make two-tone`` on
+commit a01d0fc, tones of -30 and -25 dBm, the worse of the two levels). The
+outputs sit higher with the loads' current 1.7 times lower, and the output
+side compresses first, as the model's output swing showed. d1 and d2 sit 30
+to 160 mV lower with lp high, since vcas follows the unit current, so the
+cascodes do not gain headroom there. We have not separated the two effects.
