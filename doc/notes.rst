@@ -952,4 +952,6 @@ commit a01d0fc, tones of -30 and -25 dBm, the worse of the two levels). The
 outputs sit higher with the loads' current 1.7 times lower, and the output
 side compresses first, as the model's output swing showed. d1 and d2 sit 30
 to 160 mV lower with lp high, since vcas follows the unit current, so the
-cascodes do not gain headroom there. We have not separated the two effects.
+cascodes gain headroom from both ends while M1 and M2 keep less VDS at a
+lower VDSAT. We have not separated these effects, and the headroom rows run
+with lp low only.
