@@ -335,7 +335,7 @@ xmoff_vcas vcas en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xmtc timer p1 stc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtc vdd stc vss sky130_fd_pr__res_high_po w=0.35 l=130
 * With lp high the unit current is 1.7 times lower, and a second copy, half
-* the first with twice its resistor, joins so that Tfc stays within 2 % of its
+* the first with twice its resistor, joins so that Tfc stays within 3 % of its
 * high-power value. An equal copy gave 0.8 times it, since Tfc holds fixed
 * delays too. fc held high past the function bench's 2 us would tie M2's gate
 * to vg inside its gain window.

@@ -893,7 +893,8 @@ high. An equal copy (1/0.35 with a 0.35/130 um source resistor) gave Tfc
 do not scale with the current. A copy of 0.5/0.35 with 0.35/260 um (ten
 pieces of the first copy's 26 um) gives Tfc within 1.3 % of its high-power
 value at the four corners (0.80 against 0.79 us at tt, 1.01 against 1.00 us
-at ss_cold), with lna_bias on the schematic.
+at ss_cold), with lna_bias on the schematic. On both cells extracted it stays
+within 3 % (0.69 against 0.67 us at ff_hot, ``make signoff`` on b6b506a).
 
 
 Fault of the low-power mode
@@ -904,7 +905,9 @@ switch, so that RB is twice as long with lp high. The ac bench read S11 with
 lp high at -8.13 dB at ss_hot and -8.17 dB at ss_cold, inside the -8 dB row,
 so nothing caught it. The fault kept is the opposite slip, a switched pair
 returned to vss, which leaves RB only 8/6 times as long with lp high and
-reads 11.2 mW at tt at the operating point against the 10 mW row. The power
+read 11.2 mW at tt at the operating point (lna_bias on the schematic). In the
+sign-off's fault run on both cells extracted it reads 11.22 mW against the
+10 mW row (``make signoff`` on b6b506a). The power
 row reads the mode bench, whose transient takes seconds, rather than the
 wake bench.
 

@@ -21,7 +21,7 @@ spare: a switch opens three of the eight branches of the beta multiplier's
 resistor RB, which makes RB 1.6 times longer, so the bias settles at a lower
 gm1 and the supply power falls from 15.8 to 9.1 mW at tt. M1 and M2 keep one
 gate bias, so the match, the balance and the noise-cancelling ratio hold,
-while the noise figure rises by about 0.4 to 0.7 dB.
+while the noise figure rises by about 0.3 to 0.7 dB.
 
 ```
                 vdd                                        vdd
@@ -164,7 +164,7 @@ Low gain draws 1 to 5 % more than high gain. d1 and d2 sit about 30 mV
 higher there, with the dump units' drains on vdd, which we take to be the
 cause, but it was not separated further.
 The wake bench's settled power agrees with the first and third rows to
-0.01 mW. With lp high the fast-charge time stays within 2.5 % of its
+0.01 mW. With lp high the fast-charge time stays within 3 % of its
 high-power value (0.90 against 0.89 us at tt, 1.18 against 1.16 us at
 ss_cold), and vg settles in 0.18 to 0.32 us, so fc still opens at least
 3.5 times later than vg settles.
