@@ -380,23 +380,23 @@ mos pfet xmti3_p fc timer_buf vdd vdd
 
 # MIMs over the buffers, bottom plates down to the vss track in met3 and top
 # plates down to their own tracks in met4
+# left, bottom and right edges of one layer in a saved cell
+proc layer_extent {cell layer} {
+    lassign {1e9 1e9 -1e9} left bottom right
+    foreach r [mag_rects $cell $layer] {
+        lassign $r x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+    }
+    return [list $left $bottom $right]
+}
+
 set cap_x $row_x
 foreach {instance side net} [list xcng $cng_side ng xct $ct_side timer] {
     set cell [device_cell sky130_fd_pr__cap_mim_m3_1 [dict create w $side l $side]]
-    lassign {1e9 1e9 -1e9} plate_x1 plate_y1 plate_x2
-    foreach r [mag_rects $cell metal3] {
-        lassign $r x1 y1 x2 y2
-        set plate_x1 [expr {min($plate_x1, $x1)}]
-        set plate_y1 [expr {min($plate_y1, $y1)}]
-        set plate_x2 [expr {max($plate_x2, $x2)}]
-    }
-    lassign {1e9 1e9 -1e9} top_x1 top_y1 top_x2
-    foreach r [mag_rects $cell mimcapcontact] {
-        lassign $r x1 y1 x2 y2
-        set top_x1 [expr {min($top_x1, $x1)}]
-        set top_y1 [expr {min($top_y1, $y1)}]
-        set top_x2 [expr {max($top_x2, $x2)}]
-    }
+    lassign [layer_extent $cell metal3] plate_x1 plate_y1 plate_x2
+    lassign [layer_extent $cell mimcapcontact] top_x1 top_y1 top_x2
     set cx [expr {$cap_x - $plate_x1}]
     set cy [expr {$track_y(1,vss) + $track_height / 2 + 1.0 - $plate_y1}]
     place $cell $cx $cy
