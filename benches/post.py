@@ -62,9 +62,10 @@ def environment_file(name: str) -> Path:
     return path
 
 
-def enabled_deck(title: str, includes: list, control: list, low_power: bool = False) -> str:
-    """A deck of dholna enabled in high gain, quiet, in the bench environment, with lp low
-    unless low_power.
+def enabled_deck(title: str, includes: list, control: list, low_power: bool = False,
+                 source: str = "0") -> str:
+    """A deck of dholna enabled in high gain, in the bench environment, with lp low unless
+    low_power, and the source EMF quiet unless source gives its value.
 
     includes names the model header and the cells, in that order.
     """
@@ -76,7 +77,7 @@ def enabled_deck(title: str, includes: list, control: list, low_power: bool = Fa
         f".include {root / 'benches' / 'environment.spice'}",
         "",
         "vdd vdd 0 {vdd}",
-        "vs emf 0 0",
+        f"vs emf 0 {source}",
         "ven endrive 0 {vdd}",
         "vlg lgdrive 0 0",
         "vlp lpdrive 0 {vdd}" if low_power else "vlp lpdrive 0 0",

@@ -626,6 +626,66 @@ def test_schematic_match_reads_the_greater_difference(command_bench, monkeypatch
     assert figures["difference_pct"] == pytest.approx(0.5, abs=1e-9)
 
 
+# (outp, outn, phase error) of the schematic's high-gain, low-gain and low-power passes,
+# and of the simulated cells' high-gain pass
+SCHEMATIC_BALANCE_CASES = {
+    "schematic above the cells": {"schematic": [(1.12, 1.0, 6.0), (0.97, 1.0, -1.5), (1.13, 1.0, 7.5)],
+                                  "simulated": [(1.06, 1.0, 4.0)]},
+    "schematic below the cells": {"schematic": [(1.0, 1.09, -6.0), (1.0, 0.96, 1.5), (1.0, 1.1, -7.5)],
+                                  "simulated": [(1.0, 1.03, -4.0)]},
+}
+
+
+@pytest.mark.parametrize("case", SCHEMATIC_BALANCE_CASES)
+def test_schematic_balance_reads_each_view(command_bench, monkeypatch, capsys, case):
+    from benches import schematic_balance as bench
+    runs = SCHEMATIC_BALANCE_CASES[case]
+    decks = {}
+
+    def run_deck(folder, name, text):
+        decks[name] = text
+        write_raw(folder / f"{name}.raw", [("AC Analysis", outputs(*run)) for run in runs[name]])
+        return ""
+
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    bench.main()
+    figures = printed_figures(capsys.readouterr().out)
+
+    for suffix, (p, n, error) in zip(("", "_lg", "_lp"), runs["schematic"]):
+        assert figures[f"imbalance{suffix}_db"] == pytest.approx(ratio_db(p, n), abs=1e-5)
+        assert figures[f"phase_error{suffix}_deg"] == pytest.approx(error, abs=1e-5)
+    (p, n, _), (p_cells, n_cells, _) = runs["schematic"][0], runs["simulated"][0]
+    assert figures["imbalance_simulated_db"] == pytest.approx(ratio_db(p_cells, n_cells), abs=1e-5)
+    assert figures["imbalance_difference_db"] == pytest.approx(
+        ratio_db(p, n) - ratio_db(p_cells, n_cells), abs=1e-5)
+
+    # the schematic's passes are hg, lg, lp
+    levels = [line for line in decks["schematic"].splitlines() if line.startswith("alter")]
+    assert levels == ["alter vlg dc=0", "alter vlp dc=0", f"alter vlg dc={VDD:g}", "alter vlp dc=0",
+                      "alter vlg dc=0", f"alter vlp dc={VDD:g}"]
+    # each pass after the first is appended to the raw file, not written over it
+    writes = [line for line in decks["schematic"].splitlines()
+              if line.startswith("write") or line == "set appendwrite"]
+    assert writes == ["write schematic.raw v(outp) v(outn)", "set appendwrite",
+                      *["write schematic.raw v(outp) v(outn)"] * 2]
+
+
+def test_schematic_balance_fails_on_a_cut_run(command_bench, monkeypatch):
+    from benches import schematic_balance as bench
+
+    def run_deck(folder, name, text):
+        # one pass where the schematic deck writes three
+        write_raw(folder / f"{name}.raw", [("AC Analysis", outputs(1.1, 1.0, 3.0))])
+        return ""
+
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    with pytest.raises(SystemExit) as failure:
+        bench.main()
+    assert "schematic balance" in str(failure.value)
+
+
 class FakeRun:
     """A run whose scale is its raw file's name, for the fake intercept to look up."""
 
