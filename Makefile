@@ -3,7 +3,7 @@
 CONFIG := signoff/dholna.toml
 CONFIGS := signoff/dholna.toml signoff/lna_core.toml signoff/lna_bias.toml
 BENCHES := ac noise balance stability loop wake sleep startup function mode rest model model_match \
-	headroom schematic_match
+	headroom schematic_match schematic_balance
 CELLS := lna_core lna_bias
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -82,11 +82,14 @@ balance-200: all
 	@echo "200 mismatch samples of the balance bench at tt, about 2 minutes on 8 cores"
 	signoff sim $(CONFIG) balance --corner tt --samples 200 | tee build/balance-200.log
 
-# the imbalance rows, stated at tt, over 30 mismatch samples at the other locked corners
+# the imbalance rows, stated at tt, over 30 mismatch samples at the other locked corners,
+# on the extracted cells and on the schematics
 balance-corners: all
-	@echo "30 mismatch samples of the balance bench at ss_hot, ss_cold and ff_hot, about 1 minute on 2 cores"
+	@echo "30 mismatch samples of both balance benches at ss_hot, ss_cold and ff_hot, about 10 minutes on 2 cores"
 	signoff sim $(CONFIG) balance --corner ss_hot,ss_cold,ff_hot --samples 30 -j 2 \
 	  --out build/signoff/balance_corners.sim | tee build/balance-corners.log
+	signoff sim $(CONFIG) schematic_balance --corner ss_hot,ss_cold,ff_hot --samples 30 -j 2 \
+	  --out build/signoff/schematic_balance_corners.sim | tee build/schematic-balance-corners.log
 
 # every row that the slow corner can bind, over 30 mismatch samples at ss_hot
 mismatch-slow: all

@@ -32,11 +32,12 @@ def fingers(device):
             for unit in units for finger in range(1, FINGERS + 1)]
 
 
-def operating_point(folder, name, includes, vectors):
+def operating_point(folder, name, includes, vectors, cell_wiring=False):
     # Written whole, because a write that names this many vectors repeats the first.
     saved = " ".join(vectors)
     control = [f"save {saved}", "op", f"write {name}.raw"]
-    text = enabled_deck(f"dholna headroom: operating point, {name}", includes, control)
+    text = enabled_deck(f"dholna headroom: operating point, {name}", includes, control,
+                        cell_wiring=cell_wiring)
     failure = run_deck(folder, name, text)
     if failure:
         sys.exit(failure)
@@ -64,7 +65,8 @@ def main():
               for _, unit, finger in fingers(device) for quantity in ("vds", "vdsat")]
     try:
         simulated = operating_point(folder, "simulated", [header, netlist], NODES)
-        schematic = operating_point(folder, "schematic", [header, *SCHEMATICS], NODES + probes)
+        schematic = operating_point(folder, "schematic", [header, *SCHEMATICS], NODES + probes,
+                                    cell_wiring=True)
         headroom = {}
         for device in DEVICES:
             names = fingers(device)

@@ -63,7 +63,7 @@ def environment_file(name: str) -> Path:
 
 
 def enabled_deck(title: str, includes: list, control: list, low_power: bool = False,
-                 source: str = "0") -> str:
+                 source: str = "0", cell_wiring: bool = False) -> str:
     """A deck of dholna enabled in high gain, in the bench environment, with lp low unless
     low_power, and the source EMF quiet unless source gives its value.
 
@@ -82,7 +82,7 @@ def enabled_deck(title: str, includes: list, control: list, low_power: bool = Fa
         "vlg lgdrive 0 0",
         "vlp lpdrive 0 {vdd}" if low_power else "vlp lpdrive 0 0",
         "xenv emf board rfin outp outn lp1 lp2 endrive en lgdrive lg lpdrive lp vdd 0 environment",
-        "xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna",
+        "xdut rfin outp outn lp1 lp2 en lg lp vdd 0 dholna" + " cell_wiring=1" * cell_wiring,
         "",
         ".control",
         "set num_threads=1",

@@ -14,7 +14,7 @@ SCHEMATICS = [ROOT / "circuits" / "lna_core.spice", ROOT / "circuits" / "lna_bia
 MODES = {"": (0, 0), "_lg": (1, 0), "_lp": (0, 1)}
 
 
-def balance_deck(name, includes, modes):
+def balance_deck(name, includes, modes, cell_wiring):
     vdd = run_supply()
     control = ["save v(outp) v(outn)"]
     for index, suffix in enumerate(modes):
@@ -23,12 +23,13 @@ def balance_deck(name, includes, modes):
                     "ac lin 3 0.4e9 2.4e9", f"write {name}.raw v(outp) v(outn)"]
         if index == 0:
             control.append("set appendwrite")
-    return enabled_deck(f"dholna schematic balance: {name}", includes, control, source="dc 0 ac 1")
+    return enabled_deck(f"dholna schematic balance: {name}", includes, control, source="dc 0 ac 1",
+                        cell_wiring=cell_wiring)
 
 
-def imbalance(folder, name, includes, modes):
+def imbalance(folder, name, includes, modes, cell_wiring=False):
     """Imbalance and phase error at 2.4 GHz of each pass, by figure suffix."""
-    failure = run_deck(folder, name, balance_deck(name, includes, modes))
+    failure = run_deck(folder, name, balance_deck(name, includes, modes, cell_wiring))
     if failure:
         sys.exit(failure)
     figures = {}
@@ -45,7 +46,8 @@ def main():
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
     try:
-        schematic = imbalance(folder, "schematic", [header, *SCHEMATICS], list(MODES))
+        schematic = imbalance(folder, "schematic", [header, *SCHEMATICS], list(MODES),
+                              cell_wiring=True)
         simulated = imbalance(folder, "simulated", [header, netlist], [""])
     except (RawFileError, KeyError, ValueError) as error:
         sys.exit(f"schematic balance: {error}")

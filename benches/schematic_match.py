@@ -13,14 +13,15 @@ SCHEMATICS = [ROOT / "circuits" / "lna_core.spice", ROOT / "circuits" / "lna_bia
 COILS = {"i1": "i(v.xenv.xcoils.vid1)", "i2": "i(v.xenv.xcoils.vid2)"}
 
 
-def deck(header, cells):
+def deck(header, cells, cell_wiring):
     control = ["op", "write op.raw v(en) " + " ".join(COILS.values())]
-    return enabled_deck("dholna schematic match: operating point", [header, *cells], control)
+    return enabled_deck("dholna schematic match: operating point", [header, *cells], control,
+                        cell_wiring=cell_wiring)
 
 
-def drain_currents(folder, name, header, cells):
+def drain_currents(folder, name, header, cells, cell_wiring=False):
     folder.mkdir(exist_ok=True)
-    failure = run_deck(folder, name, deck(header, cells))
+    failure = run_deck(folder, name, deck(header, cells, cell_wiring))
     if failure:
         sys.exit(failure)
     point = find_plot(read_raw(folder / "op.raw"), "Operating Point")
@@ -33,7 +34,8 @@ def main():
     netlist = environment_file("SIGNOFF_NETLIST")
     try:
         simulated = drain_currents(folder / "simulated", "simulated", header, [netlist])
-        schematic = drain_currents(folder / "schematic", "schematic", header, SCHEMATICS)
+        schematic = drain_currents(folder / "schematic", "schematic", header, SCHEMATICS,
+                                   cell_wiring=True)
     except (RawFileError, KeyError) as error:
         sys.exit(f"schematic match: {error}")
     differences = {}

@@ -1,5 +1,5 @@
 * dholna: lna_core with its bias
-.subckt dholna rfin outp outn lp1 lp2 en lg lp vdd vss
+.subckt dholna rfin outp outn lp1 lp2 en lg lp vdd vss cell_wiring=0
 xcore rfin outp outn lp1 lp2 vg vcas fc lg en vdd vss lna_core
 xbias en lp vg vcas fc vdd vss lna_bias
 
@@ -60,4 +60,12 @@ cwvg vg vss 30f
 cwvcas vcas vss 30f
 cwfc fc vss 15f
 cwlg lg vss 15f
+
+* wiring of lna_core's outputs, for its schematic (cell_wiring=1)
+* The extracted cell carries this wiring itself, and the sign-off's LVS takes
+* no ideal element inside a drawn cell, so the estimate sits here and is off
+* by default. Each value is all of Magic's capacitance on the net (to d1, d2,
+* vdd, vss, the cascode gates and the other output), taken to vss.
+cwoutp outp vss {cell_wiring*62f}
+cwoutn outn vss {cell_wiring*104f}
 .ends dholna

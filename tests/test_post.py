@@ -597,7 +597,8 @@ def test_headroom_reads_the_least_of_each_pair(command_bench, monkeypatch, capsy
             schematic[bench.probe(unit, finger, "vdsat")] = setup["vdsat"][device] + tight
             schematic[bench.probe(unit, finger, "vds")] = vds[device] + setup["own"][device]
 
-    def operating_point(folder, name, includes, vectors):
+    def operating_point(folder, name, includes, vectors, cell_wiring=False):
+        assert cell_wiring == (name == "schematic")
         values = nodes if name == "simulated" else schematic
         return {vector: values[vector] for vector in vectors}
 
@@ -615,7 +616,8 @@ def test_schematic_match_reads_the_greater_difference(command_bench, monkeypatch
     simulated = {"i1": 2.4e-3, "i2": 5.2e-3}
     schematic = {name: value * (1 + move) for (name, value), move in zip(simulated.items(), moves)}
 
-    def drain_currents(folder, name, header, cells):
+    def drain_currents(folder, name, header, cells, cell_wiring=False):
+        assert cell_wiring == (name == "schematic")
         return simulated if name == "simulated" else schematic
 
     monkeypatch.setattr(bench, "drain_currents", drain_currents)
@@ -660,7 +662,9 @@ def test_schematic_balance_reads_each_view(command_bench, monkeypatch, capsys, c
     assert figures["imbalance_difference_db"] == pytest.approx(
         ratio_db(p, n) - ratio_db(p_cells, n_cells), abs=1e-5)
 
-    # the schematic's passes are hg, lg, lp
+    # the schematic alone carries the wiring estimate, and its passes are hg, lg, lp
+    assert "dholna cell_wiring=1" in decks["schematic"]
+    assert "cell_wiring" not in decks["simulated"]
     levels = [line for line in decks["schematic"].splitlines() if line.startswith("alter")]
     assert levels == ["alter vlg dc=0", "alter vlp dc=0", f"alter vlg dc={VDD:g}", "alter vlp dc=0",
                       "alter vlg dc=0", f"alter vlp dc={VDD:g}"]
