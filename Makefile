@@ -84,12 +84,16 @@ balance-200: all
 
 # the imbalance rows, stated at tt, over 30 mismatch samples at the other locked corners,
 # on the extracted cells and on the schematics
+# A missed row ends signoff sim with 1, so the second bench runs anyway and the target
+# fails after it.
 balance-corners: all
-	@echo "30 mismatch samples of both balance benches at ss_hot, ss_cold and ff_hot, about 10 minutes on 2 cores"
+	@echo "30 mismatch samples of both balance benches at ss_hot, ss_cold and ff_hot, about 15 minutes on 2 cores"
+	@status=0; \
 	signoff sim $(CONFIG) balance --corner ss_hot,ss_cold,ff_hot --samples 30 -j 2 \
-	  --out build/signoff/balance_corners.sim | tee build/balance-corners.log
+	  --out build/signoff/balance_corners.sim | tee build/balance-corners.log || status=1; \
 	signoff sim $(CONFIG) schematic_balance --corner ss_hot,ss_cold,ff_hot --samples 30 -j 2 \
-	  --out build/signoff/schematic_balance_corners.sim | tee build/schematic-balance-corners.log
+	  --out build/signoff/schematic_balance_corners.sim | tee build/schematic-balance-corners.log || status=1; \
+	exit $$status
 
 # every row that the slow corner can bind, over 30 mismatch samples at ss_hot
 mismatch-slow: all
