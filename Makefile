@@ -87,7 +87,7 @@ balance-200: all
 # A missed row ends signoff sim with 1, so the second bench runs anyway and the target
 # fails after it.
 balance-corners: all
-	@echo "30 mismatch samples of both balance benches at ss_hot, ss_cold and ff_hot, about 15 minutes on 2 cores"
+	@echo "30 mismatch samples of both balance benches at ss_hot, ss_cold and ff_hot, about 12 minutes on 2 cores"
 	@status=0; \
 	signoff sim $(CONFIG) balance --corner ss_hot,ss_cold,ff_hot --samples 30 -j 2 \
 	  --out build/signoff/balance_corners.sim | tee build/balance-corners.log || status=1; \

@@ -518,3 +518,9 @@ still to come.
        on the schematic, at 1.6 and 2.0 times (design notes), and the mode
        was then signed off on both cells extracted.
      - the lowpower rows on the extracted cells at every corner
+   * - R41
+     - Cpad_n was trimmed against extracted output wiring that the
+       schematic lacked, so the schematic read 1.06 dB at 3 sigma at tt.
+     - minor
+     - The top level adds the extraction's 62 and 104 fF for the schematic.
+     - schematic_imbalance row

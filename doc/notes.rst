@@ -958,3 +958,44 @@ to 160 mV lower with lp high, since vcas follows the unit current, so the
 cascodes gain headroom from both ends while M1 and M2 keep less VDS at a
 lower VDSAT. We have not separated these effects, and the headroom rows run
 with lp low only.
+
+
+Schematic balance without the outputs' wiring
+---------------------------------------------
+
+Cpad_n was trimmed on the extracted lna_core against the wiring that Magic
+finds on its outputs, 62 fF on outp and 104 fF on outn (to d1, d2, vdd, vss,
+the cascode gates and each other). The schematic carried none of it, so
+there outn had about 20 fF too much against outp for RL2 Cout_n = RL1
+Cout_p. Every sign-off bench simulated the extracted cells, so nothing showed
+it until the schematic_balance bench ran the schematics over 30 mismatch
+samples at tt (``signoff sim signoff/dholna.toml schematic_balance --corner
+tt`` on commit 4735ca3): 0.859 dB with no mismatch and 0.69 to 1.06 dB at
+mean and 3 sigma, against 0.506 dB and 0.34 to 0.69 dB on the extracted
+cells.
+
+The sign-off's LVS takes no ideal element inside a drawn cell's schematic,
+so the estimate cannot sit in lna_core. The top level carries it behind its
+cell_wiring parameter, which the benches that simulate the schematics beside
+the extracted cells set (schematic_balance, schematic_match, headroom). With
+it off the capacitors are 0 F, and the balance bench on the extracted cells
+at tt printed the same figures as before. Decks that the sign-off itself runs
+with ``--schematic`` (``make oppoint``, ``make bias-sensitivity``) leave it
+off, which changes nothing at the operating point.
+
+The sizing was tried three ways in scratch runs of the bench's schematic
+deck at tt with no mismatch, against 0.506, -0.027 and 0.617 dB on the
+extracted cells in high gain, low gain and with lp high:
+
+* each net's whole capacitance to vss read 0.519, 0.131 and 0.615 dB;
+* the 8.5 fF between the outputs kept as a coupling capacitor, the rest to
+  vss, read 0.411, 0.018 and 0.504 dB;
+* the first with the wiring of d1 and d2 as well (97 and 149 fF) read 0.480,
+  0.110 and 0.575 dB.
+
+We kept the first. Low gain stays about 0.16 dB and 2 deg above the extracted
+cells with each of them, so the rest of that difference lies elsewhere and
+was not chased. With the estimate the schematics read 0.35 to 0.72 dB in high
+gain over the same samples (commit a1d8d9e), and follow the extracted cells
+within 0.04 dB at the other locked corners (``make balance-corners`` on
+commit 2b2e971).

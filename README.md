@@ -67,11 +67,15 @@ The table gives each row on the extracted cells, at the typical corner (tt,
 1.8 V, 27 C) and at the worst of the four locked corners, from `make signoff`
 on commit b6b506a. Both cells are drawn by their Magic scripts, pass DRC and
 LVS, and are extracted with capacitance. Every bench simulates the extracted
-netlists, and the model is fitted from them at each corner. The margin is the
+netlists, those that compare the schematics with them too, and the model is
+fitted from them at each corner. The margin is the
 distance from the limit to the worst figure. Rows marked "own" are the
 project's own, with the limits of the design plan, and gate CI like the
 specification's. Rows that name lp are taken with lp high and lg low unless
-they say otherwise, and every other row with lp low.
+they say otherwise, and every other row with lp low. The schematic_imbalance
+row is taken on the schematics of both cells instead, and its figure comes from
+`signoff sim signoff/dholna.toml schematic_balance --corner tt` on commit
+a1d8d9e.
 
 | Row | Limit | tt | Worst | Margin |
 |---|---|---|---|---|
@@ -80,8 +84,9 @@ they say otherwise, and every other row with lp low.
 | S11, greatest from 0.4 to 2.5 GHz | at most -8 dB | -10.56 dB | -9.98 dB (ff_hot) | 1.98 dB |
 | Input reflection, 10 MHz to 20 GHz | at most 0 dB | -0.34 dB | -0.33 dB (ss_hot) | 0.33 dB |
 | Phase margin of the bias loop | at least 45 deg | 67.1 deg | 65.6 deg (ff_hot) | 20.6 deg |
-| Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples | within 1 dB | 0.34 to 0.69 dB | tt only | 0.31 dB |
+| Gain imbalance at 2.4 GHz, mean and 3 sigma of 30 mismatch samples | within 1 dB | 0.34 to 0.69 dB (extracted) | tt only | 0.31 dB |
 | Phase error at 2.4 GHz, same samples | reported | 3.8 to 4.8 deg | tt only | |
+| Gain imbalance at 2.4 GHz on the schematics, mean and 3 sigma of 30 mismatch samples (own) | within 1 dB | 0.35 to 0.72 dB (schematic) | tt only | 0.28 dB |
 | Power | at most 23 mW | 15.81 mW | tt only | 7.19 mW (0.19 mW to the plan's 16 mW budget) |
 | Power-down current | at most 2 uA | ff_hot only | 0.112 uA (ff_hot) | 1.89 uA |
 | Wake-up to 2 % of both drain currents | at most 2 us | 0.25 us | 0.67 us (ss_cold) | 1.33 us |
@@ -170,7 +175,16 @@ ss_cold), and vg settles in 0.18 to 0.32 us, so fc still opens at least
 3.5 times later than vg settles.
 
 The schematic is written finger by finger as the layout extracts it, so its
-drain currents equal the extracted cells' (the schematic_match row). The
+drain currents equal the extracted cells' (the schematic_match row). Its
+top level carries the wiring that the extraction finds on outp and outn
+(62 and 104 fF, to vss) behind dholna's cell_wiring parameter, which the
+schematic benches set, because the sign-off's LVS takes no ideal element
+inside a drawn cell. Cpad_n is trimmed against that wiring, so with it the
+schematic's imbalance follows the drawn cells'. Over the same 30 samples at
+tt the schematics read 0.35 to 0.72 dB at mean and 3 sigma in high gain
+(0.34 to 0.69 dB extracted), -0.35 to 0.58 dB in low gain and 0.36 to
+0.91 dB with lp high, and a phase error of 4.1 to 4.8 deg in high gain
+(schematic_balance run above). Only the high-gain figure is a row. The
 schematic figures of the first cut, before the cells were drawn, no longer
 describe the circuit and are left to the history of the design notes.
 
@@ -287,16 +301,20 @@ made once on the extracted cells, on the commit that its entry names.
   gain and 5.1 to 6.8 deg with lp high, and the sensitivity to 10 fF more on
   outn 0.117 to 0.121 dB.
 - The same imbalance over 30 mismatch samples at the other locked corners,
-  by `make balance-corners` on commit a01d0fc (about 1 minute). The
-  specification states the imbalance at the typical corner, and these are
-  not rows, but they exceed 1 dB at the slow corners. In high gain the mean
+  on the extracted cells and on the schematics, by `make balance-corners` on
+  commit 2b2e971 (12 minutes on 2 cores). The specification states the
+  imbalance at the typical corner, and these are not rows, but they exceed
+  1 dB at the slow corners. On the extracted cells, in high gain the mean
   and 3 sigma span 0.75 to 1.12 dB at ss_hot (samples up to 1.07 dB), 0.59
   to 1.02 dB at ss_cold and 0.50 to 0.80 dB at ff_hot. With lp high they
   span 0.71 to 1.27 dB at ss_hot and 0.75 to 1.47 dB at ss_cold (samples up
   to 1.39 dB), and 0.36 to 0.77 dB at ff_hot. In low gain they stay within
-  -0.35 to 0.95 dB. The mean rises by about 0.4 dB from tt to the slow
-  corners in every mode, so a trim of Cpad_n alone cannot centre all three
-  modes at every corner (design notes).
+  -0.46 to 0.95 dB. The schematics follow within 0.04 dB in high gain
+  (0.72 to 1.15 dB at ss_hot, 0.60 to 1.04 dB at ss_cold, 0.48 to 0.83 dB
+  at ff_hot) and read 0.74 to 1.40 dB with lp high at ss_cold. The mean
+  rises by about 0.4 dB from tt to the slow corners in every mode, so a
+  trim of Cpad_n alone cannot centre all three modes at every corner
+  (design notes).
 - Every row that the slow corner can bind, in both gain modes and both lp
   states, over 30 fixed-seed mismatch samples at ss_hot, by
   `make mismatch-slow` from `signoff/records/mismatch_slow.toml` on commit
@@ -401,7 +419,7 @@ logic fault.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | `lna_core.spice` and `lna_bias.spice` (leaf cells), `dholna.spice` (top level with the well junctions and top-level routes) |
+| `circuits/` | `lna_core.spice` and `lna_bias.spice` (leaf cells), `dholna.spice` (top level with the well junctions, the top-level routes and the schematic's estimate of lna_core's output wiring) |
 | `layout/` | one Magic script per drawn cell, run by `make layout` |
 | `benches/` | one ngspice deck a bench with its post script, `environment.spice` (source, pad and bond wire, choke, peaking coils, mixer load, en and lg drivers), and the record runs (`linearity.py`, `iip2.py`, `ageing.py`, `touchstone.py`, `two_tone.py`, `bias_sensitivity.py`) |
 | `measure/` | raw-file reader, RF figures, worst-case picks and the Touchstone writer |
