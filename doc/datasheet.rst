@@ -129,7 +129,10 @@ Every figure below was taken in the bench environment of
    * - Condition
      - Value
    * - Supply
-     - 1.62 to 1.98 V, ideal at the pad (on-chip decoupling is dholna's)
+     - 1.62 to 1.98 V, ideal at dholna's vdd and vss pins. dholna holds no
+       decoupling between vdd and vss. Fed through supply bond wires with no
+       decoupling beside it, it misses its noise figure, so the chip must
+       decouple the supply at dholna.
    * - Temperature
      - 0 to 70 C
    * - Source
