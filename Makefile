@@ -47,7 +47,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; the target fails unless each ends in PASS or OPEN.
-# About 7 minutes on 8 cores.
+# About 14 minutes on 8 cores.
 signoff: all
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \

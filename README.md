@@ -379,7 +379,7 @@ is on the pending list. The two commands below work on a fresh machine with an
 empty HOME.
 
 ```
-make signoff     # every configuration in signoff/, then the pending list (about 7 minutes on 8 cores)
+make signoff     # every configuration in signoff/, then the pending list (about 14 minutes on 8 cores)
 make test        # the pytest cases (about 30 s once the environment is set up)
 ```
 
