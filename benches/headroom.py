@@ -1,15 +1,12 @@
 """VDS less VDSAT of M1 to M4 at the operating point: VDS from the simulated cells, VDSAT from the schematic."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from benches.post import enabled_deck, environment_file, report, run_deck, run_folder
+from benches.post import SCHEMATICS, enabled_deck, environment_file, report, run_deck, run_folder
 from measure import RawFileError, find_plot, greatest, least, least_headroom, read_raw
 
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATICS = [ROOT / "circuits" / "lna_core.spice", ROOT / "circuits" / "lna_bias.spice"]
 FINGERS = 6
 
 # each device's units, and its drain and source nodes

@@ -10,6 +10,11 @@ from pathlib import Path
 from measure import find_plot, read_raw
 
 
+# the schematic netlists of both cells, under the top level that the decks include
+SCHEMATICS = [Path(__file__).resolve().parent.parent / "circuits" / name
+              for name in ("lna_core.spice", "lna_bias.spice")]
+
+
 def run_folder() -> Path:
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -65,7 +70,8 @@ def environment_file(name: str) -> Path:
 def enabled_deck(title: str, includes: list, control: list, low_power: bool = False,
                  source: str = "0", cell_wiring: bool = False) -> str:
     """A deck of dholna enabled in high gain, in the bench environment, with lp low unless
-    low_power, and the source EMF quiet unless source gives its value.
+    low_power, the source EMF quiet unless source gives its value, and the top level's
+    estimate of lna_core's output wiring where cell_wiring (for the schematics).
 
     includes names the model header and the cells, in that order.
     """

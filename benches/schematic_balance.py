@@ -1,14 +1,10 @@
 """Gain and phase imbalance at 2.4 GHz on the schematics of both cells, beside the simulated (extracted) cells."""
 
 import sys
-from pathlib import Path
 
-from benches.post import (enabled_deck, environment_file, plot, report, run_deck, run_folder,
-                          run_supply)
+from benches.post import (SCHEMATICS, enabled_deck, environment_file, plot, report, run_deck,
+                          run_folder, run_supply)
 from measure import RawFileError, imbalance_db, phase_error_deg, value_at
-
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATICS = [ROOT / "circuits" / "lna_core.spice", ROOT / "circuits" / "lna_bias.spice"]
 
 # passes of each deck: figure suffix, lg and lp levels
 MODES = {"": (0, 0), "_lg": (1, 0), "_lp": (0, 1)}

@@ -1,15 +1,12 @@
 """Drain currents at the operating point, schematic against the simulated (extracted) cells."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from benches.post import enabled_deck, environment_file, report, run_deck, run_folder
+from benches.post import SCHEMATICS, enabled_deck, environment_file, report, run_deck, run_folder
 from measure import RawFileError, find_plot, greatest, read_raw
 
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATICS = [ROOT / "circuits" / "lna_core.spice", ROOT / "circuits" / "lna_bias.spice"]
 COILS = {"i1": "i(v.xenv.xcoils.vid1)", "i2": "i(v.xenv.xcoils.vid2)"}
 
 

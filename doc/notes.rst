@@ -993,9 +993,9 @@ extracted cells in high gain, low gain and with lp high:
 * the first with the wiring of d1 and d2 as well (97 and 149 fF) read 0.480,
   0.110 and 0.575 dB.
 
-We kept the first. Low gain stays about 0.16 dB and 2 deg above the extracted
-cells with each of them, so the rest of that difference lies elsewhere and
-was not chased. With the estimate the schematics read 0.35 to 0.72 dB in high
+We kept the first. With each of them low gain stays 0.05 to 0.16 dB and 1.7
+to 2.3 deg above the extracted cells, so the rest of that difference lies
+elsewhere and was not chased. With the estimate the schematics read 0.35 to 0.72 dB in high
 gain over the same samples (commit a1d8d9e), and follow the extracted cells
 within 0.04 dB at the other locked corners (``make balance-corners`` on
 commit 2b2e971).
